@@ -1,0 +1,59 @@
+# carquad
+
+carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process, drawn by procedures that run in Magic, and `quadgen`, a wideband feedback quadrature generator built from them. The generator splits a 1 GHz to 3 GHz LO into I and Q with an RC-CR network centred at 2 GHz, and an amplitude loop (npn13G2 VGAs, HBT detectors and an integrator) equalises I and Q at 2.5 V. The design is described in `doc/design.md`, the primitives in `doc/primitives.md`, and the findings of the design review with their status in `doc/design_review.rst`.
+
+## What is built
+
+| Part | Files | State |
+|---|---|---|
+| Resistor array | `carquad/res_array.tcl`, test cell `test_res_array` | drawn, signed off in `signoff/primitives.toml` |
+| Capacitor array | `carquad/cap_array.tcl`, test cell `test_cap_array` | drawn, signed off in `signoff/primitives.toml` |
+| RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch` | drawn, own rows in `signoff/quadgen.toml` |
+| Hand sizing | `sizing/quadgen_sizing.tcl` | RC-CR values and f0 over corners |
+
+Everything else of the plan is open and listed in `signoff/pending`.
+
+## Set-up
+
+Two commands build and check everything on a fresh machine:
+
+    make          # every layout, netlist and bench deck, from source, into build/
+    make test     # the tests, then signoff run on every configuration
+
+`make test` fails when a test fails or a sign-off run ends in FAIL or ERROR. A sign-off run that ends in SIGNOFF OPEN has all its failures on `signoff/pending`; only a last line of SIGNOFF PASS is signed off. `.ci/run` installs what is missing, runs `make test` and prints the pending list.
+
+The project needs:
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`) | devices, rules, models |
+| Magic | draws the layouts from `cells/*.tcl` |
+| KLayout (Python module in `PYTHON_EXE`) | adds EXTBlock over rppd, kit DRC |
+| netgen | LVS |
+| xschem | schematics and testbenches |
+| ngspice | simulation |
+| Tcl 8.6 with tcllib | tests, hand sizing |
+| `signoff` | the project's sign-off |
+
+## Using the library in Magic
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+    % lappend auto_path /path/to/carquad/carquad
+    % package require carquad
+    % load my_array
+    % carquad::res_array -w 4 -l 20 -order {A B B A} -dummies 1
+
+Every procedure checks its parameters against the kit's rules first and stops with an error, drawing nothing, when one is out of range.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `carquad/` | the Tcl package, one primitive per file |
+| `cells/` | one Magic Tcl build script per layout cell |
+| `xschem/` | schematics, symbols and `benches/` |
+| `sizing/` | hand sizing |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests, `cases/` (own inputs), `faults/` (planted bugs) |
+| `doc/` | design description and design review |
