@@ -65,3 +65,86 @@ proc carquad::centred {sequence} {
     }
     return 1
 }
+
+# Parses "-name value" pairs against a defaults dict; unknown or missing values fail.
+proc carquad::options {command defaults arguments} {
+    if {[llength $arguments] % 2} {
+        carquad::fail "$command: options come in pairs (-name value), got '$arguments'"
+    }
+    set result $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            carquad::fail "$command: unknown option '$name', expected one of [join [dict keys $defaults] {, }]"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# A point {x y} of two numbers on the grid
+proc carquad::point {name value} {
+    if {[catch {llength $value} n] || $n != 2} {
+        carquad::fail "$name must be a point {x y}, not '$value'"
+    }
+    foreach v $value axis {x y} {
+        carquad::on_grid "$name $axis" $v
+    }
+    return $value
+}
+
+# A name usable for instances and labels
+proc carquad::word {name value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        carquad::fail "$name must be a name of letters, digits and _ starting with a letter, not '$value'"
+    }
+    return $value
+}
+
+# A dimension: a number, on the grid, at least minimum
+proc carquad::length {name value minimum rule} {
+    carquad::number $name $value
+    carquad::at_least $name $value $minimum $rule
+    carquad::on_grid $name $value
+    return $value
+}
+
+# Drawing in Magic
+proc carquad::um {value} {
+    return [format %.3fum $value]
+}
+
+proc carquad::paint_box {layer box} {
+    lassign $box x1 y1 x2 y2
+    box values [carquad::um $x1] [carquad::um $y1] [carquad::um $x2] [carquad::um $y2]
+    paint $layer
+}
+
+proc carquad::instance_exists {name} {
+    if {[catch {instance list celldef $name} def]} {
+        return 0
+    }
+    return [expr {$def ne ""}]
+}
+
+# Places one generated device with the lower-left corner of its bounding box at (x, y)
+proc carquad::place {device name x y parameters} {
+    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
+    magic::gencell $device $name {*}$parameters
+    if {![carquad::instance_exists $name]} {
+        error "the generator did not place $name"
+    }
+}
+
+# Deletes the instances named (after a failed drawing)
+proc carquad::remove {names} {
+    foreach name $names {
+        if {[carquad::instance_exists $name]} {
+            catch {
+                select clear
+                select cell $name
+                delete
+            }
+        }
+    }
+    select clear
+}

@@ -1,0 +1,163 @@
+# carquad::cap_array: parameter checks (tclsh) and drawing (Magic)
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root carquad]
+package require carquad
+source [file join $root tests cases magic_run.tcl]
+testConstraint magic [magic_run::available]
+
+proc call {args} {
+    set status [catch {carquad::cap_array {*}$args} message options]
+    set code [expr {$status ? [dict get $options -errorcode] : {}}]
+    return [list $status $message $code]
+}
+proc fails_with {pattern args} {
+    lassign [call {*}$args] status message code
+    list $status [string match $pattern $message] $code
+}
+
+# Just past each limit
+test cap-size-below-min {a side 5 nm under the generator's minimum fails} -body {
+    fails_with {carquad: cap_array -size = 1.995 is below 2.0 *} -size 1.995
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-size-above-max {a side 5 nm over the generator's maximum fails} -body {
+    fails_with {carquad: cap_array -size = 30.005 is above 30.0 *} -size 30.005
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-size-negative {a negative side fails} -body {
+    fails_with {carquad: cap_array -size = -4.9 is below 2.0 *} -size -4.9
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-size-off-grid {a side off the 5 nm grid fails} -body {
+    fails_with {carquad: cap_array -size = 4.901 is off the 0.005 um grid} -size 4.901
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-space-below-mimb {a spacing 5 nm under MIM.b fails} -body {
+    fails_with {carquad: cap_array -space = 0.595 is below 0.6 (MIM.b*} -space 0.595
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-limits-pass {the limits themselves pass the checks} -body {
+    carquad::cap::check {-size 2.0 -space 0.6 -ring 1}
+    carquad::cap::check {-size 30 -space 0.6 -ring 3}
+    list ok
+} -result ok
+test cap-ring-zero {no dummy ring fails} -body {
+    fails_with {carquad: cap_array -ring = 0 is below 1 *} -ring 0
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-grid-not-rectangular {a grid with a short row fails} -body {
+    fails_with {carquad: cap_array -grid {{A B} {B}} is not rectangular*} -grid {{A B} {B}}
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-grid-not-centred-rows {a grid centred in x but not in y fails} -body {
+    fails_with {carquad: cap_array -grid * is not common-centroid: label A is off centre} -grid {{A A} {B B}}
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-grid-not-centred {side by side columns fail} -body {
+    fails_with {carquad: cap_array -grid * is not common-centroid*} -grid {{A B} {A B}}
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-grid-centred-ok {common-centroid grids pass} -body {
+    foreach grid {{{A B} {B A}} {{A B B A}} {{A B B A} {B A A B}} {{A B A} {B A B} {A B A}}} {
+        carquad::cap::check [list -grid $grid]
+    }
+    list ok
+} -result ok
+test cap-grid-empty {an empty grid fails} -body {
+    fails_with {carquad: cap_array -grid must be a non-empty list of rows*} -grid {}
+} -result {1 1 {CARQUAD PARAMETER}}
+
+# Garbled values
+test cap-size-garbled {'4.9x' as size fails} -body {
+    call -size 4.9x
+} -result {1 {carquad: cap_array -size must be a number, not '4.9x'} {CARQUAD PARAMETER}}
+test cap-space-empty {'' as space fails} -body {
+    call -space {}
+} -result {1 {carquad: cap_array -space must be a number, not ''} {CARQUAD PARAMETER}}
+test cap-ring-garbled {'1x' as ring fails} -body {
+    call -ring 1x
+} -result {1 {carquad: cap_array -ring must be a whole number, not '1x'} {CARQUAD PARAMETER}}
+test cap-grid-garbled {an unbalanced grid fails} -body {
+    fails_with {carquad: cap_array -grid*} -grid "{A B} \{B"
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-prefix-garbled {a prefix that is no name fails} -body {
+    fails_with {carquad: cap_array -prefix must be a name*} -prefix {1c}
+} -result {1 1 {CARQUAD PARAMETER}}
+test cap-unknown-option {an unknown option fails} -body {
+    fails_with {carquad: cap_array: unknown option '-rings'*} -rings 1
+} -result {1 1 {CARQUAD PARAMETER}}
+
+# Drawing, in Magic
+set check_boxes {
+    # Paint under every returned box, in the flattened cell
+    # The generator paints a unit's TopMetal1 as mimcapcontact (MIM contact, metal6 on top)
+    proc has {layer b} {
+        lassign $b x1 y1 x2 y2
+        select clear
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        select area
+        set types [lindex [what -list] 0]
+        set wanted [expr {$layer eq "metal6" ? {metal6 mimcapcontact} : {metal5}}]
+        foreach type $wanted {
+            if {$type in $types} {return 1}
+        }
+        return 0
+    }
+    flatten tflat
+    load tflat
+    set missing {}
+    if {![has metal5 [dict get $r tie box]]} {lappend missing tie}
+    foreach u [dict get $r units] {
+        if {![has metal6 [dict get $u top]]} {lappend missing [dict get $u instance]/top}
+        if {![has metal5 [dict get $u bottom]]} {lappend missing [dict get $u instance]/bottom}
+    }
+    report missing $missing
+}
+test cap-magic-draws {a valid call draws 4 units in a ring of 12 dummies, with metal at every box returned} -constraints magic -body {
+    set out [magic_run::run [string cat {
+        set r [carquad::cap_array -size 4.9 -grid {{A B} {B A}} -space 0.6 -ring 1 -origin {5 5}]
+        report units [llength [dict get $r units]]
+        report labels [lmap u [dict get $r units] {dict get $u label}]
+        report bbox [dict get $r bbox]
+        report tie [dict get $r tie layer]
+        save_cell
+    } $check_boxes]]
+    list [dict get $out units] [dict get $out labels] [magic_run::uses [dict get $out dir]] \
+        [dict get $out missing] [dict get $out tie] [lrange [dict get $out bbox] 0 1]
+} -result {4 {A B B A} 16 {} metal5 {5 5}}
+
+test cap-magic-ring2 {two rings around a row of 4 draw 4 + 36 units and a bbox that is the cell's} -constraints magic -body {
+    set out [magic_run::run [string cat {
+        set r [carquad::cap_array -size 2 -grid {{A B B A}} -space 0.6 -ring 2 -origin {0 0}]
+        report units [llength [dict get $r units]]
+        report bbox [dict get $r bbox]
+        select top cell
+        report cellbox [box values]
+        save_cell
+    } $check_boxes]]
+    set same 1
+    foreach a [dict get $out bbox] b [dict get $out cellbox] {
+        if {abs($a - $b) > 0.003} {set same 0}
+    }
+    list [dict get $out units] [magic_run::uses [dict get $out dir]] [dict get $out missing] $same
+} -result {4 40 {} 1}
+
+test cap-magic-fail-draws-nothing {a failing call leaves the cell empty} -constraints magic -body {
+    set out [magic_run::run {
+        foreach bad {{-size 1.995} {-space 0.595} {-ring 0} {-grid {{A B} {B}}} {-size 4.9x}} {
+            catch {carquad::cap_array {*}$bad}
+        }
+        save_cell
+    }]
+    set dir [dict get $out dir]
+    list [magic_run::uses $dir] [magic_run::layers $dir]
+} -result {0 {}}
+
+test cap-magic-name-clash {a second call with the same prefix fails and adds nothing} -constraints magic -body {
+    set out [magic_run::run {
+        carquad::cap_array -origin {0 0}
+        save_cell
+        set before [exec cat t.mag]
+        report status [catch {carquad::cap_array -origin {0 100}} message]
+        report message $message
+        save_cell
+        report same [expr {[exec cat t.mag] eq $before}]
+    }]
+    list [dict get $out status] [dict get $out message] [dict get $out same] [magic_run::uses [dict get $out dir]]
+} -result {1 {carquad: cap_array: an instance cdummy_0_0 is already in the cell (choose another -prefix)} 1 16}
+
+magic_run::cleanup
+cleanupTests
