@@ -52,6 +52,7 @@ signoff: all
 	  signoff run signoff/$$config.toml | tee build/signoff-$$config.out; \
 	  tail -n 1 build/signoff-$$config.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+	tclsh sizing/quadgen_sizing.tcl build/signoff/quadgen/report.json
 
 test: all
 	$(MAKE) tests

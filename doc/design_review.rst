@@ -1,0 +1,169 @@
+Design review findings
+======================
+
+The plan of ``quadgen`` ("carquad architecture") was reviewed once before any design
+work, in the "Design review of the quadrature generator plan" (findings R1 to R9), and
+a second time by reading it against the specification, in "Cases from a second review
+of the plan" (cases 1 to 3, kept here as S1 to S3). Every finding held for
+the plan, and each is listed below with its fix and the test or run that covers it.
+The severities of S1 to S3 are our own, as that review gave none.
+
+So far the project has the rppd and cap_cmim array primitives, the ``rccr`` cell with
+its bench, and the RC-CR part of the hand sizing script. Most of the tests and runs
+named below are therefore not written yet, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The settling figure took its final value from the bench's own last 0.2 us,
+       so a loop that needed 5.8 us printed 1.32 us and passed, and a frozen loop
+       printed about 0.01 us. No case just past the 5 us limit could fail.
+     - serious
+     - The final value counts only when the last two 0.2 us windows agree within
+       0.05 dB. Otherwise the bench prints no finite value and the row fails.
+       Settling is tracked over three-cycle windows.
+     - Tests of ``benches/iq_measure.tcl`` with synthetic envelopes that settle just
+       inside and just past 5 us, a frozen loop and a run that ends before settling.
+       Not written yet.
+   * - R2
+     - The integrator started discharged, about 1 V from its working range, and an
+       undegenerated pair slewed ``vint`` at about 0.1 V/us. The control sat at its
+       clamp for 10 us or more, every run read about 9 dB at 2 GHz, and the
+       open-control fault could not turn a pass into a fail.
+     - serious
+     - The ``loop`` cell precharges ``vint`` to the control stage's reference until
+       ``ready`` rises, clamps it to a few VT around that reference, and degenerates
+       the comparator pair. The hand model covers the slewing part, and the bench
+       lengths follow from it.
+     - The settledness check on every window of the ``lo`` bench, the ``startup``
+       row, and the hand model's settling time against the simulated one. Not written
+       yet (the sizing script has only its RC-CR part).
+   * - R3
+     - The locked PSRR rows cover 1, 2 and 3 GHz, but the psrr bench drove only
+       2 GHz. The benches also needed 315 runs and about 409 CPU minutes after
+       extraction, 51 minutes on 8 cores before layout, DRC, LVS and the faults.
+     - serious
+     - The binding rows share one ``lo`` bench that runs 1 GHz, a step to 3 GHz and
+       2 GHz in one run with the supply ripple throughout, and prints each figure once
+       per frequency. That is 46 ``lo`` runs plus the faults, about 290 CPU minutes.
+       A 2-core machine still cannot finish CI within 60 minutes, which stays a known
+       limit.
+     - The CI wall time, reported in every closing note. The ``lo`` bench is not
+       written yet, so the run count and the cost per microsecond are still
+       estimates.
+   * - R4
+     - A preamp gain of 4 on 125 mV peak needs 0.5 V peak, and the 3 GHz pole into
+       about 20 fF limits R_L to 1.74 kOhm. At 0.2 mA the preamp limited at 0.21 V,
+       the detector slope fell to about 1 mV per dB, and the comparator offset alone
+       was worth 1.9 dB per standard deviation.
+     - serious
+     - The preamp runs at about 0.4 mA with I x R_L of at least 0.71 V. The
+       detector bases are AC coupled from one shared bias, so the preamps' level
+       mismatch does not reach the detectors.
+     - The ``detector`` sub-block bench (slope in mV per dB at 3 GHz, slow_hot) and
+       the ``amplitude_imbalance_mc`` row. Not written yet.
+   * - R5
+     - Discharging 0.55 pF at 3 GHz and 62.5 mV peak needs 0.65 mA, and a 0.7 mA
+       sink gives only 0.61 mA at slow_hot with res wcs, so each follower cut off on
+       every falling edge. Sinks of 1.12 mA put the fast_cold current at 8.6 mA,
+       over the 8 mA row.
+     - serious
+     - A standing sink near 0.7 mA with an active pull-down, sized from C omega V at
+       slow_hot with the extracted load and a margin of 1.5, and the current summed
+       again at fast_cold with res bcs. S1 shows that the planned cross-drive of the
+       pull-down does not work, and replaces it.
+     - The ``outbuf`` bench at slow_hot into 0.55 pF, and the ``output_swing`` and
+       ``supply_current`` rows. Not written yet.
+   * - R6
+     - The I/Q gain ratio is exp(Vc/VT), so a fixed clamp gave plus or minus 9 dB at
+       27 C but 6.8 dB at 125 C. At fast and hot with fast passives f0 is 2.42 GHz,
+       1 GHz needs 7.7 dB, and the loop railed short of balance. At slow_hot the loop
+       time constant stretched to about 610 ns.
+     - serious
+     - PTAT tails for the control stage and the comparator, a range of plus or minus
+       12 dB at every temperature, and the locked corner fast_hot_low (ff, bcs
+       passives, 125 C, 2.375 V). The follower VCE with the control at a clamp is
+       checked (see S2).
+     - The fast_hot_low corner of every binding row. It is in the locked limits and
+       already runs the ``rccr`` rows, and the hand sizing predicts f0 there. The
+       loop, its range check and the ``vce_max`` row are not written yet.
+   * - R7
+     - The PSRR window began while the loop was still settling, and at
+       tau = 213 ns the decaying error put 0.5 mV to 0.95 mV into the bins at the LO
+       plus or minus 1 MHz, so a circuit with perfect rejection read 21 dB to 26 dB.
+       One-cycle windows at 3 GHz with a 10 ps step also wobbled by plus or minus
+       0.18 dB.
+     - serious
+     - Every window starts only after the settledness check passes from the
+       precharged state. The transient step and the linearised data follow the LO
+       period (32 points a period), and settling is tracked over three-cycle windows.
+     - Tests of ``benches/iq_measure.tcl`` with a settling tail under a ripple tone,
+       and with one-cycle against three-cycle windows. Not written yet.
+   * - R8
+     - The startup bench's figure had no bound and every other bench starts from an
+       operating point, so a reference that never started at fast_cold would still
+       have passed CI.
+     - moderate
+     - A binding row ``startup`` (at most 2 us from the end of a 1 us VDD ramp until
+       the imbalance is within 1 dB) at every corner, a bench that prints no value
+       when the reference never starts, and the planted fault ``no_startup``.
+     - The ``startup`` row, which is locked and pending. Its bench and the
+       ``no_startup`` fault are not written yet.
+   * - R9
+     - With ``quadgen:spec:*`` pending, a met ``phase_error`` row that later failed
+       by 3.2 degrees fell under the wildcard, and CI passed with SIGNOFF OPEN.
+     - moderate
+     - Once a row has been measured, its wildcard line gives way to one line per
+       unmet row, and each line is deleted in the change that first meets its row.
+       The locked list is narrowed in the same way at each review.
+     - The lock check of ``signoff run``, which refuses pending rows that are not on
+       the locked list, and its check that something still fails under each pending
+       row, both in every CI run. The pending list names each unmet measured row on a
+       line of its own.
+   * - S1
+     - At 3 GHz the load draws its largest discharge current at the falling zero
+       crossing, where the opposite phase that drives the sink gate is crossing zero
+       too. The pull-down current is in phase with the voltage, 90 degrees from the
+       load current, so it adds to what the follower must carry. At slow_hot
+       (0.64 mA standing, 0.52 mA peak load at 200 mVppd, 0.4 mA peak pull-down) the
+       follower needs 0.66 mA and cuts off. The 1.5 margin as standing current
+       instead adds about 1.1 mA and breaks the 8 mA row.
+     - serious
+     - Held for the plan, not built yet. The rule for ``outbuf``: each sink's gate is
+       driven, AC coupled, from a small resistor in its own follower's collector, so
+       that the sink current rises as the follower current falls, and the minimum
+       follower current at slow_hot is checked. Another fix that meets the case will
+       do.
+     - The ``outbuf`` bench at slow_hot into 0.55 pF with the minimum follower
+       current printed, and the ``output_swing`` and ``supply_current`` rows. Not
+       written yet.
+   * - S2
+     - The VGA dumps its unused current to VDD, so the load's DC drop follows the
+       steering fraction. The ``dc`` bench solves one operating point with no LO,
+       where the control sits at neither a correcting value nor a clamp. At
+       fast_cold it reads 1.35 V and passes, while an 8 dB correction puts 1.52 V on
+       a follower and the 12 dB clamp 1.59 V, over the 1.5 V limit.
+     - serious
+     - Held for the plan, not built yet. The rule for the ``dc`` bench: it also
+       solves the operating point with ``vint`` forced to each clamp, and prints the
+       largest VCE over all the solutions as ``vce_max_v``.
+     - The ``vce_max`` row at every corner, fast_cold included. Not written yet.
+   * - S3
+     - The block must work at -40 C and 2.375 V, where VBE is largest and the
+       headroom smallest, but the only locked corner at -40 C is fast at 2.625 V. The
+       slow and cold crossing runs each block's shortest bench, which for
+       ``quadgen`` is ``dc``. A reference that does not start there, or a starved
+       comparator tail, would still be recorded as good.
+     - moderate
+     - Held for the plan, not built yet. The rule for the corner crossings: at slow
+       and cold (ss, wcs, -40 C, 2.375 V) the ``lo`` and ``startup`` benches also run
+       on ``quadgen``, judged by the locked limits, besides each sub-block's shortest
+       bench.
+     - The corner crossings study. Not run yet.
