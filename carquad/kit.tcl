@@ -1,8 +1,10 @@
-# Parameter checks shared by the carquad primitives
+# Parameter checks and drawing helpers shared by the carquad primitives
 
 namespace eval carquad {
     variable grid 0.005
 }
+
+# Parameter checks
 
 proc carquad::fail {message} {
     return -code error -errorcode {CARQUAD PARAMETER} "carquad: $message"
@@ -50,7 +52,7 @@ proc carquad::on_grid {name value} {
     return $value
 }
 
-# True when every name in the sequence has its mean position at the centre
+# Common-centroid sequence
 proc carquad::centred {sequence} {
     set centre [expr {([llength $sequence] - 1) / 2.0}]
     foreach name [lsort -unique $sequence] {
@@ -66,7 +68,7 @@ proc carquad::centred {sequence} {
     return 1
 }
 
-# Parses "-name value" pairs against a defaults dict; unknown or missing values fail.
+# Option pairs over the defaults
 proc carquad::options {command defaults arguments} {
     if {[llength $arguments] % 2} {
         carquad::fail "$command: options come in pairs (-name value), got '$arguments'"
@@ -81,18 +83,18 @@ proc carquad::options {command defaults arguments} {
     return $result
 }
 
-# A point {x y} of two numbers on the grid
+# Point on the grid
 proc carquad::point {name value} {
-    if {[catch {llength $value} n] || $n != 2} {
+    if {[catch {llength $value} count] || $count != 2} {
         carquad::fail "$name must be a point {x y}, not '$value'"
     }
-    foreach v $value axis {x y} {
-        carquad::on_grid "$name $axis" $v
+    foreach coordinate $value axis {x y} {
+        carquad::on_grid "$name $axis" $coordinate
     }
     return $value
 }
 
-# A name usable for instances and labels
+# Instance and label name
 proc carquad::word {name value} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
         carquad::fail "$name must be a name of letters, digits and _ starting with a letter, not '$value'"
@@ -100,7 +102,7 @@ proc carquad::word {name value} {
     return $value
 }
 
-# A dimension: a number, on the grid, at least minimum
+# Dimension on the grid
 proc carquad::length {name value minimum rule} {
     carquad::number $name $value
     carquad::at_least $name $value $minimum $rule
@@ -120,13 +122,13 @@ proc carquad::paint_box {layer box} {
 }
 
 proc carquad::instance_exists {name} {
-    if {[catch {instance list celldef $name} def]} {
+    if {[catch {instance list celldef $name} definition]} {
         return 0
     }
-    return [expr {$def ne ""}]
+    return [expr {$definition ne ""}]
 }
 
-# Places one generated device with the lower-left corner of its bounding box at (x, y)
+# Generated device at its lower-left corner
 proc carquad::place {device name x y parameters} {
     box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
     magic::gencell $device $name {*}$parameters
@@ -135,7 +137,7 @@ proc carquad::place {device name x y parameters} {
     }
 }
 
-# Deletes the instances named (after a failed drawing)
+# Cleanup after a failed drawing
 proc carquad::remove {names} {
     foreach name $names {
         if {[carquad::instance_exists $name]} {

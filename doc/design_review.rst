@@ -1,16 +1,14 @@
 Design review findings
 ======================
 
-The plan of ``quadgen`` ("carquad architecture") was reviewed once before any design
-work, in the "Design review of the quadrature generator plan" (findings R1 to R9), and
-a second time by reading it against the specification, in "Cases from a second review
-of the plan" (cases 1 to 3, kept here as S1 to S3). Every finding held for
-the plan, and each is listed below with its fix and the test or run that covers it.
-The severities of S1 to S3 are our own, as that review gave none.
+The table lists the findings R1 to R9 of "Design review of the quadrature generator
+plan" and cases 1 to 3 of "Cases from a second review of the plan", kept here as S1 to
+S3. All of them stand, and each is listed with its fix and the test or run that
+covers it. The second document gave no severities, so those of S1 to S3 are our own.
 
 So far the project has the rppd and cap_cmim array primitives, the ``rccr`` cell with
-its bench, and the RC-CR part of the hand sizing script. Most of the tests and runs
-named below are therefore not written yet, and the table says so.
+its bench, and the RC-CR part of the sizing script. Most of the tests and runs named
+below are therefore not written yet, and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -40,11 +38,11 @@ named below are therefore not written yet, and the table says so.
      - serious
      - The ``loop`` cell precharges ``vint`` to the control stage's reference until
        ``ready`` rises, clamps it to a few VT around that reference, and degenerates
-       the comparator pair. The hand model covers the slewing part, and the bench
+       the comparator pair. The sizing model covers the slewing part, and the bench
        lengths follow from it.
      - The settledness check on every window of the ``lo`` bench, the ``startup``
-       row, and the hand model's settling time against the simulated one. Not written
-       yet (the sizing script has only its RC-CR part).
+       row, and the sizing model's settling time against the simulated one. Not written
+       yet, as the sizing script has only its RC-CR part.
    * - R3
      - The locked PSRR rows cover 1, 2 and 3 GHz, but the psrr bench drove only
        2 GHz. The benches also needed 315 runs and about 409 CPU minutes after
@@ -92,7 +90,7 @@ named below are therefore not written yet, and the table says so.
        passives, 125 C, 2.375 V). The follower VCE with the control at a clamp is
        checked (see S2).
      - The fast_hot_low corner of every binding row. It is in the locked limits and
-       already runs the ``rccr`` rows, and the hand sizing predicts f0 there. The
+       already runs the ``rccr`` rows, and the sizing script predicts f0 there. The
        loop, its range check and the ``vce_max`` row are not written yet.
    * - R7
      - The PSRR window began while the loop was still settling, and at
@@ -136,11 +134,10 @@ named below are therefore not written yet, and the table says so.
        follower needs 0.66 mA and cuts off. The 1.5 margin as standing current
        instead adds about 1.1 mA and breaks the 8 mA row.
      - serious
-     - Held for the plan, not built yet. The rule for ``outbuf``: each sink's gate is
-       driven, AC coupled, from a small resistor in its own follower's collector, so
-       that the sink current rises as the follower current falls, and the minimum
-       follower current at slow_hot is checked. Another fix that meets the case will
-       do.
+     - Not built yet. In ``outbuf`` each sink's gate is driven, AC coupled, from a
+       small resistor in its own follower's collector, so that the sink current rises
+       as the follower current falls, and the minimum follower current at slow_hot is
+       checked. Another fix that meets the case will do.
      - The ``outbuf`` bench at slow_hot into 0.55 pF with the minimum follower
        current printed, and the ``output_swing`` and ``supply_current`` rows. Not
        written yet.
@@ -151,9 +148,9 @@ named below are therefore not written yet, and the table says so.
        fast_cold it reads 1.35 V and passes, while an 8 dB correction puts 1.52 V on
        a follower and the 12 dB clamp 1.59 V, over the 1.5 V limit.
      - serious
-     - Held for the plan, not built yet. The rule for the ``dc`` bench: it also
-       solves the operating point with ``vint`` forced to each clamp, and prints the
-       largest VCE over all the solutions as ``vce_max_v``.
+     - Not built yet. The ``dc`` bench also solves the operating point with ``vint``
+       forced to each clamp, and prints the largest VCE over all the solutions as
+       ``vce_max_v``.
      - The ``vce_max`` row at every corner, fast_cold included. Not written yet.
    * - S3
      - The block must work at -40 C and 2.375 V, where VBE is largest and the
@@ -162,8 +159,7 @@ named below are therefore not written yet, and the table says so.
        ``quadgen`` is ``dc``. A reference that does not start there, or a starved
        comparator tail, would still be recorded as good.
      - moderate
-     - Held for the plan, not built yet. The rule for the corner crossings: at slow
-       and cold (ss, wcs, -40 C, 2.375 V) the ``lo`` and ``startup`` benches also run
-       on ``quadgen``, judged by the locked limits, besides each sub-block's shortest
-       bench.
+     - Not built yet. At the slow and cold crossing (ss, wcs, -40 C, 2.375 V) the
+       ``lo`` and ``startup`` benches also run on ``quadgen``, judged by the locked
+       limits, besides each sub-block's shortest bench.
      - The corner crossings study. Not run yet.

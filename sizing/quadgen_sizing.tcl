@@ -1,7 +1,7 @@
-# Hand sizing of quadgen: RC-CR values and f0 over corners, held against the signed-off f0.
-#
-# Run from anywhere as tclsh sizing/quadgen_sizing.tcl ?report.json?. The procedures can be
-# sourced without running the main part.
+# Sizes quadgen's RC-CR network from the kit's device models and predicts its f0 at every corner.
+# It then compares the predictions with the f0 of a sign-off report, by default that of the last
+# quadgen sign-off run, and fails when one is off by more than a factor of 2. Sourcing the file
+# defines the procedures without running them.
 
 package require Tcl 8.6
 package require json
@@ -14,7 +14,7 @@ namespace eval sizing {
     variable sheet {typ 260.0 bcs 234.0 wcs 286.0}
     variable strip_width 4.0
     variable strip_length 8.0
-    # The subcircuit widens w by 6 nm and the r3_cmc model's xw adds another 6 nm.
+    # Width added by the subcircuit and the r3_cmc xw, 6 nm each
     variable widening 0.012
     variable head_spec 35.0
     variable res_tc1 170e-6
@@ -34,7 +34,7 @@ namespace eval sizing {
     variable grid 0.005
     variable nominal_temp 27.0
 
-    # One strip and one 5 x 5 unit simulated at tt, 27 C
+    # Trial simulations at tt, 27 C
     variable trial_strip_ohm 536.0
     variable trial_unit {5.0 38.3}
 
@@ -92,7 +92,7 @@ proc sizing::f0_ghz {side res cap temp} {
     return [expr {1.0 / (2.0 * acos(-1) * $tau) / 1e9}]
 }
 
-# Square unit for the target f0 at typical and 27 C, on the grid
+# Unit side for the target f0
 proc sizing::unit_side {} {
     variable target_ghz
     variable units_in_parallel
@@ -108,7 +108,7 @@ proc sizing::unit_side {} {
     return [format %.3f [expr {round($side / $grid) * $grid}]]
 }
 
-# Worst I/Q amplitude ratio of the bare network over the band, in dB
+# Bare network imbalance in dB
 proc sizing::network_imbalance_db {f0_list {band {1.0 3.0}}} {
     set worst 0.0
     foreach f0 $f0_list {
@@ -119,7 +119,7 @@ proc sizing::network_imbalance_db {f0_list {band {1.0 3.0}}} {
     return $worst
 }
 
-# Corners of a limits file: a list of dicts with name, res, cap and temp
+# Corners of a limits file
 proc sizing::read_corners {path} {
     if {[catch {open $path} channel]} {
         fail "can't read the corners: $channel"
@@ -166,7 +166,7 @@ proc sizing::read_corners {path} {
     return $corners
 }
 
-# The [[spec]] row whose figure is BENCH.quantity, or the fallback
+# Spec row of a figure
 proc sizing::row_for_figure {config quantity fallback} {
     if {[catch {open $config} channel]} {
         return $fallback
@@ -185,9 +185,7 @@ proc sizing::row_for_figure {config quantity fallback} {
     return $fallback
 }
 
-# The row's figure in a sign-off report, and the corner it was taken at.
-# report.json keeps one figure for each row (the worst, or for a row with no limit
-# the first corner's), and names the corner only in the row's text.
+# Figure and corner of a row in a sign-off report
 proc sizing::read_report {path row} {
     if {![file isfile $path]} {
         fail "no sign-off report at $path"
@@ -218,6 +216,7 @@ proc sizing::read_report {path row} {
         fail "$path: spec.$row is '$value', not a frequency"
     }
 
+    # Corner from the row's text
     set texts {}
     catch {
         foreach note [dict get $report checks spec notes] {
@@ -245,7 +244,7 @@ proc sizing::read_report {path row} {
     fail "$path gives spec.$row but not the corner it was taken at"
 }
 
-# Every corner's value of the row, from spec/values.csv beside the report, where it exists
+# Corner values beside the report
 proc sizing::read_values {path row} {
     set values {}
     if {![file isfile $path]} {
@@ -274,7 +273,7 @@ proc sizing::within {simulated predicted} {
     return [expr {$ratio <= $factor && $ratio >= 1.0 / $factor}]
 }
 
-# Predicted against simulated: {corner predicted simulated} pairs, and whether all hold
+# Predicted against simulated f0
 proc sizing::compare {corners side found values} {
     set names [lmap corner $corners {dict get $corner name}]
     if {[dict get $found corner] ni $names} {
@@ -298,7 +297,7 @@ proc sizing::compare {corners side found values} {
         lappend pairs [list $name $predicted $simulated]
     }
 
-    # Without every corner's value, the report's range against the predicted range
+    # Ranges without every corner's value
     set low [lindex [lsort -real $predictions] 0]
     set high [lindex [lsort -real $predictions] end]
     if {[dict size $values] < [llength $corners] && [dict get $found count] == [llength $corners]} {
@@ -322,16 +321,16 @@ proc sizing::print_sizing {side} {
     variable trial_strip_ohm
     variable trial_unit
 
-    set t [format %g $nominal_temp]
-    puts "RC-CR network for f0 = $target_ghz GHz at typical, $t C"
-    puts [format "  rppd strip %g x %g um        %8.1f ohm" $strip_width $strip_length [strip_ohm typ $t]]
-    puts [format "  arm R, %d strips in series    %8.1f ohm" $strips_in_series [arm_ohm typ $t]]
-    puts [format "  cap_cmim unit %.3f x %.3f um %6.2f fF" $side $side [unit_ff $side typ $t]]
-    puts [format "  arm C, %d units in parallel   %8.2f fF" $units_in_parallel [arm_ff $side typ $t]]
-    puts [format "  f0                           %8.4f GHz" [f0_ghz $side typ typ $t]]
+    set nominal [format %g $nominal_temp]
+    puts "RC-CR network for f0 = $target_ghz GHz at typical, $nominal C"
+    puts [format "  rppd strip %g x %g um        %8.1f ohm" $strip_width $strip_length [strip_ohm typ $nominal]]
+    puts [format "  arm R, %d strips in series    %8.1f ohm" $strips_in_series [arm_ohm typ $nominal]]
+    puts [format "  cap_cmim unit %.3f x %.3f um %6.2f fF" $side $side [unit_ff $side typ $nominal]]
+    puts [format "  arm C, %d units in parallel   %8.2f fF" $units_in_parallel [arm_ff $side typ $nominal]]
+    puts [format "  f0                           %8.4f GHz" [f0_ghz $side typ typ $nominal]]
     lassign $trial_unit trial_side trial_ff
-    set strip [strip_ohm typ $t]
-    set unit [unit_ff $trial_side typ $t]
+    set strip [strip_ohm typ $nominal]
+    set unit [unit_ff $trial_side typ $nominal]
     puts [format "  trial strip: %.1f ohm simulated, %.1f ohm here (%+.2f%%)" \
               $trial_strip_ohm $strip [expr {100.0 * ($strip / $trial_strip_ohm - 1.0)}]]
     puts [format "  trial %g x %g unit: %.1f fF simulated, %.2f fF here (%+.2f%%)" \
@@ -339,12 +338,12 @@ proc sizing::print_sizing {side} {
     puts ""
 
     puts "f0 over res and cap corners (GHz)"
-    puts [format "  %-4s %-4s %8s %8s %8s" res cap "-40 C" "$t C" "125 C"]
+    puts [format "  %-4s %-4s %8s %8s %8s" res cap "-40 C" "$nominal C" "125 C"]
     set all {}
     foreach res {typ bcs wcs} {
         foreach cap {typ bcs wcs} {
             set row {}
-            foreach temp [list -40.0 $t 125.0] {
+            foreach temp [list -40.0 $nominal 125.0] {
                 lappend row [f0_ghz $side $res $cap $temp]
             }
             lappend all {*}$row

@@ -1,4 +1,4 @@
-# carquad::cap_array: parameter checks (tclsh) and drawing (Magic)
+# Tests of carquad::cap_array in tclsh and in Magic
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -7,11 +7,13 @@ package require carquad
 source [file join $root tests cases magic_run.tcl]
 testConstraint magic [magic_run::available]
 
+# Status, message and errorcode of a call
 proc call {args} {
     set status [catch {carquad::cap_array {*}$args} message options]
     set code [expr {$status ? [dict get $options -errorcode] : {}}]
     return [list $status $message $code]
 }
+# Failure against a message pattern
 proc fails_with {pattern args} {
     lassign [call {*}$args] status message code
     list $status [string match $pattern $message] $code
@@ -80,16 +82,16 @@ test cap-unknown-option {an unknown option fails} -body {
     fails_with {carquad: cap_array: unknown option '-rings'*} -rings 1
 } -result {1 1 {CARQUAD PARAMETER}}
 
-# Drawing, in Magic
+# Drawing in Magic
 set check_boxes {
-    # Paint under every returned box, in the flattened cell
-    # The generator paints a unit's TopMetal1 as mimcapcontact (MIM contact, metal6 on top)
-    proc has {layer b} {
-        lassign $b x1 y1 x2 y2
+    # Paint under every returned box
+    proc has {layer area} {
+        lassign $area x1 y1 x2 y2
         select clear
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         select area
         set types [lindex [what -list] 0]
+        # A unit's TopMetal1 is mimcapcontact
         set wanted [expr {$layer eq "metal6" ? {metal6 mimcapcontact} : {metal5}}]
         foreach type $wanted {
             if {$type in $types} {return 1}
@@ -99,20 +101,20 @@ set check_boxes {
     flatten tflat
     load tflat
     set missing {}
-    if {![has metal5 [dict get $r tie box]]} {lappend missing tie}
-    foreach u [dict get $r units] {
-        if {![has metal6 [dict get $u top]]} {lappend missing [dict get $u instance]/top}
-        if {![has metal5 [dict get $u bottom]]} {lappend missing [dict get $u instance]/bottom}
+    if {![has metal5 [dict get $drawn tie box]]} {lappend missing tie}
+    foreach unit [dict get $drawn units] {
+        if {![has metal6 [dict get $unit top]]} {lappend missing [dict get $unit instance]/top}
+        if {![has metal5 [dict get $unit bottom]]} {lappend missing [dict get $unit instance]/bottom}
     }
     report missing $missing
 }
 test cap-magic-draws {a valid call draws 4 units in a ring of 12 dummies, with metal at every box returned} -constraints magic -body {
     set out [magic_run::run [string cat {
-        set r [carquad::cap_array -size 4.9 -grid {{A B} {B A}} -space 0.6 -ring 1 -origin {5 5}]
-        report units [llength [dict get $r units]]
-        report labels [lmap u [dict get $r units] {dict get $u label}]
-        report bbox [dict get $r bbox]
-        report tie [dict get $r tie layer]
+        set drawn [carquad::cap_array -size 4.9 -grid {{A B} {B A}} -space 0.6 -ring 1 -origin {5 5}]
+        report units [llength [dict get $drawn units]]
+        report labels [lmap unit [dict get $drawn units] {dict get $unit label}]
+        report bbox [dict get $drawn bbox]
+        report tie [dict get $drawn tie layer]
         save_cell
     } $check_boxes]]
     list [dict get $out units] [dict get $out labels] [magic_run::uses [dict get $out dir]] \
@@ -121,16 +123,16 @@ test cap-magic-draws {a valid call draws 4 units in a ring of 12 dummies, with m
 
 test cap-magic-ring2 {two rings around a row of 4 draw 4 + 36 units and a bbox that is the cell's} -constraints magic -body {
     set out [magic_run::run [string cat {
-        set r [carquad::cap_array -size 2 -grid {{A B B A}} -space 0.6 -ring 2 -origin {0 0}]
-        report units [llength [dict get $r units]]
-        report bbox [dict get $r bbox]
+        set drawn [carquad::cap_array -size 2 -grid {{A B B A}} -space 0.6 -ring 2 -origin {0 0}]
+        report units [llength [dict get $drawn units]]
+        report bbox [dict get $drawn bbox]
         select top cell
         report cellbox [box values]
         save_cell
     } $check_boxes]]
     set same 1
-    foreach a [dict get $out bbox] b [dict get $out cellbox] {
-        if {abs($a - $b) > 0.003} {set same 0}
+    foreach returned [dict get $out bbox] measured [dict get $out cellbox] {
+        if {abs($returned - $measured) > 0.003} {set same 0}
     }
     list [dict get $out units] [magic_run::uses [dict get $out dir]] [dict get $out missing] $same
 } -result {4 40 {} 1}

@@ -1,4 +1,4 @@
-# carquad::res_array: parameter checks (tclsh) and drawing (Magic)
+# Tests of carquad::res_array in tclsh and in Magic
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -7,7 +7,7 @@ package require carquad
 source [file join $root tests cases magic_run.tcl]
 testConstraint magic [magic_run::available]
 
-# Returns {1 message errorcode} for a call that fails, {0 result {}} otherwise
+# Status, message and errorcode of a call
 proc call {args} {
     set status [catch {carquad::res_array {*}$args} message options]
     set code [expr {$status ? [dict get $options -errorcode] : {}}]
@@ -47,7 +47,7 @@ test res-order-not-centred {an order that is not common-centroid fails} -body {
 test res-order-empty {an empty order fails} -body {
     call -order {}
 } -match glob -result {1 {carquad: res_array -order must be a non-empty list*} *}
-test res-order-centred-ok {ABBA, ABA and AABBAA... pass the centroid check} -body {
+test res-order-centred-ok {common-centroid orders pass the checks} -body {
     foreach order {{A B B A} {A B A} {A B B A B A A B} {A}} {
         carquad::res::check [list -order $order]
     }
@@ -74,7 +74,7 @@ test res-order-garbled {an unbalanced list as order fails} -body {
     lassign [call -order "A \{B"] status message
     list $status [string match {carquad: res_array -order must be a non-empty list*} $message]
 } -result {1 1}
-test res-label-garbled {a label with a space-free but odd name fails} -body {
+test res-label-garbled {a label that is not a name fails} -body {
     call -order {A B-1 B-1 A}
 } -match glob -result {1 {carquad: res_array -order label must be a name*} *}
 test res-origin-garbled {a one-number origin fails} -body {
@@ -87,30 +87,30 @@ test res-odd-arguments {an option without a value fails} -body {
     call -w
 } -match glob -result {1 {carquad: res_array: options come in pairs*} *}
 
-# Drawing, in Magic
+# Drawing in Magic
 test res-magic-draws {a valid call draws 4 strips and 2 dummies, with metal1 at every box returned} -constraints magic -body {
     set out [magic_run::run {
-        set r [carquad::res_array -w 4 -l 20 -order {A B B A} -dummies 1 -origin {10 20}]
-        report strips [llength [dict get $r strips]]
-        report labels [lmap s [dict get $r strips] {dict get $s label}]
-        report bbox [dict get $r bbox]
+        set drawn [carquad::res_array -w 4 -l 20 -order {A B B A} -dummies 1 -origin {10 20}]
+        report strips [llength [dict get $drawn strips]]
+        report labels [lmap strip [dict get $drawn strips] {dict get $strip label}]
+        report bbox [dict get $drawn bbox]
         select top cell
         report cellbox [box values]
         save_cell
-        # Metal1 under every returned box, in the flattened cell
+        # Metal1 under every returned box
         flatten tflat
         load tflat
         set missing {}
-        set boxes [list tie [dict get $r tie]]
-        foreach s [dict get $r strips] {
-            lappend boxes [dict get $s instance]/top [dict get $s top] [dict get $s instance]/bottom [dict get $s bottom]
+        set boxes [list tie [dict get $drawn tie]]
+        foreach strip [dict get $drawn strips] {
+            lappend boxes [dict get $strip instance]/top [dict get $strip top] [dict get $strip instance]/bottom [dict get $strip bottom]
         }
-        foreach {what b} $boxes {
-            lassign $b x1 y1 x2 y2
+        foreach {where area} $boxes {
+            lassign $area x1 y1 x2 y2
             select clear
             box values ${x1}um ${y1}um ${x2}um ${y2}um
             select area metal1
-            if {[lsearch [lindex [what -list] 0] metal1] < 0} {lappend missing $what}
+            if {[lsearch [lindex [what -list] 0] metal1] < 0} {lappend missing $where}
         }
         report missing $missing
     }]
@@ -120,15 +120,15 @@ test res-magic-draws {a valid call draws 4 strips and 2 dummies, with metal1 at 
 
 test res-magic-bbox {the returned bbox is the cell's bounding box} -constraints magic -body {
     set out [magic_run::run {
-        set r [carquad::res_array -w 2 -l 10 -order {A B A} -dummies 2 -origin {0 0}]
+        set drawn [carquad::res_array -w 2 -l 10 -order {A B A} -dummies 2 -origin {0 0}]
         select top cell
-        report bbox [dict get $r bbox]
+        report bbox [dict get $drawn bbox]
         report cellbox [box values]
         save_cell
     }]
     set same 1
-    foreach a [dict get $out bbox] b [dict get $out cellbox] {
-        if {abs($a - $b) > 0.003} {set same 0}
+    foreach returned [dict get $out bbox] measured [dict get $out cellbox] {
+        if {abs($returned - $measured) > 0.003} {set same 0}
     }
     list $same [magic_run::uses [dict get $out dir]]
 } -result {1 7}

@@ -1,3 +1,4 @@
+# Tests of the quadgen sizing script
 package require tcltest
 namespace import ::tcltest::*
 
@@ -18,7 +19,7 @@ proc case {name} {
     return [file join $::cases sizing_$name.json]
 }
 
-# Exit code and output of the script run as a command
+# Script run as a command
 proc run_sizing {args} {
     set code 0
     if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]} {
@@ -35,7 +36,7 @@ proc near {value expected {tolerance 0.005}} {
     return [expr {abs($value / $expected - 1.0) <= $tolerance}]
 }
 
-# Sizing against the kit's models and the trial simulations
+# Kit models and trial simulations
 
 test sizing-1.1 {one strip matches the trial simulation} {
     near [sizing::strip_ohm typ 27] $::sizing::trial_strip_ohm

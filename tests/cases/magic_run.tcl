@@ -1,7 +1,5 @@
-# Helper for the tests that need Magic: runs a script body in Magic (IHP SG13G2) in a temp
-# folder, with carquad loaded and a fresh cell "t" open for editing, and returns what it printed
-# on lines starting "OUT ". The body may call `report NAME VALUE` and `save_cell`, which writes
-# t.mag so that `uses` and `layers` can read it.
+# Runs script bodies in Magic for the carquad tests. Each body runs in a temp folder of its own,
+# with carquad loaded and an empty cell t open, and the values it reports come back as a dict.
 
 namespace eval magic_run {
     variable count 0
@@ -20,10 +18,12 @@ proc magic_run::run {body} {
     variable rc
     variable base
     if {![info exists base]} {
-        set top [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-        set base [file join $top carquad-tests-[pid]]
+        set temp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+        set base [file join $temp carquad-tests-[pid]]
         file mkdir $base
     }
+
+    # Script
     set dir [file join $base run[incr ::magic_run::count]]
     file mkdir $dir
     set script [file join $dir run.tcl]
@@ -42,6 +42,8 @@ proc magic_run::run {body} {
         quit -noprompt
     }]
     close $channel
+
+    # Magic run and reported values
     set here [pwd]
     cd $dir
     set status [catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} output]
@@ -56,7 +58,7 @@ proc magic_run::run {body} {
     return $result
 }
 
-# Removes the temp folders of this process's runs
+# Temp folders cleanup
 proc magic_run::cleanup {} {
     variable base
     if {[info exists base]} {
@@ -65,7 +67,7 @@ proc magic_run::cleanup {} {
     }
 }
 
-# Instances and paint layers in the t.mag saved by save_cell
+# Instances in the saved t.mag
 proc magic_run::uses {dir} {
     set channel [open [file join $dir t.mag]]
     set text [read $channel]
@@ -73,6 +75,7 @@ proc magic_run::uses {dir} {
     return [regexp -all -line {^use } $text]
 }
 
+# Paint layers in the saved t.mag
 proc magic_run::layers {dir} {
     set channel [open [file join $dir t.mag]]
     set text [read $channel]

@@ -4,8 +4,10 @@
 
 ## Rules for blocks not built yet
 
-The second review of the plan found three cases that the blocks and benches must meet when they are built (S1 to S3 in the design review table). Each rule below stands until its block exists and a run shows the case handled.
+Cases S1 to S3 of "Design review findings" set rules for blocks and benches that are not built yet. Each rule stands until its block exists and a run shows that it handles the case.
 
-- **Output buffer.** Each sink's gate is driven, AC coupled, from a small resistor in its own follower's collector, so that the sink current rises as the follower current falls, and the minimum follower current is checked at slow_hot. Driving the sink from the opposite output phase peaks a quarter cycle late and makes the follower cut off sooner, and any other fix must meet that case.
-- **The `dc` bench.** Besides the plain operating point, it solves the operating point with `vint` forced to each clamp, because the load drop and so the follower VCE follow the control, and it prints the largest VCE of all the solutions as `vce_max_v`.
-- **Corner crossings.** At the slow and cold crossing (ss, wcs, -40 C, 2.375 V) we run `lo` and `startup` on `quadgen`, judged by the locked limits, as well as each sub-block's shortest bench, so that a reference that fails to start or a loop that cannot correct there shows up as a failed row.
+The output buffer drives each sink's gate, AC coupled, from a small resistor in its own follower's collector, so that the sink current rises as the follower current falls, and the minimum follower current is checked at slow_hot. Driving the sink from the opposite output phase peaks a quarter cycle late and makes the follower cut off sooner, and any other fix must meet that case.
+
+Besides the plain operating point, the `dc` bench solves the operating point with `vint` forced to each clamp, because the load drop and so the follower VCE follow the control. It prints the largest VCE of all the solutions as `vce_max_v`.
+
+At the slow and cold corner crossing (ss, wcs, -40 C, 2.375 V) we run `lo` and `startup` on `quadgen`, judged by the locked limits, as well as each sub-block's shortest bench. A reference that fails to start there, or a loop that cannot correct there, then shows up as a failed row.
