@@ -5,7 +5,6 @@ set size 8
 # Channels for one TopMetal1 wire, TM1.a and TM1.b
 set space 3.4
 set capacitors [carquad::cap_array -size $size -grid {{A B} {B A}} -space $space -ring 1 -origin {0 0} -prefix c]
-set pitch [dict get $capacitors pitch]
 foreach item [dict get $capacitors units] {
     set unit([dict get $item row],[dict get $item col]) $item
 }

@@ -46,6 +46,12 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     incr skipped $skip
 }
 
+# Nothing may be skipped: a skipped case counts as failed
+if {$skipped} {
+    lappend failures "$skipped skipped"
+    incr failed $skipped
+}
+
 set unlisted {}
 foreach test $failures {
     if {$test in $misses} {

@@ -5,7 +5,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root carquad]
 package require carquad
 source [file join $root tests cases magic_run.tcl]
-testConstraint magic [magic_run::available]
 
 # Status, message and errorcode of a call
 proc call {args} {
@@ -108,7 +107,7 @@ set check_boxes {
     }
     report missing $missing
 }
-test cap-magic-draws {a valid call draws 4 units in a ring of 12 dummies, with metal at every box returned} -constraints magic -body {
+test cap-magic-draws {a valid call draws 4 units in a ring of 12 dummies, with metal at every box returned} -body {
     set out [magic_run::run [string cat {
         set drawn [carquad::cap_array -size 4.9 -grid {{A B} {B A}} -space 0.6 -ring 1 -origin {5 5}]
         report units [llength [dict get $drawn units]]
@@ -121,7 +120,7 @@ test cap-magic-draws {a valid call draws 4 units in a ring of 12 dummies, with m
         [dict get $out missing] [dict get $out tie] [lrange [dict get $out bbox] 0 1]
 } -result {4 {A B B A} 16 {} metal5 {5 5}}
 
-test cap-magic-ring2 {two rings around a row of 4 draw 4 + 36 units and a bbox that is the cell's} -constraints magic -body {
+test cap-magic-ring2 {two rings around a row of 4 draw 4 + 36 units and a bbox that is the cell's} -body {
     set out [magic_run::run [string cat {
         set drawn [carquad::cap_array -size 2 -grid {{A B B A}} -space 0.6 -ring 2 -origin {0 0}]
         report units [llength [dict get $drawn units]]
@@ -137,7 +136,7 @@ test cap-magic-ring2 {two rings around a row of 4 draw 4 + 36 units and a bbox t
     list [dict get $out units] [magic_run::uses [dict get $out dir]] [dict get $out missing] $same
 } -result {4 40 {} 1}
 
-test cap-magic-fail-draws-nothing {a failing call leaves the cell empty} -constraints magic -body {
+test cap-magic-fail-draws-nothing {a failing call leaves the cell empty} -body {
     set out [magic_run::run {
         foreach bad {{-size 1.995} {-space 0.595} {-ring 0} {-grid {{A B} {B}}} {-size 4.9x}} {
             catch {carquad::cap_array {*}$bad}
@@ -148,7 +147,7 @@ test cap-magic-fail-draws-nothing {a failing call leaves the cell empty} -constr
     list [magic_run::uses $dir] [magic_run::layers $dir]
 } -result {0 {}}
 
-test cap-magic-name-clash {a second call with the same prefix fails and adds nothing} -constraints magic -body {
+test cap-magic-name-clash {a second call with the same prefix fails and adds nothing} -body {
     set out [magic_run::run {
         carquad::cap_array -origin {0 0}
         save_cell

@@ -5,7 +5,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root carquad]
 package require carquad
 source [file join $root tests cases magic_run.tcl]
-testConstraint magic [magic_run::available]
 
 # Status, message and errorcode of a call
 proc call {args} {
@@ -88,7 +87,7 @@ test res-odd-arguments {an option without a value fails} -body {
 } -match glob -result {1 {carquad: res_array: options come in pairs*} *}
 
 # Drawing in Magic
-test res-magic-draws {a valid call draws 4 strips and 2 dummies, with metal1 at every box returned} -constraints magic -body {
+test res-magic-draws {a valid call draws 4 strips and 2 dummies, with metal1 at every box returned} -body {
     set out [magic_run::run {
         set drawn [carquad::res_array -w 4 -l 20 -order {A B B A} -dummies 1 -origin {10 20}]
         report strips [llength [dict get $drawn strips]]
@@ -118,7 +117,7 @@ test res-magic-draws {a valid call draws 4 strips and 2 dummies, with metal1 at 
         [dict get $out missing] [lrange [dict get $out bbox] 0 1]
 } -result {4 {A B B A} 6 {} {10 20}}
 
-test res-magic-bbox {the returned bbox is the cell's bounding box} -constraints magic -body {
+test res-magic-bbox {the returned bbox is the cell's bounding box} -body {
     set out [magic_run::run {
         set drawn [carquad::res_array -w 2 -l 10 -order {A B A} -dummies 2 -origin {0 0}]
         select top cell
@@ -133,7 +132,7 @@ test res-magic-bbox {the returned bbox is the cell's bounding box} -constraints 
     list $same [magic_run::uses [dict get $out dir]]
 } -result {1 7}
 
-test res-magic-fail-draws-nothing {a failing call leaves the cell empty} -constraints magic -body {
+test res-magic-fail-draws-nothing {a failing call leaves the cell empty} -body {
     set out [magic_run::run {
         foreach bad {{-w 0.495} {-order {A B A B}} {-dummies 0} {-l 4x}} {
             catch {carquad::res_array {*}$bad}
@@ -144,7 +143,7 @@ test res-magic-fail-draws-nothing {a failing call leaves the cell empty} -constr
     list [magic_run::uses $dir] [magic_run::layers $dir]
 } -result {0 {}}
 
-test res-magic-name-clash {a second call with the same prefix fails and adds nothing} -constraints magic -body {
+test res-magic-name-clash {a second call with the same prefix fails and adds nothing} -body {
     set out [magic_run::run {
         carquad::res_array -origin {0 0}
         save_cell

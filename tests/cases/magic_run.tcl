@@ -8,11 +8,6 @@ namespace eval magic_run {
         ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 }
 
-proc magic_run::available {} {
-    variable rc
-    return [expr {[auto_execok magic] ne "" && [file exists $rc]}]
-}
-
 proc magic_run::run {body} {
     variable root
     variable rc
@@ -49,6 +44,9 @@ proc magic_run::run {body} {
     set status [catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} output]
     cd $here
     set result [dict create]
+    if {$status} {
+        dict set result magic_error $output
+    }
     foreach line [split $output \n] {
         if {[string match "OUT *" $line] && [llength $line] == 3} {
             dict set result [lindex $line 1] [lindex $line 2]
