@@ -28,7 +28,7 @@ namespace eval sizing {
     variable cap_tc2 2e-9
 
     # RC-CR arms
-    variable strips_in_series 2
+    variable strips_in_parallel 2
     variable units_in_parallel 2
     variable target_ghz 2.0
     variable grid 0.005
@@ -78,8 +78,8 @@ proc sizing::unit_ff {side cap temp} {
 }
 
 proc sizing::arm_ohm {res temp} {
-    variable strips_in_series
-    return [expr {$strips_in_series * [strip_ohm $res $temp]}]
+    variable strips_in_parallel
+    return [expr {[strip_ohm $res $temp] / $strips_in_parallel}]
 }
 
 proc sizing::arm_ff {side cap temp} {
@@ -316,7 +316,7 @@ proc sizing::print_sizing {side} {
     variable target_ghz
     variable strip_width
     variable strip_length
-    variable strips_in_series
+    variable strips_in_parallel
     variable units_in_parallel
     variable trial_strip_ohm
     variable trial_unit
@@ -324,7 +324,7 @@ proc sizing::print_sizing {side} {
     set nominal [format %g $nominal_temp]
     puts "RC-CR network for f0 = $target_ghz GHz at typical, $nominal C"
     puts [format "  rppd strip %g x %g um        %8.1f ohm" $strip_width $strip_length [strip_ohm typ $nominal]]
-    puts [format "  arm R, %d strips in series    %8.1f ohm" $strips_in_series [arm_ohm typ $nominal]]
+    puts [format "  arm R, %d strips in parallel  %8.1f ohm" $strips_in_parallel [arm_ohm typ $nominal]]
     puts [format "  cap_cmim unit %.3f x %.3f um %6.2f fF" $side $side [unit_ff $side typ $nominal]]
     puts [format "  arm C, %d units in parallel   %8.2f fF" $units_in_parallel [arm_ff $side typ $nominal]]
     puts [format "  f0                           %8.4f GHz" [f0_ghz $side typ typ $nominal]]

@@ -46,8 +46,8 @@ test sizing-1.2 {one 5 x 5 unit matches the trial simulation} {
     near [sizing::unit_ff 5.0 typ 27] 38.3
 } 1
 
-test sizing-1.3 {the unit is about 4.9 um and on the 5 nm grid} {
-    list [expr {$side > 4.8 && $side < 5.0}] [expr {abs($side / 0.005 - round($side / 0.005)) < 1e-6}]
+test sizing-1.3 {the unit is about 9.9 um and on the 5 nm grid} {
+    list [expr {$side > 9.8 && $side < 10.0}] [expr {abs($side / 0.005 - round($side / 0.005)) < 1e-6}]
 } {1 1}
 
 test sizing-1.4 {f0 at typical lies within one grid step of 2 GHz} {
@@ -192,7 +192,7 @@ test sizing-4.3 {every corner of a table of values is compared} {
 
 test sizing-5.1 {a matching report passes} {
     lassign [run_sizing [case match]] code output
-    list $code [regexp {sizing: PASS} $output] [regexp {\n  tt\s+typ\s+typ\s+27\s+2\.001\s+1\.930\s+0\.964} $output]
+    list $code [regexp {sizing: PASS} $output] [regexp {\n  tt\s+typ\s+typ\s+27\s+2\.000\s+1\.930\s+0\.965} $output]
 } {0 1 1}
 
 test sizing-5.2 {just past the factor of 2 fails, just inside passes} {
@@ -226,7 +226,7 @@ test sizing-5.4 {the table of values beside the report is used} -setup {
 } -body {
     write_table $table 2.38
     lassign [run_sizing [file join $folder report.json]] good output
-    set shown [regexp {\n  fast_cold\s+bcs\s+bcs\s+-40\s+2\.474\s+2\.380} $output]
+    set shown [regexp {\n  fast_cold\s+bcs\s+bcs\s+-40\s+2\.476\s+2\.380} $output]
     write_table $table [expr {2.01 * [sizing::f0_ghz $side bcs bcs -40]}]
     lassign [run_sizing [file join $folder report.json]] bad
     list $good $shown $bad

@@ -2,6 +2,74 @@
 
 `quadgen` turns a differential LO anywhere from 1 GHz to 3 GHz into I and Q outputs 90 degrees apart, from a 2.5 V supply and about 6 mA. The LO is AC coupled onto an RC-CR network, whose two arms are in quadrature at every frequency but equal in amplitude only at f0, which we centre at 2 GHz. Over the band, and with the rppd and cap_cmim corners and temperature moving f0 by roughly 20 percent either way, the bare network can be up to about 8 dB out of balance. Each arm therefore drives a current-steering VGA, and an amplitude loop (matched detectors, a comparator and an integrator) steers the two gains in opposite directions until I and Q are equal. The loop corrects amplitude only, so the phase accuracy rests on the network and on keeping everything after it identical in the I and Q paths, from the VGA input load to the mirrored layout. Emitter followers drive the 0.5 pF pin loads, and every figure is signed off after extraction over six corners and a 40-sample Monte Carlo.
 
+## RC-CR network (`rccr`)
+
+The `rccr` cell contains the LO input coupling and the RC-CR network for both polarities. Each LO pin drives a node X through a coupling capacitor Cc, and a bias resistor Rb holds X at VB. From X a low-pass arm (series R to the I output, shunt C to VB) and a high-pass arm (series C to the Q output, shunt R to VB) give I and Q. When both outputs see the same load, the two arms share one denominator, so Q/I = j omega R C and Q leads I by exactly 90 degrees at every frequency. Phase error comes only from mismatch and from layout asymmetry.
+
+### Values
+
+The hand sizing (`sizing/quadgen_sizing.tcl`) computes the values from the rppd sheet and head resistance and the cap_cmim area and edge capacitance. For f0 = 2.0 GHz it asks for a 9.895 um unit. We draw 9.8 um, because extraction adds about 2 percent of wiring capacitance to the arm caps.
+
+| Element | Drawn as | Value at tt |
+|---|---|---|
+| Arm R (four arms) | two rppd strips, 4 x 8 um, in parallel | 268 ohm |
+| Arm C (four arms) | two cap_cmim units, 9.8 x 9.8 um, in parallel | 291 fF |
+| Cc (each side) | two cap_cmim units, 25.8 x 25.8 um, in parallel, bottom plates on LOP/LON | 2.0 pF |
+| Rb (each side) | two rppd strips, 1 x 9.5 um, in series | 5.05 kOhm |
+
+The first sizing had two strips in series for each arm R. The kit's rppd model lumps a strip's substrate capacitance at its two heads, so two strips in series have a node in the middle with about 4 fF to ground. On the schematic this made Q lead by an extra 0.38 degrees per GHz, which is 1.14 degrees at 3 GHz and more than twice the 0.5 degree row. With the strips in parallel there is no inner node, and the schematic error falls to 0.03 degrees. We kept the 4 x 8 um strip for its matching, so the arm R is 268 ohm and the arm C four times larger. The lower impedance has a second benefit: a given parasitic asymmetry now costs four times less phase.
+
+Cc and Rb only have to stay out of the way. The network's input impedance per side is about 300 ohm at 1 GHz, and 2 pF adds 80 ohm of reactance there. A larger Cc would gain about 0.8 dB at 1 GHz for twice the area. Rb is 17 times the network impedance, and Rb with Cc puts the high-pass corner at 16 MHz. Neither of them changes the phase, because the ratio Q/I does not depend on how X is driven.
+
+### Layout
+
+The arm caps are the nodes of the network. Each shunt cap's bottom plate is an I output and its top plate is VB. Each series cap's top plate is X and its bottom plate is a Q output. Every strip lands directly on the plates through via arrays. The vias and wires then only add to the arm R, by the same amount for the series and shunt strips, while the cap currents see almost no resistance. This matters because 1 ohm in series with an arm cap costs 0.3 degrees at 3 GHz, and Magic's extraction rules count up to 20 ohm for each Via1 to Via4 cut. An earlier layout that fed the plates through single vias gave 0.06 degrees with capacitance-only extraction, but 2.1 to 3.5 degrees with `parasitics = "rc"`. The cell is therefore signed off with `parasitics = "rc"`.
+
+From the bottom, the cell contains the coupling caps, the Q trunks, the series caps (row F H H F with a dummy ring), the strips (A B C D D C B A with one dummy at each end), the shunt caps (row E G G E with a dummy ring) and the I trunks. The I side is drawn as the mirror image of the Q side about the strips' centre line, apart from the arrays' tie rails. Each output has one Metal3 trunk between VSS shields, the same tap, the same length and the same crossings. I pins are on the left edge and Q pins on the right edge. The strips are common-centroid, and each cap row is centred on the same axis. The shunt and series rows are 56 um apart (centre to centre), so they are not common-centroid with each other. The substrate tap runs along the resistor tie rails.
+
+### Ports
+
+| Pin | Layer | Position (um) | Description |
+|---|---|---|---|
+| LOP, LON | Metal5 | bottom edge, x = 28.2 and 83.8 | LO input (Cc bottom plates) |
+| VB | TopMetal2 | x = 34, y = 116.9 | Bias of X and of the VGA inputs, and the network's AC ground |
+| IP, IN | Metal3 | left edge, y = 135.67 and 137.67 | In-phase outputs |
+| QP, QN | Metal3 | right edge, y = 34.7 and 32.7 | Quadrature outputs, Q leads I |
+| VSS | Metal1 | x = 17.9, y = 80.25 | Substrate, dummies and shields |
+
+The cell is 112 x 138.9 um (15,553 um2). The coupling caps take about a third of that area.
+
+### Bench
+
+`xschem/benches/rccr_tb.sch` drives LOP and LON with 0.4 Vppd from 50 ohm on each side. It holds VB at 1.0 V with an ideal source and loads every output with 50 fF, which stands for the VGA input pair's base capacitance plus its wiring. Equal loads do not change the phase, only the loss. An AC sweep prints `rccr_f0_ghz`, where |IP - IN| equals |QP - QN|. At 1, 2 and 3 GHz the bench takes the phase of (QP - QN)/(IP - IN), wraps its distance from +90 degrees into 0 to 180 degrees, and prints the worst value as `rccr_phase_error_deg`. Swapping I and Q or one output pair reads 180 degrees, and a missing 90 degrees reads 90 degrees. One run costs about 0.25 s of ngspice CPU time.
+
+### Results
+
+All results are from `signoff run signoff/quadgen.toml` on the extracted netlist (RC). The run took 13.5 s of wall time.
+
+| Corner | f0 (GHz) | Phase error (deg) |
+|---|---|---|
+| tt | 2.003 | 0.049 |
+| slow_hot | 1.636 | 0.054 |
+| fast_cold | 2.474 | 0.045 |
+| rc_high_fast | 1.664 | 0.052 |
+| fast_hot_low | 2.415 | 0.048 |
+| rc_low_slow | 2.456 | 0.046 |
+
+| Row | Limit | Result |
+|---|---|---|
+| rccr_phase_error | 0.5 deg | 0.054 deg (slow_hot), met |
+| rccr_phase_error_mc | 0.5 deg, 40 samples | 0.134 deg worst (mean 0.068, sd 0.034), met |
+| rccr_f0 | stretch | 1.64 to 2.47 GHz |
+| drc, lvs, pex | | pass (24 devices, 8 ports; 391 fF and 248 resistors of wiring) |
+| faults cmim_spacing, halved_rc_resistor | | caught by drc (MIM.b) and by rccr_phase_error (10.6 deg) |
+
+The differential output at tt is 4.3 dB (I) and 10.4 dB (Q) below the 0.2 V open-circuit drive at 1 GHz. It is 7.2 dB below at 2 GHz for both, and 9.7 dB (I) and 6.2 dB (Q) below at 3 GHz. About 46 fF of wiring on each output node adds to the 50 fF load.
+
+Two effects are not visible to these checks. The kit's model lumps each strip's substrate capacitance at its heads. Along a real strip the capacitance is distributed, which makes the arm resistor look like R (1 + j omega R c / 6), with c its total capacitance to the substrate. Both arm resistors get the same factor, so Q leads by omega R c / 6 more than the extracted netlist shows. With two 4 x 8 um strips per arm (268 ohm, c about 7.6 fF) that is 0.37 degrees at 3 GHz. The study deck `sizing/strip_distributed.sp` compares a 20-segment ladder with the lumped heads and prints 0.122, 0.244 and 0.366 degrees at 1, 2 and 3 GHz, the same as the formula. Added to the extracted 0.054 degrees it leaves the network inside its 0.5 degree budget, but with little margin. Narrower, shorter strips of the same resistance would shrink c at the cost of matching. In addition, the equal parasitics hold only up to the pins. The I pins are about 100 um above the Q pins, so the block must route from them to the two VGAs with equal lengths and layers.
+
+The hand sizing prints its predicted f0 next to the extracted one for every corner. On the sign-off run above they agree within 0.3 percent (tt 2.000 against 2.003 GHz, slow_hot 1.631 against 1.636 GHz, fast_cold 2.476 against 2.474 GHz).
+
 ## Rules for blocks not built yet
 
 Cases S1 to S3 of "Design review findings" set rules for blocks and benches that are not built yet. Each rule stands until its block exists and a run shows that it handles the case.
