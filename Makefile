@@ -37,13 +37,13 @@ build/xschem/%.spice: xschem/%.sch xschemrc $(wildcard xschem/*.sym)
 	@test -s $@
 
 # Bench decks
-build/benches/%.spice: xschem/benches/%.sch xschemrc $(wildcard xschem/*.sym)
+build/benches/%.spice: xschem/benches/%.sch xschemrc $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p build/benches $(HOME)/.xschem
 	$(XSCHEM) -o build/benches -N $*.spice $< >build/benches/$*.log 2>&1 \
 	  || { cat build/benches/$*.log; exit 1; }
 	@test -s $@
 
-tests:
+tests: build/benches/rccr_tb.spice
 	tclsh tests/all.tcl
 
 # Each sign-off run must end in PASS or OPEN

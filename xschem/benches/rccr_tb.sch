@@ -62,9 +62,13 @@ ac dec 400 0.2e9 20e9
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let balance = mag(vq) / mag(vi)
-meas ac fbal when balance = 1
-let rccr_f0_ghz = fbal / 1e9
-print rccr_f0_ghz
+if vecmin(balance) < 1 and vecmax(balance) > 1
+  meas ac fbal when balance = 1
+  let rccr_f0_ghz = fbal / 1e9
+  print rccr_f0_ghz
+else
+  echo no balance between 0.2 GHz and 20 GHz
+end
 rusage all
 .endc
 "}
