@@ -37,7 +37,7 @@ proc carquad::cap::check {arguments} {
         }
         set columns $length
         foreach label $row {
-            carquad::word "cap_array -grid label" $label
+            carquad::label "cap_array -grid label" $label
         }
     }
 

@@ -102,6 +102,15 @@ proc carquad::word {name value} {
     return $value
 }
 
+# Label of a matched element; dummy names the dummies' instances
+proc carquad::label {name value} {
+    carquad::word $name $value
+    if {$value eq "dummy"} {
+        carquad::fail "$name 'dummy' is kept for the dummies"
+    }
+    return $value
+}
+
 # Dimension on the grid
 proc carquad::length {name value minimum rule} {
     carquad::number $name $value

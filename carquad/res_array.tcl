@@ -34,7 +34,7 @@ proc carquad::res::check {arguments} {
         carquad::fail "res_array -order must be a non-empty list of labels, not '$order'"
     }
     foreach label $order {
-        carquad::word "res_array -order label" $label
+        carquad::label "res_array -order label" $label
     }
     if {![carquad::centred $order]} {
         carquad::fail "res_array -order {$order} is not common-centroid: each label's mean position must be the centre"
@@ -88,7 +88,7 @@ proc carquad::res::draw {options} {
     }
     set index 0
     foreach label $order {
-        lappend all [list $prefix$label$index $label $index]
+        lappend all [list ${prefix}${label}_$index $label $index]
         incr index
     }
     for {set dummy $dummies} {$dummy < 2 * $dummies} {incr dummy} {

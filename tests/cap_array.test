@@ -74,6 +74,9 @@ test cap-ring-garbled {'1x' as ring fails} -body {
 test cap-grid-garbled {an unbalanced grid fails} -body {
     fails_with {carquad: cap_array -grid*} -grid "{A B} \{B"
 } -result {1 1 {CARQUAD PARAMETER}}
+test cap-label-dummy {the label dummy is kept for the dummies} -body {
+    fails_with {carquad: cap_array -grid label 'dummy' is kept for the dummies} -grid {{dummy B} {B dummy}}
+} -result {1 1 {CARQUAD PARAMETER}}
 test cap-prefix-garbled {a prefix that is no name fails} -body {
     fails_with {carquad: cap_array -prefix must be a name*} -prefix {1c}
 } -result {1 1 {CARQUAD PARAMETER}}

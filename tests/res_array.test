@@ -76,6 +76,9 @@ test res-order-garbled {an unbalanced list as order fails} -body {
 test res-label-garbled {a label that is not a name fails} -body {
     call -order {A B-1 B-1 A}
 } -match glob -result {1 {carquad: res_array -order label must be a name*} *}
+test res-label-dummy {the label dummy is kept for the dummies} -body {
+    call -order {dummy B B dummy}
+} -result {1 {carquad: res_array -order label 'dummy' is kept for the dummies} {CARQUAD PARAMETER}}
 test res-origin-garbled {a one-number origin fails} -body {
     call -origin 5
 } -result {1 {carquad: res_array -origin must be a point {x y}, not '5'} {CARQUAD PARAMETER}}

@@ -44,7 +44,7 @@ strips merge in the GDS that Magic writes. With the default options and a space 
 KLayout deck for the front-end rules and its maximal deck report no errors. At a space of 0.18 the
 maximal deck reports five EXTB.b errors.
 
-The matched strips are named `${prefix}${label}${index}`, for example `rA0 rB1 rB2 rA3`. The
+The matched strips are named `${prefix}${label}_${index}`, for example `rA_0 rB_1 rB_2 rA_3`. The
 dummies are named `${prefix}dummy${k}`, with k counting from 0 left to right.
 
 The procedure returns a dict.
