@@ -1,6 +1,6 @@
 # Test cell with two matched rppd resistors, each two strips in series
 
-set resistors [carquad::res_array -w 4 -l 20 -order {A B B A} -dummies 1 -space 0.48 -origin {0 0} -prefix r]
+set resistors [carquad::res_array -w 4 -l 30 -order {A B B A} -dummies 1 -space 0.48 -origin {0 0} -prefix r]
 lassign [dict get $resistors tie] tx1 ty1 tx2 ty2
 lassign [dict get $resistors bbox] bx1 by1 bx2 by2
 

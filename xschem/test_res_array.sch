@@ -8,7 +8,7 @@ E {}
 T {Resistors A (A1-A2) and B (B1-B2): two 4 x 20 um rppd strips each, in series; dummies are shorted to VSS in the layout} -200 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RA1
 w=4e-6
-l=20e-6
+l=30e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 0 -230 0 0 {name=lRA1p sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=lRA1m sig_type=std_logic lab=na}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RA2
 w=4e-6
-l=20e-6
+l=30e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 0 -130 0 0 {name=lRA2p sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=lRA2m sig_type=std_logic lab=A2}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RB1
 w=4e-6
-l=20e-6
+l=30e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 200 -230 0 0 {name=lRB1p sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=lRB1m sig_type=std_logic lab=nb}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RB2
 w=4e-6
-l=20e-6
+l=30e-6
 model=rppd
 body=VSS
 spiceprefix=X

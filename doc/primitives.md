@@ -117,7 +117,7 @@ The test cell test_cap_array is a worked example, with tops on TopMetal1, bottom
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `test_res_array` | A and B, each two 4 x 20 um strips in series, order A B B A, one dummy each end, ptap | A1 A2 B1 B2 VSS |
+| `test_res_array` | A and B, each two 4 x 30 um strips in series, order A B B A, one dummy each end, ptap | A1 A2 B1 B2 VSS |
 | `test_cap_array` | A and B, each two 8 x 8 um units, grid {{A B} {B A}}, one dummy ring, space 3.4 | A1 A2 (top and bottom of A) B1 B2 VSS |
 
 In test_cap_array a space of 3.4 leaves room for one TopMetal1 wire in each channel. That wire
@@ -131,3 +131,12 @@ configuration takes the sigma of 40 mismatch samples in the rows `res_ratio_sigm
 (`cap_carea_mm`). The ratio of two such elements has sqrt(2) times that over the square root of
 each one's units. For the 8 x 8 um units of test_cap_array this gives 1 % / sqrt(64) per unit and
 about 0.125 % for the ratio of two pairs.
+
+| Row | Hand estimate | Sign-off run, 40 samples at tt | Limit |
+|---|---|---|---|
+| `res_ratio_sigma` | 0.137 % | 0.138 % | 0.2 % |
+| `cap_ratio_sigma` | 0.125 % | 0.153 % | 0.2 % |
+
+The figures are from `signoff run signoff/primitives.toml` on the extracted test cells. The test
+resistor strips were 4 x 20 um at first, which gave 0.170 %; at 4 x 30 um the row has a third more
+margin, which matters because the sigma of 40 samples is itself uncertain by about 11 %.
