@@ -42,6 +42,11 @@ proc carquad::at_most {name value maximum {rule ""}} {
     return $value
 }
 
+proc carquad::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
 proc carquad::on_grid {name value} {
     variable grid
     carquad::number $name $value

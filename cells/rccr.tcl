@@ -58,13 +58,9 @@ proc rccr::vias {level x1 y1 x2 y2} {
         for {set j 0} {$j < $ny} {incr j} {
             set x [expr {$x0 + $i * $pitch}]
             set y [expr {$y0 + $j * $pitch}]
-            rect via$level [snap $x] [snap $y] [snap [expr {$x + $cut}]] [snap [expr {$y + $cut}]]
+            rect via$level [carquad::snap $x] [carquad::snap $y] [carquad::snap [expr {$x + $cut}]] [carquad::snap [expr {$y + $cut}]]
         }
     }
-}
-
-proc rccr::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
 }
 
 # Via arrays of every level from metal(from) up to metal(to) on one box
@@ -89,12 +85,6 @@ proc rccr::pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-}
-
-# A kit cap_cmim with its Metal5 plate's lower-left corner at (x, y)
-proc rccr::mim {name x y size} {
-    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
-    magic::gencell sg13g2::cap_cmim $name w $size l $size nx 1 ny 1 m 1 dummy 0 square 0 guard 0
 }
 
 # Metal5 tab on a plate edge (up or down) with a Via4 array kept 0.81 um off the MIM (MIM.i)
@@ -127,7 +117,8 @@ set plate [expr {$rccr::cc_size + 1.2}]
 set cc_x [expr {$xc - 2 * $plate - 1.5 * $rccr::cc_space}]
 foreach k {0 1 2 3} name {CCP1 CCP2 CCN1 CCN2} {
     set x [expr {$cc_x + $k * ($plate + $rccr::cc_space)}]
-    rccr::mim $name $x 0 $rccr::cc_size
+    carquad::place sg13g2::cap_cmim $name $x 0 \
+        [list w $rccr::cc_size l $rccr::cc_size nx 1 ny 1 m 1 dummy 0 square 0 guard 0]
     set cc($k) [list $x 0 [expr {$x + $plate}] $plate]
 }
 set cc_mid [expr {$plate / 2.0}]
@@ -148,7 +139,7 @@ foreach unit [dict get $hp units] {
 }
 lassign [dict get $hu(0) bottom] - hp_y1 - hp_y2
 set lp_y [expr {$top_pad + ($bottom_pad - $hp_y2) - ($hp_y1 - $hp_y)}]
-set lp_y [rccr::snap $lp_y]
+set lp_y [carquad::snap $lp_y]
 set lp [carquad::cap_array -size $rccr::unit -grid [list $rccr::lp_row] -space $rccr::cap_space -ring 1 -origin [list $cap_x $lp_y] -prefix cl]
 foreach unit [dict get $lp units] {
     set lu([dict get $unit col]) $unit
