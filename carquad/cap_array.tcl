@@ -41,27 +41,9 @@ proc carquad::cap::check {arguments} {
         }
     }
 
-    # Common centroid in both axes
-    set flat {}
-    foreach row $grid {
-        lappend flat {*}$row
-    }
-    foreach label [lsort -unique $flat] {
-        set row_sum 0.0
-        set column_sum 0.0
-        set count 0
-        for {set row_index 0} {$row_index < $rows} {incr row_index} {
-            for {set column_index 0} {$column_index < $columns} {incr column_index} {
-                if {[lindex $grid $row_index $column_index] eq $label} {
-                    set row_sum [expr {$row_sum + $row_index}]
-                    set column_sum [expr {$column_sum + $column_index}]
-                    incr count
-                }
-            }
-        }
-        if {abs($row_sum / $count - ($rows - 1) / 2.0) > 1e-9 || abs($column_sum / $count - ($columns - 1) / 2.0) > 1e-9} {
-            carquad::fail "cap_array -grid {$grid} is not common-centroid: label $label is off centre"
-        }
+    set label [carquad::off_centre $grid]
+    if {$label ne ""} {
+        carquad::fail "cap_array -grid {$grid} is not common-centroid: label $label is off centre"
     }
     carquad::point "cap_array -origin" [dict get $options -origin]
     carquad::word "cap_array -prefix" [dict get $options -prefix]

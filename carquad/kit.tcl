@@ -57,20 +57,31 @@ proc carquad::on_grid {name value} {
     return $value
 }
 
-# Common-centroid sequence
-proc carquad::centred {sequence} {
-    set centre [expr {([llength $sequence] - 1) / 2.0}]
-    foreach name [lsort -unique $sequence] {
-        set positions [lsearch -all -exact $sequence $name]
-        set sum 0.0
-        foreach position $positions {
-            set sum [expr {$sum + $position}]
-        }
-        if {abs($sum / [llength $positions] - $centre) > 1e-9} {
-            return 0
+# First label whose mean row or mean column is off the grid's centre, or "" for a common centroid
+proc carquad::off_centre {grid} {
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    set sums [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            dict lappend sums [lindex $grid $row $column] [list $row $column]
         }
     }
-    return 1
+    dict for {label places} $sums {
+        set row_sum 0.0
+        set column_sum 0.0
+        foreach place $places {
+            lassign $place row column
+            set row_sum [expr {$row_sum + $row}]
+            set column_sum [expr {$column_sum + $column}]
+        }
+        set count [llength $places]
+        if {abs($row_sum / $count - ($rows - 1) / 2.0) > 1e-9
+                || abs($column_sum / $count - ($columns - 1) / 2.0) > 1e-9} {
+            return $label
+        }
+    }
+    return ""
 }
 
 # Option pairs over the defaults

@@ -36,7 +36,7 @@ proc carquad::res::check {arguments} {
     foreach label $order {
         carquad::label "res_array -order label" $label
     }
-    if {![carquad::centred $order]} {
+    if {[carquad::off_centre [list $order]] ne ""} {
         carquad::fail "res_array -order {$order} is not common-centroid: each label's mean position must be the centre"
     }
     carquad::point "res_array -origin" [dict get $options -origin]

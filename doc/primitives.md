@@ -32,7 +32,7 @@ caller taps the substrate, as the test cell test_res_array does with a ptap unde
 |---|---|---|---|
 | `-w` | 4 | strip width of the poly body | number on the grid, at least 0.5 (Rppd.a, min. GatPoly width) |
 | `-l` | 20 | strip length, the SalBlock body between the heads | number on the grid, at least 0.5 (Rppd.e, min. SalBlock length) |
-| `-order` | `{A B B A}` | labels of the matched strips, left to right | non-empty list of names, common-centroid (`carquad::centred`) |
+| `-order` | `{A B B A}` | labels of the matched strips, left to right | non-empty list of names, common-centroid (`carquad::off_centre`) |
 | `-dummies` | 1 | dummy strips at each end | whole number, at least 1 |
 | `-space` | 0.48 | gap between neighbouring strips' poly bodies | number on the grid, at least 0.31 (EXTB.b, min. EXTBlock space) |
 | `-origin` | `{0 0}` | lower-left corner of the returned `bbox` | two numbers on the grid |
