@@ -37,7 +37,7 @@ proc carquad::cap::check {arguments} {
         }
         set columns $length
         foreach label $row {
-            carquad::label "cap_array -grid label" $label
+            carquad::label_name "cap_array -grid label" $label
         }
     }
 

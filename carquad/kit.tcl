@@ -119,7 +119,7 @@ proc carquad::word {name value} {
 }
 
 # Label of a matched element; dummy names the dummies' instances
-proc carquad::label {name value} {
+proc carquad::label_name {name value} {
     carquad::word $name $value
     if {$value eq "dummy"} {
         carquad::fail "$name 'dummy' is kept for the dummies"

@@ -34,7 +34,7 @@ proc carquad::res::check {arguments} {
         carquad::fail "res_array -order must be a non-empty list of labels, not '$order'"
     }
     foreach label $order {
-        carquad::label "res_array -order label" $label
+        carquad::label_name "res_array -order label" $label
     }
     if {[carquad::off_centre [list $order]] ne ""} {
         carquad::fail "res_array -order {$order} is not common-centroid: each label's mean position must be the centre"

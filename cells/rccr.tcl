@@ -17,86 +17,18 @@ namespace eval rccr {
     variable cc_size 25.8
     variable cc_space 0.8
     variable rb_l 9.5
-    # Via pitch data per level: magic cut box, cut space, lower and upper metal enclosure
-    variable cuts {
-        1 {0.2 0.21 0.05 0.05} 2 {0.2 0.21 0.05 0.05} 3 {0.2 0.21 0.05 0.05} 4 {0.2 0.21 0.05 0.05}
-        5 {0.62 0.22 0.0 0.32} 6 {1.9 0.06 0.0 0.05}
-    }
-}
-
-proc rccr::rect {layer x1 y1 x2 y2} {
-    carquad::paint_box $layer [list $x1 $y1 $x2 $y2]
-}
-
-# Straight wire of the given width between two points on one axis, square ends
-proc rccr::wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# Vias of one level filling a box, with both metals over the whole box. At most three rows
-# or three columns of Via1 to Via4, so the array needs no wider space (V*.b1).
-proc rccr::vias {level x1 y1 x2 y2} {
-    variable cuts
-    lassign [dict get $cuts $level] cut space low high
-    set inset [expr {max($low, $high)}]
-    set pitch [expr {$cut + $space}]
-    set nx [expr {int(floor(($x2 - $x1 - 2 * $inset - $cut) / $pitch + 1e-6)) + 1}]
-    set ny [expr {int(floor(($y2 - $y1 - 2 * $inset - $cut) / $pitch + 1e-6)) + 1}]
-    if {$nx < 1 || $ny < 1} {
-        error "rccr: no room for a via$level in {$x1 $y1 $x2 $y2}"
-    }
-    if {$level <= 4 && $nx > 3 && $ny > 3} {
-        set ny 3
-    }
-    rect metal$level $x1 $y1 $x2 $y2
-    rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
-    set x0 [expr {($x1 + $x2 - ($nx - 1) * $pitch - $cut) / 2.0}]
-    set y0 [expr {($y1 + $y2 - ($ny - 1) * $pitch - $cut) / 2.0}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set x [expr {$x0 + $i * $pitch}]
-            set y [expr {$y0 + $j * $pitch}]
-            rect via$level [carquad::snap $x] [carquad::snap $y] [carquad::snap [expr {$x + $cut}]] [carquad::snap [expr {$y + $cut}]]
-        }
-    }
-}
-
-# Via arrays of every level from metal(from) up to metal(to) on one box
-proc rccr::stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        vias $level $x1 $y1 $x2 $y2
-    }
-}
-
-# A square stack around a point
-proc rccr::post {from to x y size} {
-    set h [expr {$size / 2.0}]
-    stack $from $to [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc rccr::centre {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc rccr::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # Metal5 tab on a plate edge (up or down) with a Via4 array kept 0.81 um off the MIM (MIM.i)
 proc rccr::tab {plate side x1 x2} {
     lassign $plate - py1 - py2
     if {$side eq "up"} {
-        rect metal5 $x1 $py2 $x2 [expr {$py2 + 1.33}]
-        vias 4 $x1 [expr {$py2 + 0.21}] $x2 [expr {$py2 + 1.33}]
+        carquad::rect metal5 $x1 $py2 $x2 [expr {$py2 + 1.33}]
+        carquad::vias 4 $x1 [expr {$py2 + 0.21}] $x2 [expr {$py2 + 1.33}]
         return [expr {$py2 + 1.33}]
     }
-    rect metal5 $x1 [expr {$py1 - 1.33}] $x2 $py1
-    vias 4 $x1 [expr {$py1 - 1.33}] $x2 [expr {$py1 - 0.21}]
+    carquad::rect metal5 $x1 [expr {$py1 - 1.33}] $x2 $py1
+    carquad::vias 4 $x1 [expr {$py1 - 1.33}] $x2 [expr {$py1 - 0.21}]
     return [expr {$py1 - 1.33}]
 }
 
@@ -122,8 +54,8 @@ foreach k {0 1 2 3} name {CCP1 CCP2 CCN1 CCN2} {
     set cc($k) [list $x 0 [expr {$x + $plate}] $plate]
 }
 set cc_mid [expr {$plate / 2.0}]
-rccr::pin LOP metal5 [lindex $cc(0) 0] 0 [lindex $cc(1) 2] 0.5
-rccr::pin LON metal5 [lindex $cc(2) 0] 0 [lindex $cc(3) 2] 0.5
+carquad::pin LOP metal5 [lindex $cc(0) 0] 0 [lindex $cc(1) 2] 0.5
+carquad::pin LON metal5 [lindex $cc(2) 0] 0 [lindex $cc(3) 2] 0.5
 
 # Series caps (HP), strips, shunt caps (LP)
 set hp [carquad::cap_array -size $rccr::unit -grid [list $rccr::hp_row] -space $rccr::cap_space -ring 1 -origin [list $cap_x $hp_y] -prefix ch]
@@ -150,7 +82,7 @@ lassign [dict get $lu(0) bottom] - lp_y1 - lp_y2
 proc rccr::top_pad {unit} {
     lassign [dict get $unit top] x1 y1 x2 y2
     set box [list [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]]
-    vias 6 {*}$box
+    carquad::vias 6 {*}$box
     return $box
 }
 foreach c {0 1 2 3} {
@@ -160,10 +92,10 @@ foreach c {0 1 2 3} {
 # VB: one TopMetal2 band over all shunt caps; XN: one over the two inner series caps
 lassign $lpad(0) vb_x1 vb_y1
 lassign $lpad(3) - - vb_x2 vb_y2
-rccr::rect metal7 $vb_x1 $vb_y1 $vb_x2 $vb_y2
+carquad::rect metal7 $vb_x1 $vb_y1 $vb_x2 $vb_y2
 lassign $hpad(1) xn_x1 xn_y1
 lassign $hpad(2) - - xn_x2 xn_y2
-rccr::rect metal7 $xn_x1 $xn_y1 $xn_x2 $xn_y2
+carquad::rect metal7 $xn_x1 $xn_y1 $xn_x2 $xn_y2
 
 # Strips: the head facing a cap row goes to a plate. One end of every strip climbs to a
 # bottom plate on Metal4 (A and C up to the shunt caps, B and D down to the series caps),
@@ -179,18 +111,18 @@ foreach i [lsort -integer [array names rs]] {
     set bot_y1 [expr {$bot_y2 - $stack_h}]
     if {$label in {A C}} {
         # Up to the shunt cap's bottom plate, down to the series cap's top plate
-        rccr::stack 2 4 $sx1 $top_y1 $sx2 $top_y2
+        carquad::stack 2 4 $sx1 $top_y1 $sx2 $top_y2
         set reach [rccr::tab [dict get $lu($col) bottom] down $sx1 $sx2]
-        rccr::rect metal4 $sx1 $top_y2 $sx2 [expr {$reach + 0.4}]
-        rccr::stack 2 7 $sx1 $bot_y1 $sx2 $bot_y2
-        rccr::rect metal7 $sx1 [lindex $hpad($col) 3] $sx2 $bot_y1
+        carquad::rect metal4 $sx1 $top_y2 $sx2 [expr {$reach + 0.4}]
+        carquad::stack 2 7 $sx1 $bot_y1 $sx2 $bot_y2
+        carquad::rect metal7 $sx1 [lindex $hpad($col) 3] $sx2 $bot_y1
     } else {
         # Up to the shunt cap's top plate (VB), down to the series cap's bottom plate
-        rccr::stack 2 7 $sx1 $top_y1 $sx2 $top_y2
-        rccr::rect metal7 $sx1 $top_y2 $sx2 [lindex $lpad($col) 1]
-        rccr::stack 2 4 $sx1 $bot_y1 $sx2 $bot_y2
+        carquad::stack 2 7 $sx1 $top_y1 $sx2 $top_y2
+        carquad::rect metal7 $sx1 $top_y2 $sx2 [lindex $lpad($col) 1]
+        carquad::stack 2 4 $sx1 $bot_y1 $sx2 $bot_y2
         set reach [rccr::tab [dict get $hu($col) bottom] up $sx1 $sx2]
-        rccr::rect metal4 $sx1 [expr {$reach - 0.4}] $sx2 $bot_y1
+        carquad::rect metal4 $sx1 [expr {$reach - 0.4}] $sx2 $bot_y1
     }
 }
 
@@ -207,57 +139,57 @@ set reach_x [expr {1.5 * $cap_pitch + 2.0}]
 set i_end [expr {$xc + $reach_x}]
 set q_start [expr {$xc - $reach_x}]
 foreach s $i_shields {
-    rccr::rect metal3 1.5 [expr {$s - 0.2}] $i_end [expr {$s + 0.2}]
+    carquad::rect metal3 1.5 [expr {$s - 0.2}] $i_end [expr {$s + 0.2}]
 }
 foreach s $q_shields {
-    rccr::rect metal3 $q_start [expr {$s - 0.2}] [expr {$width - 1.5}] [expr {$s + 0.2}]
+    carquad::rect metal3 $q_start [expr {$s - 0.2}] [expr {$width - 1.5}] [expr {$s + 0.2}]
 }
 foreach {net y} $itrunk {
-    rccr::rect metal3 0 [expr {$y - 0.3}] $i_end [expr {$y + 0.3}]
+    carquad::rect metal3 0 [expr {$y - 0.3}] $i_end [expr {$y + 0.3}]
 }
 foreach {net y} $qtrunk {
-    rccr::rect metal3 $q_start [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+    carquad::rect metal3 $q_start [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 }
 set out_of {E IP G IN F QP H QN}
 foreach c {0 1 2 3} {
-    lassign [rccr::centre [dict get $lu($c) bottom]] x
+    lassign [carquad::centre [dict get $lu($c) bottom]] x
     set net [dict get $out_of [dict get $lu($c) label]]
     set y [dict get $itrunk $net]
     set reach [rccr::tab [dict get $lu($c) bottom] up [expr {$x - 0.6}] [expr {$x + 0.6}]]
-    rccr::rect metal4 [expr {$x - 0.6}] [expr {$reach - 0.4}] [expr {$x + 0.6}] [expr {$y + 0.3}]
-    rccr::vias 3 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$y + 0.3}]
+    carquad::rect metal4 [expr {$x - 0.6}] [expr {$reach - 0.4}] [expr {$x + 0.6}] [expr {$y + 0.3}]
+    carquad::vias 3 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$y + 0.3}]
 
-    lassign [rccr::centre [dict get $hu($c) bottom]] x
+    lassign [carquad::centre [dict get $hu($c) bottom]] x
     set net [dict get $out_of [dict get $hu($c) label]]
     set y [dict get $qtrunk $net]
     set reach [rccr::tab [dict get $hu($c) bottom] down [expr {$x - 0.6}] [expr {$x + 0.6}]]
-    rccr::rect metal4 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$reach + 0.4}]
-    rccr::vias 3 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$y + 0.3}]
+    carquad::rect metal4 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$reach + 0.4}]
+    carquad::vias 3 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$y + 0.3}]
 }
 
 # X feeds: coupling cap tops on TopMetal2, XP split on a TopMetal1 bar under the Q trunks
-set xp_left [lindex [rccr::centre $hpad(0)] 0]
-set xp_right [lindex [rccr::centre $hpad(3)] 0]
+set xp_left [lindex [carquad::centre $hpad(0)] 0]
+set xp_right [lindex [carquad::centre $hpad(3)] 0]
 set xn_lead [expr {$xc + 2.5}]
 set rbx_left [expr {$xc - 45.0}]
 set rbv_left [expr {$xc - 49.5}]
 set rbx_right [expr {$xc + 45.0}]
 set rbv_right [expr {$xc + 49.5}]
 set bar_y 29.5
-lassign [rccr::centre $cc(0)] p1x
-lassign [rccr::centre $cc(3)] n2x
+lassign [carquad::centre $cc(0)] p1x
+lassign [carquad::centre $cc(3)] n2x
 foreach x [list $p1x $xp_left $xn_lead $n2x] {
-    rccr::post 6 7 $x $cc_mid 2.0
+    carquad::post 6 7 $x $cc_mid 2.0
 }
-rccr::wire metal7 2.0 $p1x $cc_mid $xp_left $cc_mid
-rccr::wire metal7 2.0 $xn_lead $cc_mid $rbx_right $cc_mid
-rccr::wire metal6 2.0 $rbx_left $bar_y $xp_right $bar_y
+carquad::wire metal7 2.0 $p1x $cc_mid $xp_left $cc_mid
+carquad::wire metal7 2.0 $xn_lead $cc_mid $rbx_right $cc_mid
+carquad::wire metal6 2.0 $rbx_left $bar_y $xp_right $bar_y
 foreach x [list $rbx_left $xp_left $xp_right] {
-    rccr::post 6 7 $x $bar_y 2.0
+    carquad::post 6 7 $x $bar_y 2.0
 }
-rccr::wire metal7 2.0 $xp_left $cc_mid $xp_left [lindex $hpad(0) 1]
-rccr::wire metal7 2.0 $xp_right $bar_y $xp_right [lindex $hpad(3) 1]
-rccr::wire metal7 2.0 $xn_lead $cc_mid $xn_lead $xn_y1
+carquad::wire metal7 2.0 $xp_left $cc_mid $xp_left [lindex $hpad(0) 1]
+carquad::wire metal7 2.0 $xp_right $bar_y $xp_right [lindex $hpad(3) 1]
+carquad::wire metal7 2.0 $xn_lead $cc_mid $xn_lead $xn_y1
 
 # Bias resistors, two 1 x 9.5 um strips in series beside each end of the strip array
 set rb_width [expr {4 * 1.48 - 0.48}]
@@ -266,64 +198,64 @@ set rbn [carquad::res_array -w 1 -l $rccr::rb_l -order {N N} -dummies 1 -space 0
 set low_y [expr {$res_y - 0.8}]
 foreach {array outer inner x_far v_far} [list $rbp 0 1 $rbx_left $rbv_left $rbn 1 0 $rbx_right $rbv_right] {
     set strips [dict get $array strips]
-    lassign [rccr::centre [dict get [lindex $strips 0] top]] ax ay
-    lassign [rccr::centre [dict get [lindex $strips 1] top]] bx
-    rccr::wire metal2 0.37 $ax $ay $bx $ay
+    lassign [carquad::centre [dict get [lindex $strips 0] top]] ax ay
+    lassign [carquad::centre [dict get [lindex $strips 1] top]] bx
+    carquad::wire metal2 0.37 $ax $ay $bx $ay
     # X end at the pad, VB end dropped below the rail and taken out under the X end
-    lassign [rccr::centre [dict get [lindex $strips $outer] bottom]] x y
-    rccr::post 2 3 $x $y 0.4
-    rccr::wire metal3 0.4 $x $y $x_far $y
-    rccr::post 3 7 $x_far $y 2.0
-    lassign [rccr::centre [dict get [lindex $strips $inner] bottom]] x y
-    rccr::wire metal2 0.4 $x $y $x $low_y
-    rccr::post 2 3 $x $low_y 0.4
-    rccr::wire metal3 0.4 $x $low_y $v_far $low_y
-    rccr::post 3 7 $v_far $low_y 2.0
+    lassign [carquad::centre [dict get [lindex $strips $outer] bottom]] x y
+    carquad::post 2 3 $x $y 0.4
+    carquad::wire metal3 0.4 $x $y $x_far $y
+    carquad::post 3 7 $x_far $y 2.0
+    lassign [carquad::centre [dict get [lindex $strips $inner] bottom]] x y
+    carquad::wire metal2 0.4 $x $y $x $low_y
+    carquad::post 2 3 $x $low_y 0.4
+    carquad::wire metal3 0.4 $x $low_y $v_far $low_y
+    carquad::post 3 7 $v_far $low_y 2.0
 }
 set vb_mid [expr {($vb_y1 + $vb_y2) / 2.0}]
-rccr::wire metal7 2.0 $rbx_left [expr {$res_y + 0.95}] $rbx_left $bar_y
-rccr::wire metal7 2.0 $rbx_right [expr {$res_y + 0.95}] $rbx_right $cc_mid
+carquad::wire metal7 2.0 $rbx_left [expr {$res_y + 0.95}] $rbx_left $bar_y
+carquad::wire metal7 2.0 $rbx_right [expr {$res_y + 0.95}] $rbx_right $cc_mid
 foreach x [list $rbv_left $rbv_right] {
-    rccr::wire metal7 2.0 $x $low_y $x $vb_mid
+    carquad::wire metal7 2.0 $x $low_y $x $vb_mid
 }
-rccr::wire metal7 2.4 $rbv_left $vb_mid $vb_x1 $vb_mid
-rccr::wire metal7 2.4 $vb_x2 $vb_mid $rbv_right $vb_mid
+carquad::wire metal7 2.4 $rbv_left $vb_mid $vb_x1 $vb_mid
+carquad::wire metal7 2.4 $vb_x2 $vb_mid $rbv_right $vb_mid
 
 # VSS: resistor rails with a substrate tap, both cap rails and all shields, joined at each side
 lassign [dict get $rbp tie] tx1 ty1 - ty2
 lassign [dict get $rbn tie] - - tx2 -
 set rail_y [expr {($ty1 + $ty2) / 2.0}]
-rccr::rect metal1 $tx1 $ty1 $tx2 $ty2
-rccr::rect psd [expr {$tx1 + 0.1}] [expr {$ty1 + 0.05}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.05}]
-rccr::rect psc [expr {$tx1 + 0.2}] [expr {$ty1 + 0.15}] [expr {$tx2 - 0.2}] [expr {$ty2 - 0.15}]
+carquad::rect metal1 $tx1 $ty1 $tx2 $ty2
+carquad::rect psd [expr {$tx1 + 0.1}] [expr {$ty1 + 0.05}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.05}]
+carquad::rect psc [expr {$tx1 + 0.2}] [expr {$ty1 + 0.15}] [expr {$tx2 - 0.2}] [expr {$ty2 - 0.15}]
 set top_shield [tcl::mathfunc::max {*}$i_shields]
 set low_shield [tcl::mathfunc::min {*}$q_shields]
 set hp_tie [expr {([lindex [dict get $hp tie box] 1] + [lindex [dict get $hp tie box] 3]) / 2.0}]
 set lp_tie [expr {([lindex [dict get $lp tie box] 1] + [lindex [dict get $lp tie box] 3]) / 2.0}]
 foreach x [list 2.0 [expr {$width - 2.0}]] shields [list $i_shields $q_shields] ends [list [list $hp_tie $top_shield] [list $low_shield $lp_tie]] {
-    rccr::wire metal2 0.4 $x [lindex $ends 0] $x [lindex $ends 1]
+    carquad::wire metal2 0.4 $x [lindex $ends 0] $x [lindex $ends 1]
     foreach s $shields {
-        rccr::post 2 3 $x $s 0.4
+        carquad::post 2 3 $x $s 0.4
     }
     foreach y [list $hp_tie $lp_tie] {
-        rccr::post 2 5 $x $y 0.6
+        carquad::post 2 5 $x $y 0.6
     }
-    rccr::post 1 2 $x $rail_y 0.4
+    carquad::post 1 2 $x $rail_y 0.4
 }
-rccr::wire metal1 0.5 2.0 $rail_y $tx1 $rail_y
-rccr::wire metal1 0.5 $tx2 $rail_y [expr {$width - 2.0}] $rail_y
+carquad::wire metal1 0.5 2.0 $rail_y $tx1 $rail_y
+carquad::wire metal1 0.5 $tx2 $rail_y [expr {$width - 2.0}] $rail_y
 foreach array [list $hp $lp] {
     lassign [dict get $array tie box] x1 y1 x2 y2
-    rccr::rect metal5 2.0 $y1 $x1 $y2
-    rccr::rect metal5 $x2 $y1 [expr {$width - 2.0}] $y2
+    carquad::rect metal5 2.0 $y1 $x1 $y2
+    carquad::rect metal5 $x2 $y1 [expr {$width - 2.0}] $y2
 }
 
 # Pins
-rccr::pin VB metal7 [expr {$vb_x1 + 0.5}] [expr {$vb_y2 - 2.0}] [expr {$vb_x1 + 2.5}] $vb_y2
+carquad::pin VB metal7 [expr {$vb_x1 + 0.5}] [expr {$vb_y2 - 2.0}] [expr {$vb_x1 + 2.5}] $vb_y2
 foreach {net y} $itrunk {
-    rccr::pin $net metal3 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+    carquad::pin $net metal3 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
 }
 foreach {net y} $qtrunk {
-    rccr::pin $net metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+    carquad::pin $net metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 }
-rccr::pin VSS metal1 [expr {$tx1 + 0.2}] $ty1 [expr {$tx1 + 1.2}] $ty2
+carquad::pin VSS metal1 [expr {$tx1 + 0.2}] $ty1 [expr {$tx1 + 1.2}] $ty2

@@ -9,31 +9,15 @@ foreach item [dict get $capacitors units] {
     set unit([dict get $item row],[dict get $item col]) $item
 }
 
-# Drawing helpers
-proc centre {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    carquad::paint_box $layer [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
-}
-proc port_label {name layer x y} {
-    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
-    label $name c $layer
-    port make
-}
-
 # Unit plates and centres
 set tm1_width 1.64
 set m5_width 1.0
 lassign [dict get $unit(0,0) bottom] a00x1 a00y1 a00x2 a00y2
 lassign [dict get $unit(1,1) bottom] a11x1 a11y1 a11x2 a11y2
-lassign [centre [dict get $unit(0,0) bottom]] a00x a00y
-lassign [centre [dict get $unit(1,1) bottom]] a11x a11y
-lassign [centre [dict get $unit(0,1) bottom]] b01x b01y
-lassign [centre [dict get $unit(1,0) bottom]] b10x b10y
+lassign [carquad::centre [dict get $unit(0,0) bottom]] a00x a00y
+lassign [carquad::centre [dict get $unit(1,1) bottom]] a11x a11y
+lassign [carquad::centre [dict get $unit(0,1) bottom]] b01x b01y
+lassign [carquad::centre [dict get $unit(1,0) bottom]] b10x b10y
 
 # Channel centres
 set top_y [expr {$a00y2 + $space / 2.0}]
@@ -44,28 +28,28 @@ set left_x [expr {$a00x1 - $space / 2.0}]
 set bottom_y [expr {$a11y1 - $space / 2.0}]
 
 # A1 around the top and right
-wire metal6 $tm1_width $a00x $a00y $a00x $top_y
-wire metal6 $tm1_width $a00x $top_y $right_x $top_y
-wire metal6 $tm1_width $right_x $top_y $right_x $a11y
-wire metal6 $tm1_width $right_x $a11y $a11x $a11y
+carquad::wire metal6 $tm1_width $a00x $a00y $a00x $top_y
+carquad::wire metal6 $tm1_width $a00x $top_y $right_x $top_y
+carquad::wire metal6 $tm1_width $right_x $top_y $right_x $a11y
+carquad::wire metal6 $tm1_width $right_x $a11y $a11x $a11y
 # B1 down the middle
-wire metal6 $tm1_width $b01x $b01y $mid_x $b01y
-wire metal6 $tm1_width $mid_x $b01y $mid_x $b10y
-wire metal6 $tm1_width $mid_x $b10y $b10x $b10y
+carquad::wire metal6 $tm1_width $b01x $b01y $mid_x $b01y
+carquad::wire metal6 $tm1_width $mid_x $b01y $mid_x $b10y
+carquad::wire metal6 $tm1_width $mid_x $b10y $b10x $b10y
 # A2 around the left and bottom
-wire metal5 $m5_width $a00x $a00y $left_x $a00y
-wire metal5 $m5_width $left_x $a00y $left_x $bottom_y
-wire metal5 $m5_width $left_x $bottom_y $a11x $bottom_y
-wire metal5 $m5_width $a11x $bottom_y $a11x $a11y
+carquad::wire metal5 $m5_width $a00x $a00y $left_x $a00y
+carquad::wire metal5 $m5_width $left_x $a00y $left_x $bottom_y
+carquad::wire metal5 $m5_width $left_x $bottom_y $a11x $bottom_y
+carquad::wire metal5 $m5_width $a11x $bottom_y $a11x $a11y
 # B2 across the middle
-wire metal5 $m5_width $b01x $b01y $b01x $mid_y
-wire metal5 $m5_width $b01x $mid_y $b10x $mid_y
-wire metal5 $m5_width $b10x $mid_y $b10x $b10y
+carquad::wire metal5 $m5_width $b01x $b01y $b01x $mid_y
+carquad::wire metal5 $m5_width $b01x $mid_y $b10x $mid_y
+carquad::wire metal5 $m5_width $b10x $mid_y $b10x $b10y
 
 # Ports
-port_label A1 metal6 [expr {($a00x + $right_x) / 2.0}] $top_y
-port_label A2 metal5 [expr {($left_x + $a11x) / 2.0}] $bottom_y
-port_label B1 metal6 $mid_x [expr {($b01y + $b10y) / 2.0}]
-port_label B2 metal5 [expr {($b01x + $b10x) / 2.0}] $mid_y
+carquad::port_at A1 metal6 [expr {($a00x + $right_x) / 2.0}] $top_y
+carquad::port_at A2 metal5 [expr {($left_x + $a11x) / 2.0}] $bottom_y
+carquad::port_at B1 metal6 $mid_x [expr {($b01y + $b10y) / 2.0}]
+carquad::port_at B2 metal5 [expr {($b01x + $b10x) / 2.0}] $mid_y
 lassign [dict get $capacitors tie box] tx1 ty1 tx2 ty2
-port_label VSS metal5 [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}]
+carquad::port_at VSS metal5 [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}]

@@ -32,13 +32,8 @@ set x2 [expr {[lindex [pad $strip(3) bottom] 0] + 1.05}]
 carquad::paint_box metal2 [list $x1 $low1 $x2 $low2]
 
 # Ports
-proc port_label {name layer box} {
-    carquad::paint_box $layer $box
-    label $name c $layer
-    port make
-}
 foreach {i name} {0 A1 1 B1 2 B2 3 A2} {
     lassign [pad $strip($i) top] x1 y1 x2 y2
-    port_label $name metal2 [list [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] [expr {$by2 + 1.0}]]
+    carquad::pin $name metal2 [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] [expr {$by2 + 1.0}]
 }
-port_label VSS metal1 [list $tx1 $ty1 $tx2 $ty2]
+carquad::pin VSS metal1 $tx1 $ty1 $tx2 $ty2

@@ -1,0 +1,84 @@
+# Wires, via arrays and pins shared by the cell scripts
+
+namespace eval carquad::route {
+    # Per level: Magic cut box, cut space, lower and upper metal enclosure
+    variable cuts {
+        1 {0.2 0.21 0.05 0.05} 2 {0.2 0.21 0.05 0.05} 3 {0.2 0.21 0.05 0.05} 4 {0.2 0.21 0.05 0.05}
+        5 {0.62 0.22 0.0 0.32} 6 {1.9 0.06 0.0 0.05}
+    }
+}
+
+proc carquad::rect {layer x1 y1 x2 y2} {
+    carquad::paint_box $layer [list $x1 $y1 $x2 $y2]
+}
+
+# Straight wire of the given width between two points on one axis, square ends
+proc carquad::wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    carquad::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Vias of one level filling a box, with both metals over the whole box. At most three rows
+# or three columns of Via1 to Via4, so the array needs no wider space (V*.b1).
+proc carquad::vias {level x1 y1 x2 y2} {
+    variable route::cuts
+    if {![dict exists $cuts $level]} {
+        error "carquad: no via level $level"
+    }
+    lassign [dict get $cuts $level] cut space low high
+    set inset [expr {max($low, $high)}]
+    set pitch [expr {$cut + $space}]
+    set nx [expr {int(floor(($x2 - $x1 - 2 * $inset - $cut) / $pitch + 1e-6)) + 1}]
+    set ny [expr {int(floor(($y2 - $y1 - 2 * $inset - $cut) / $pitch + 1e-6)) + 1}]
+    if {$nx < 1 || $ny < 1} {
+        error "carquad: no room for a via$level in {$x1 $y1 $x2 $y2}"
+    }
+    if {$level <= 4 && $nx > 3 && $ny > 3} {
+        set ny 3
+    }
+    carquad::rect metal$level $x1 $y1 $x2 $y2
+    carquad::rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
+    set x0 [expr {($x1 + $x2 - ($nx - 1) * $pitch - $cut) / 2.0}]
+    set y0 [expr {($y1 + $y2 - ($ny - 1) * $pitch - $cut) / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$x0 + $i * $pitch}]
+            set y [expr {$y0 + $j * $pitch}]
+            carquad::rect via$level [carquad::snap $x] [carquad::snap $y] \
+                [carquad::snap [expr {$x + $cut}]] [carquad::snap [expr {$y + $cut}]]
+        }
+    }
+}
+
+# Via arrays of every level from metal(from) up to metal(to) on one box
+proc carquad::stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        carquad::vias $level $x1 $y1 $x2 $y2
+    }
+}
+
+# A square stack around a point
+proc carquad::post {from to x y size} {
+    set half [expr {$size / 2.0}]
+    carquad::stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc carquad::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Labelled port on a painted box
+proc carquad::pin {name layer x1 y1 x2 y2} {
+    carquad::rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Labelled port at a point on existing paint
+proc carquad::port_at {name layer x y} {
+    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
+    label $name c $layer
+    port make
+}
