@@ -1,0 +1,229 @@
+v {xschem version=3.4.8RC file_version=1.3
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Current-steering VGA: fixed-current input pair with rppd degeneration, steering quad, rppd loads, 1:4 tail mirror} -400 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 -560 0 0 {name=RLP
+w=2e-6
+l=9.0e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 300 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 -530 0 0 {name=l2 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/rppd.sym} 420 -560 0 0 {name=RLN
+w=2e-6
+l=9.0e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 420 -590 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -530 0 0 {name=l4 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/npn13G2.sym} -400 -400 0 0 {name=QC1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -380 -430 0 1 {name=l5 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} -420 -400 0 0 {name=l6 sig_type=std_logic lab=VCTLP}
+C {devices/lab_pin.sym} -380 -370 0 1 {name=l7 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} -380 -400 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -290 -400 0 0 {name=QC2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -270 -430 0 1 {name=l9 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} -310 -400 0 0 {name=l10 sig_type=std_logic lab=VCTLP}
+C {devices/lab_pin.sym} -270 -370 0 1 {name=l11 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} -270 -400 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -180 -400 0 0 {name=QD1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -160 -430 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -200 -400 0 0 {name=l14 sig_type=std_logic lab=VCTLN}
+C {devices/lab_pin.sym} -160 -370 0 1 {name=l15 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} -160 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -70 -400 0 0 {name=QD2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -50 -430 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -90 -400 0 0 {name=l18 sig_type=std_logic lab=VCTLN}
+C {devices/lab_pin.sym} -50 -370 0 1 {name=l19 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} -50 -400 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 40 -400 0 0 {name=QE1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 60 -430 0 1 {name=l21 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=l22 sig_type=std_logic lab=VCTLP}
+C {devices/lab_pin.sym} 60 -370 0 1 {name=l23 sig_type=std_logic lab=CB}
+C {devices/lab_pin.sym} 60 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 -400 0 0 {name=QE2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 170 -430 0 1 {name=l25 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 130 -400 0 0 {name=l26 sig_type=std_logic lab=VCTLP}
+C {devices/lab_pin.sym} 170 -370 0 1 {name=l27 sig_type=std_logic lab=CB}
+C {devices/lab_pin.sym} 170 -400 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 260 -400 0 0 {name=QF1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 280 -430 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 -400 0 0 {name=l30 sig_type=std_logic lab=VCTLN}
+C {devices/lab_pin.sym} 280 -370 0 1 {name=l31 sig_type=std_logic lab=CB}
+C {devices/lab_pin.sym} 280 -400 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 370 -400 0 0 {name=QF2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 390 -430 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 350 -400 0 0 {name=l34 sig_type=std_logic lab=VCTLN}
+C {devices/lab_pin.sym} 390 -370 0 1 {name=l35 sig_type=std_logic lab=CB}
+C {devices/lab_pin.sym} 390 -400 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -400 -220 0 0 {name=QA1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -380 -250 0 1 {name=l37 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} -420 -220 0 0 {name=l38 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} -380 -190 0 1 {name=l39 sig_type=std_logic lab=EA}
+C {devices/lab_pin.sym} -380 -220 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -290 -220 0 0 {name=QA2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -270 -250 0 1 {name=l41 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} -310 -220 0 0 {name=l42 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} -270 -190 0 1 {name=l43 sig_type=std_logic lab=EA}
+C {devices/lab_pin.sym} -270 -220 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -180 -220 0 0 {name=QB1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -160 -250 0 1 {name=l45 sig_type=std_logic lab=CB}
+C {devices/lab_pin.sym} -200 -220 0 0 {name=l46 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} -160 -190 0 1 {name=l47 sig_type=std_logic lab=EB}
+C {devices/lab_pin.sym} -160 -220 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -70 -220 0 0 {name=QB2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -50 -250 0 1 {name=l49 sig_type=std_logic lab=CB}
+C {devices/lab_pin.sym} -90 -220 0 0 {name=l50 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} -50 -190 0 1 {name=l51 sig_type=std_logic lab=EB}
+C {devices/lab_pin.sym} -50 -220 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=REA
+w=4e-6
+l=2e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 100 -130 0 0 {name=l53 sig_type=std_logic lab=EA}
+C {devices/lab_pin.sym} 100 -70 0 0 {name=l54 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=REB
+w=4e-6
+l=2e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l55 sig_type=std_logic lab=EB}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=l56 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 40 0 0 {name=MREF
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 10 0 1 {name=l57 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -420 40 0 0 {name=l58 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -380 70 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 40 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 40 0 0 {name=MT1
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -260 10 0 1 {name=l61 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -300 40 0 0 {name=l62 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -260 70 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -260 40 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -170 40 0 0 {name=MT2
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -150 10 0 1 {name=l65 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -190 40 0 0 {name=l66 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -150 70 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -150 40 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 40 0 0 {name=MT3
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -40 10 0 1 {name=l69 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l70 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -40 70 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -40 40 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 50 40 0 0 {name=MT4
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 70 10 0 1 {name=l73 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 30 40 0 0 {name=l74 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 70 70 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 70 40 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} -650 -700 0 0 {name=pINP lab=INP}
+C {devices/ipin.sym} -650 -670 0 0 {name=pINN lab=INN}
+C {devices/ipin.sym} -650 -640 0 0 {name=pVCTLP lab=VCTLP}
+C {devices/ipin.sym} -650 -610 0 0 {name=pVCTLN lab=VCTLN}
+C {devices/ipin.sym} -650 -580 0 0 {name=pIREF lab=IREF}
+C {devices/opin.sym} -650 -550 0 0 {name=pOUTP lab=OUTP}
+C {devices/opin.sym} -650 -520 0 0 {name=pOUTN lab=OUTN}
+C {devices/iopin.sym} -650 -490 0 0 {name=pVDD lab=VDD}
+C {devices/iopin.sym} -650 -460 0 0 {name=pVSS lab=VSS}
