@@ -1,22 +1,24 @@
 # carquad primitives
 
 The carquad package draws arrays of matched devices into Magic's current edit cell for IHP
-SG13G2. It is loaded with `package require carquad`, with `carquad/` on `auto_path`, and has two
-procedures, `carquad::res_array` for rppd resistors and `carquad::cap_array` for cap_cmim
-capacitors.
+SG13G2. It is loaded with `package require carquad`, with `carquad/` on `auto_path`, and has three
+procedures, `carquad::res_array` for rppd resistors, `carquad::cap_array` for cap_cmim
+capacitors and `carquad::hbt_pair` for npn13G2 transistors.
 
 Options are `-name value` pairs in any order, and each has a default. All lengths are in um and
-must lie on the 5 nm grid. Both procedures check every parameter before they draw anything. A bad
+must lie on the 5 nm grid. Every procedure checks all its parameters before it draws anything. A bad
 value raises a Tcl error with the errorcode `CARQUAD PARAMETER` and a message starting with
 `carquad: `, and the cell stays as it was. A call that would reuse an instance name already in the
 cell fails in the same way, so a second array in one cell needs its own `-prefix`.
 
-Both procedures place only the devices, the dummies and the tie that joins the dummies. The caller
-routes between units with paint and vias, using the boxes returned, and connects the tie, usually
-to VSS.
+res_array and cap_array place only the devices, the dummies and the tie that joins the dummies.
+The caller routes between units with paint and vias, using the boxes returned, and connects the
+tie, usually to VSS. hbt_pair also joins the instances of each device, because its users need the
+matched nets, and returns one box per terminal.
 
 Rule names and values are those of the SG13G2 layout rules as the kit's KLayout decks check them.
-The size limits are those of the kit's Magic device generators.
+The size limits are those of the kit's Magic device generators, and for hbt_pair those of the
+kit's KLayout PCell and model.
 
 ## carquad::res_array
 
@@ -113,16 +115,118 @@ Wiring between units has to meet these rules of the kit's deck.
 The test cell test_cap_array is a worked example, with tops on TopMetal1, bottoms on Metal5 and
 `-space 3.4`.
 
+## carquad::hbt_pair
+
+    set q [carquad::hbt_pair -grid {{A B} {B A}} -nx 1 -dummies 1 -space 0 -origin {0 0} -prefix q]
+
+Each entry of the grid is one npn13G2 instance, and all instances of a label are joined in
+parallel into one device. A row like `{{A B B A}}` and a grid like `{{A B} {B A}}` both work, and
+so does a steering quad of four labels such as `{{A B C D} {D C B A}}`. Every row gets
+`-dummies` dummy instances at each end, with C, B and E tied to the substrate.
+
+The instances are the kit's own PCell, not Magic's npn generator, whose GDS the kit's deck
+refuses. On the first call for a given Nx the procedure writes a small Python script into
+`pcells/` under Magic's working folder (or into `carquad::hbt::folder` when that is set), runs it
+with `klayout -zz -r`, and reads the GDS it writes after `gds readonly true`. The script places
+the SG13_dev PCell `npn13G2` with `{"Nx": "N"}` and copies it into the static cell
+`carquad_npn13G2_nxN`. As the cell is read-only, Magic writes the PCell's own shapes into the
+caller's GDS. With Nx = 1 an instance is 6.7 x 7.11 um including its substrate ring and pSD, and
+each further emitter adds 1.85 um of width. Keep `pcells/` out of the repository (it is in
+`.gitignore`). Note that Magic alone extracts such a cell as one unconnected emitter with le and
+we exchanged. signoff mends both, but an extraction outside signoff does not.
+
+| Option | Default | Meaning | Check |
+|---|---|---|---|
+| `-grid` | `{{A B} {B A}}` | labels of the instances, rows from top to bottom | non-empty rectangular list of names, at most 4 labels, an even count of at least 2 for each label, each label's mean row and mean column at the centre |
+| `-nx` | 1 | emitters in each instance, the PCell's Nx | whole number from 1 to 10, the PCell's range and the model's valid Nx |
+| `-dummies` | 1 | dummy instances at each row end | whole number, at least 1 |
+| `-space` | 0 | gap between neighbouring instances' outlines, in x and in y | number on the grid, either 0 or at least 0.31 (pSD.b, min. pSD space) |
+| `-origin` | `{0 0}` | lower-left corner of the returned `bbox` | two numbers on the grid |
+| `-prefix` | `q` | start of the instance names | a name |
+
+The outline of an instance is its pSD, which reaches 0.2 um past the Activ ring. At a space of 0
+the neighbours' pSD merges and their rings stay 0.4 apart (Act.b 0.21), and the kit's decks report
+no errors. Any gap under 0.31 leaves a pSD slit. In a scratch run the pair at a space of 0.305
+gave ten pSD.b errors, and at 0.31 none. The limit of four labels comes from the buses, because
+twelve of them fill the height of a device.
+
+The matched instances are named `${prefix}${label}_${row}_${col}`, with row and col indexing
+`-grid` from 0, for example `qA_0_0 qB_0_1 qB_1_0 qA_1_1`. The dummies are named
+`${prefix}dummy_${row}_${k}`, with k counting from 0 left to right over both ends of the row.
+
+The procedure returns a dict.
+
+| Key | Value |
+|---|---|
+| `devices` | for each label, a dict `{instances {NAMES} C {x1 y1 x2 y2} B {x1 y1 x2 y2} E {x1 y1 x2 y2}}`, where C, B and E are the label's Metal3 spines |
+| `tie` | `{x1 y1 x2 y2}` of the Metal1 substrate rail, 0.5 tall, over the bottom side of the bottom row's rings |
+| `bbox` | `{x1 y1 x2 y2}` around the instances' outlines, with all the wiring inside |
+| `pitch` | `{x y}`, the instance pitch, outline width or height plus `-space` |
+
+The spines stand side by side over the left dummies and run from the bottom row's lowest bus to
+the top row's highest. The caller extends a spine straight up or down on Metal3 out of the array,
+where nothing else lies on that layer, as test_hbt_pair does. For the pair above the boxes are
+these (x1 and x2 in um, every spine from y 1.06 to 12.71, bbox `{0 0 26.8 14.22}`, tie
+`{0.2 0.2 26.6 0.7}`).
+
+| Label | C | E | B |
+|---|---|---|---|
+| A | 1.90 to 2.20 | 2.42 to 2.72 | 2.94 to 3.24 |
+| B | 4.50 to 4.80 | 3.98 to 4.28 | 3.46 to 3.76 |
+
+For the quad `{{A B C D} {D C B A}}` with one dummy at each row end, the bbox is
+`{0 0 40.2 14.22}` and the twelve spines run from y 0.02 to 13.75 at a pitch of 0.52, starting at
+x 0.34 in the order CA EA BA, BB EB CB, CC EC BC, BD ED CD.
+
+### Routing
+
+Every matched instance carries the same wiring, whatever its label.
+
+| Part | Layer | Where |
+|---|---|---|
+| C pad | Metal1 to Metal3, Via1 and Via2 | 0.4 um square centred 1.7 um left of the first emitter, joined to the C strip on Metal1 |
+| B pad | Metal1 to Metal3, Via1 and Via2 | 0.4 um square centred 0.725 um right of the B strip's end, joined on Metal1 |
+| E pad | Via2 array, Metal3 | over the whole emitter Metal2 of the PCell |
+| Stubs | Metal3, 0.3 wide | one each from the C, B and E pads across every bus of that terminal |
+| Buses | Metal4, 0.3 wide, pitch 0.52 | one per label and terminal over each row, the full width of the array: C above the C strip, E over the emitter, B below the B strip |
+| Via3 | | on each stub where it crosses its own label's bus |
+| Spines | Metal3, 0.3 wide, pitch 0.52 | over the left dummies, label by label, C E B and B E C in turn, a Via3 to the bus in every row |
+
+Because every instance has the same stubs, every bus runs the full row and every spine spans all
+rows, the route of each label has the same lengths, layers, crossings and vias as the others. Only
+the buses' neighbours differ. Odd rows reverse the order of the labels on the tracks, and the
+tracks are ordered (C upwards, E and B downwards) so that buses next to each other across the
+terminal groups and across rows belong to one label. In the scratch pair the couplings between
+the two labels come out symmetric. A to B is 14.6 fF on B, 12.2 fF on C and 12.5 fF on E, and every
+cross term such as CA to EB or CB to EA lies within 0.02 fF of its mirror. What remains is at the
+edges. The outermost buses (C of the top row, B of the bottom row) both belong to the last label and
+see about 0.5 fF more to VSS, and the first label's B and C buses meet across the row boundary
+(0.66 fF, against 0.14 fF for the other label). Both grow with the row, to about 2 fF in
+test_hbt_pair. In a quad the outer labels of the order have one neighbouring bus of the same
+terminal and the inner ones two, so a circuit that cares which collectors couple should choose
+its label order.
+
+Each instance's ring gets a row of substrate contacts (psc) along its bottom side under a Metal1
+rail, 0.5 wide, that runs across the row. The rails of all rows join over the right side of the
+last instance's ring, away from the spines. A dummy's C strip, emitter and B strip are joined by a
+0.7 um Metal1 bar down the emitter onto the rail, so LVS drops the dummies as shorted. Magic
+extracts no wire resistance to an npn13G2, so only the capacitance of this wiring reaches the
+simulations.
+
 ## Test cells
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `test_res_array` | A and B, each two 4 x 30 um strips in series, order A B B A, one dummy each end, ptap | A1 A2 B1 B2 VSS |
 | `test_cap_array` | A and B, each two 8 x 8 um units, grid {{A B} {B A}}, one dummy ring, space 3.4 | A1 A2 (top and bottom of A) B1 B2 VSS |
+| `test_hbt_pair` | A and B, each twelve npn13G2 (Nx = 1) in parallel, two rows of twelve, one dummy at each row end, space 0 | CA BA EA (collector, base and emitter of A) CB BB EB VSS |
 
 In test_cap_array a space of 3.4 leaves room for one TopMetal1 wire in each channel. That wire
 needs 3.32, which is TM1.b of 1.64 on each side of a 1.64 wide wire, less the 0.8 on each side by
 which the tops sit inside their plates.
+
+In test_hbt_pair each of the six spines runs 1 um up past the bbox on Metal3, where its port is
+labelled, and VSS is the tie rail. Each row of twelve is common-centroid by itself.
 
 The benches res_match_tb and cap_match_tb print `ratio_error_pct`. The primitives sign-off
 configuration takes the sigma of 40 mismatch samples in the rows `res_ratio_sigma` and
@@ -132,10 +236,31 @@ configuration takes the sigma of 40 mismatch samples in the rows `res_ratio_sigm
 each one's units. For the 8 x 8 um units of test_cap_array this gives 1 % / sqrt(64) per unit and
 about 0.125 % for the ratio of two pairs.
 
+The bench hbt_match_tb forces 0.3 mA into each collector of test_hbt_pair and copies each
+collector to its base through an ideal unity-gain buffer, so VCE equals VBE (about 751 mV) and no
+base current is taken from the collector current. It prints `offset_mv`, the VBE of A less the VBE
+of B, and the row `hbt_offset_sigma` takes the sigma of 40 samples, at most 1.5 mV. The kit's model
+gives every npn13G2 instance an area factor with a sigma of 10 % (`qarea = agauss(1, 0.1, 1)` in
+`sg13g2_hbt_mod_mismatch.lib`), whatever its Nx. Two devices of n instances each therefore differ
+in VBE by nf VT x 0.1 x sqrt(2 / n), which is 1.07 mV for n = 12 (nf = 1.018, VT = 25.85 mV).
+The area also scales the emitter and base resistances, which adds a little: 200 samples of the
+schematic gave 1.16 mV for n = 12, 1.47 mV for n = 8 and 0.98 mV for n = 16, and hardly moved
+between 0.2 and 0.45 mA. Twelve instances leave 22 % margin, about two sigmas of the 40-sample
+estimate, where eight would have left almost none.
+
+The bench first held each collector at 1 V with an amplifier of gain 1000, and that deck found no
+operating point with the extracted cell. With the mismatch library, an npn13G2 whose terminals all
+sit on one net, as a dummy's do, gets a NaN temperature node once ngspice falls back to gmin or
+source stepping ("The temperature limiting function received NaN"), and the whole op fails. A
+lone such dummy beside one high-gain loop fails in the same way for some seeds. The unity buffer
+converges at the first attempt. Benches of later cells with these dummies need an operating
+point that ngspice finds without stepping.
+
 | Row | Hand estimate | Sign-off run, 40 samples at tt | Limit |
 |---|---|---|---|
 | `res_ratio_sigma` | 0.137 % | 0.138 % | 0.2 % |
 | `cap_ratio_sigma` | 0.125 % | 0.153 % | 0.2 % |
+| `hbt_offset_sigma` | 1.07 mV | 1.17 mV | 1.5 mV |
 
 The figures are from `signoff run signoff/primitives.toml` on the extracted test cells. The test
 resistor strips were 4 x 20 um at first, which gave 0.170 %; at 4 x 30 um the row has a third more
