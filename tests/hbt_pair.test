@@ -150,7 +150,6 @@ test hbt-magic-pair {the pair draws 4 matched instances and 4 dummies, with meta
         report counts [lmap label {A B} {llength [dict get $drawn devices $label instances]}]
         report bbox [dict get $drawn bbox]
         report pitch [dict get $drawn pitch]
-        report C_A [dict get $drawn devices A C]
         @CHECK@
     }]]
     list [dict get $out labels] [dict get $out counts] [magic_run::uses [dict get $out dir]] \
