@@ -8,6 +8,7 @@ carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process
 |---|---|---|
 | Resistor array | `carquad/res_array.tcl`, test cell `test_res_array` | drawn, signed off in `signoff/primitives.toml` |
 | Capacitor array | `carquad/cap_array.tcl`, test cell `test_cap_array` | drawn, signed off in `signoff/primitives.toml` |
+| Current mirror | `carquad/mos_mirror.tcl`, test cell `test_mos_mirror` | drawn, signed off in `signoff/primitives.toml` |
 | RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch`, bench `xschem/benches/rccr_tb.sch` | drawn, its own rows met in `signoff/quadgen.toml` |
 | Hand sizing | `sizing/quadgen_sizing.tcl` | RC-CR values and f0 over corners |
 

@@ -1,19 +1,19 @@
 # carquad primitives
 
 The carquad package draws arrays of matched devices into Magic's current edit cell for IHP
-SG13G2. It is loaded with `package require carquad`, with `carquad/` on `auto_path`, and has two
-procedures, `carquad::res_array` for rppd resistors and `carquad::cap_array` for cap_cmim
-capacitors.
+SG13G2. It is loaded with `package require carquad`, with `carquad/` on `auto_path`, and has three
+procedures, `carquad::res_array` for rppd resistors, `carquad::cap_array` for cap_cmim
+capacitors and `carquad::mos_mirror` for current mirrors of sg13_hv_nmos or sg13_hv_pmos.
 
 Options are `-name value` pairs in any order, and each has a default. All lengths are in um and
-must lie on the 5 nm grid. Both procedures check every parameter before they draw anything. A bad
+must lie on the 5 nm grid. Every procedure checks all its parameters before it draws anything. A bad
 value raises a Tcl error with the errorcode `CARQUAD PARAMETER` and a message starting with
 `carquad: `, and the cell stays as it was. A call that would reuse an instance name already in the
 cell fails in the same way, so a second array in one cell needs its own `-prefix`.
 
-Both procedures place only the devices, the dummies and the tie that joins the dummies. The caller
-routes between units with paint and vias, using the boxes returned, and connects the tie, usually
-to VSS.
+The array procedures place only the devices, the dummies and the tie that joins the dummies. The
+caller routes between units with paint and vias, using the boxes returned, and connects the tie,
+usually to VSS. The mirror comes wired, and the caller only connects its rails.
 
 Rule names and values are those of the SG13G2 layout rules as the kit's KLayout decks check them.
 The size limits are those of the kit's Magic device generators.
@@ -113,30 +113,156 @@ Wiring between units has to meet these rules of the kit's deck.
 The test cell test_cap_array is a worked example, with tops on TopMetal1, bottoms on Metal5 and
 `-space 3.4`.
 
+## carquad::mos_mirror
+
+    set m [carquad::mos_mirror -type nmos -w 40 -l 1 -nf 4 -order {B B A B B} -dummies 1 -origin {0 0} -prefix m]
+
+The mirror is one row of fingers on one continuous diffusion. Each unit is one instance of the
+kit's generator (`magic::gencell sg13g2::sg13_hv_nmos` or `sg13_hv_pmos`, with guard 0 and no
+vias) with `-nf` fingers. Because `-nf` is even, both ends of a unit are sources, so neighbouring
+units share their end source contact and every finger in the row has the same neighbours on the
+same pitch. A unit labelled A belongs to the diode-connected reference, a unit labelled B to the
+output. At each end a dummy instance of `-dummies` fingers continues the row.
+
+The wiring is all inside the primitive. From the top of the cell down:
+
+| Part | Layer | Where |
+|---|---|---|
+| gate rail | Metal1, 0.5 tall | over the generator's gate strips, 0.14 above the diffusion, from the first unit's first contact to the last unit's last contact |
+| fingers | | drains and sources on Metal1 columns, 0.26 wide, running down out of the diffusion |
+| reference rail | Metal2, 0.5 tall | 0.3 below the diffusion, with one Via1 on every A drain |
+| output rail | Metal2, 0.5 tall | 0.3 below the reference rail, with one Via1 on every B drain |
+| source rail | Metal1, 0.5 tall | 0.3 below the output rail, where every source column ends |
+| bulk rail | Metal1, 0.5 tall | 0.3 below the source rail, over the tap (hvpsd for nmos, hvnsd inside the NWell for pmos) |
+
+The A drains cross under nothing on their way to the reference rail. The B drains and the sources
+pass under the Metal2 rails on Metal1. The diode is a Metal2 strap, 0.3 wide, from the reference
+rail straight up over the centre of each A unit to a Via1 in the gate rail. The dummies have their
+gate contact at the bottom, and a Metal1 block joins their gate, drains and sources into the
+source rail, so they are off whatever the supply, and LVS drops them as shorted. For pmos one
+NWell covers the row and the tap, 0.62 around both (NW.c1, NW.e1).
+
+The source rail and the bulk rail are not joined, so a mirror whose sources are on its well supply
+fills the 0.3 gap between them, as test_mos_mirror does. The rails span the whole row, so the
+Metal2 rails can leave sideways at either end (the dummies there use Metal1 only), or be reached
+from Metal3 anywhere along them. Metal2 may cross the source and bulk rails, and Metal3 and above
+are free over the whole mirror. Each drain finger has exactly one Via1 onto its rail, which is
+worth checking against the current of a finger.
+
+| Option | Default | Meaning | Check |
+|---|---|---|---|
+| `-type` | `nmos` | `nmos` (sg13_hv_nmos) or `pmos` (sg13_hv_pmos) | one of the two |
+| `-w` | 10 | width of one unit, all its fingers together, as in the schematic's `w` | number on the grid |
+| `-w / -nf` | | width of one finger | on the grid, from 0.3 to 17.25 (see below) |
+| `-l` | 1 | gate length | number on the grid, at least 0.45 for nmos (Gat.a3) and 0.4 for pmos (Gat.a4) |
+| `-nf` | 2 | fingers of one unit, as in the schematic's `ng` | whole number, even, at least 2 |
+| `-ratio` | the counts of `-order`, or `{2 2}` | `{m n}`, units of the reference and of the output | two whole numbers, each at least 1, not both odd when `-order` is left out |
+| `-order` | generated | labels A and B of the units, left to right | only A and B, m of A and n of B, common-centroid (`carquad::off_centre`) |
+| `-dummies` | 1 | dummy fingers at each end | whole number, at least 1 |
+| `-origin` | `{0 0}` | lower-left corner of the returned `bbox` | two numbers on the grid |
+| `-prefix` | `m` | start of the instance names | a letter followed by letters, digits and _ |
+
+The finger width has two limits of the primitive's own. Under 0.3 the generator draws dogbone
+contacts, and its gate strip then sits closer than M1.b to the source and drain Metal1 (under 0.24
+it does in the generator's own output). Over 17.25 the far end of a finger is more than 20 um from
+the tap under the row, which LU.a and LU.b forbid. Note that the kit's deck passes an N+ diffusion
+for LU.b as soon as any part of it lies near a tie, so there only the pmos limit (LU.a) shows.
+
+Without `-order`, the units are placed in a palindrome. The label with fewer units is spread evenly
+and mirrored about the centre, and sits in the middle when its count is odd. For example `{1 4}`
+gives `B B A B B`, `{1 8}` gives `B B B B A B B B B`, `{2 2}` gives `B A A B` and `{3 2}` gives
+`A B A B A`. When both counts are odd no row is common-centroid, so `{1 1}` fails and `{2 2}` is
+the 1:1 mirror. An explicit `-order` must hold exactly the counts of `-ratio`, and give it alone
+when the ratio should follow from the order.
+
+The units are named `${prefix}${label}_${index}`, for example `mB_0 mB_1 mA_2 mB_3 mB_4`, and the
+dummies `${prefix}dummy0` (left) and `${prefix}dummy1` (right). The finger pitch is `l + 0.38`,
+since the generator puts each contact centre 0.19 from the gates on both sides. A row of N units
+is `(2 dummies + N nf) pitch + 0.3` long, plus 0.62 at each side for pmos. The height is the
+finger width plus 3.84 for nmos, and plus 4.41 for pmos.
+
+The procedure returns a dict.
+
+| Key | Value |
+|---|---|
+| `units` | the units from left to right, each a dict `{label L index I instance NAME}` |
+| `gate` | `{layer metal1 box {x1 y1 x2 y2}}`, the gate rail, which is also the reference drain through the diode strap |
+| `reference` | `{layer metal2 box {...}}`, the rail of the A drains |
+| `output` | `{layer metal2 box {...}}`, the rail of the B drains |
+| `source` | `{layer metal1 box {...}}`, the source rail, which also holds the dummies |
+| `bulk` | `{layer metal1 box {...}}`, the tap's rail |
+| `bbox` | `{x1 y1 x2 y2}` around all the Magic paint, including the NWell of a pmos mirror |
+| `pitch` | the finger pitch, `l + 0.38` |
+| `order` | the order drawn, given or generated |
+
+For the example call above (a 1:4 row like the VGA tail, 40/1 um units in four fingers) the dict is
+
+    units {{label B index 0 instance mB_0} ... {label B index 4 instance mB_4}}
+    gate {layer metal1 box {1.53 13.34 29.13 13.84}}
+    source {layer metal1 box {0.0 0.8 30.66 1.3}}
+    reference {layer metal2 box {0.0 2.4 30.66 2.9}}
+    output {layer metal2 box {0.0 1.6 30.66 2.1}}
+    bulk {layer metal1 box {0.0 0.0 30.66 0.5}}
+    bbox {0.0 0.0 30.66 13.84} pitch 1.38 order {B B A B B}
+
+and for `-type pmos -w 8 -l 0.5 -nf 2 -ratio {2 2} -dummies 2 -prefix p` it is
+
+    units {{label B index 0 instance pB_0} {label A index 1 instance pA_1} {label A index 2 instance pA_2} {label B index 3 instance pB_3}}
+    gate {layer metal1 box {2.53 7.91 9.57 8.41}}
+    source {layer metal1 box {0.62 1.37 11.48 1.87}}
+    reference {layer metal2 box {0.62 2.97 11.48 3.47}}
+    output {layer metal2 box {0.62 2.17 11.48 2.67}}
+    bulk {layer metal1 box {0.62 0.57 11.48 1.07}}
+    bbox {0.0 0.0 12.1 8.41} pitch 0.88 order {B A A B}
+
+Note that Magic extracts every finger as a device of its own, so the extracted netlist that the
+benches simulate holds one sg13_hv_nmos or sg13_hv_pmos per finger, dummy fingers included. The
+example above is 22 devices there (20 fingers and 2 dummies), while its schematic has 5. A bench
+pays for fingers, so a mirror should use the fewest fingers that its width allows, which is
+usually `-nf 2` and `-dummies 1`.
+
 ## Test cells
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `test_res_array` | A and B, each two 4 x 30 um strips in series, order A B B A, one dummy each end, ptap | A1 A2 B1 B2 VSS |
 | `test_cap_array` | A and B, each two 8 x 8 um units, grid {{A B} {B A}}, one dummy ring, space 3.4 | A1 A2 (top and bottom of A) B1 B2 VSS |
+| `test_mos_mirror` | 1:4 sg13_hv_nmos mirror of 20/4 um units in two fingers, generated order B B A B B, one dummy finger each end, sources joined to the tap | IREF (diode and gates) IOUT VSS |
 
 In test_cap_array a space of 3.4 leaves room for one TopMetal1 wire in each channel. That wire
 needs 3.32, which is TM1.b of 1.64 on each side of a 1.64 wide wire, less the 0.8 on each side by
 which the tops sit inside their plates.
 
-The benches res_match_tb and cap_match_tb print `ratio_error_pct`. The primitives sign-off
-configuration takes the sigma of 40 mismatch samples in the rows `res_ratio_sigma` and
-`cap_ratio_sigma`, each at most 0.2 %. In the kit's models the relative sigma of one element is
-1.5 % / sqrt(w l) for rppd (`smm_rsh`, with w and l in um) and 1 % / sqrt(area) for cap_cmim
-(`cap_carea_mm`). The ratio of two such elements has sqrt(2) times that over the square root of
-each one's units. For the 8 x 8 um units of test_cap_array this gives 1 % / sqrt(64) per unit and
-about 0.125 % for the ratio of two pairs.
+The benches res_match_tb, cap_match_tb and mirror_match_tb print `ratio_error_pct`. The
+primitives sign-off configuration takes the sigma of 40 mismatch samples in the rows
+`res_ratio_sigma` and `cap_ratio_sigma`, each at most 0.2 %, and `mirror_ratio_sigma`, at most
+0.5 %. In the kit's models the relative sigma of one element is 1.5 % / sqrt(w l) for rppd
+(`smm_rsh`, with w and l in um) and 1 % / sqrt(area) for cap_cmim (`cap_carea_mm`). The ratio of
+two such elements has sqrt(2) times that over the square root of each one's units. For the 8 x 8
+um units of test_cap_array this gives 1 % / sqrt(64) per unit and about 0.125 % for the ratio of
+two pairs.
 
 | Row | Hand estimate | Sign-off run, 40 samples at tt | Limit |
 |---|---|---|---|
 | `res_ratio_sigma` | 0.137 % | 0.138 % | 0.2 % |
 | `cap_ratio_sigma` | 0.125 % | 0.153 % | 0.2 % |
+| `mirror_ratio_sigma` | 0.302 % | 0.302 % | 0.5 % |
 
 The figures are from `signoff run signoff/primitives.toml` on the extracted test cells. The test
 resistor strips were 4 x 20 um at first, which gave 0.170 %; at 4 x 30 um the row has a third more
 margin, which matters because the sigma of 40 samples is itself uncertain by about 11 %.
+
+mirror_match_tb drives 100 uA into IREF and holds IOUT at the diode's voltage (1.23 V at tt) with
+an ideal voltage follower, so the ratio error is mismatch alone, and `ratio_error_pct` is
+100 (Iout / (4 Iref) - 1). In the kit's models every sg13_hv_nmos instance gets a threshold sigma
+of 7 mV / sqrt(w l) and a mobility sigma of 0.5 % / sqrt(w l) (`sg13g2_hv_nmos_delvto_mm` and
+`_factuo_mm`, w and l in um), and 3 nm of sigma on each of w and l. At 100 uA a 20/4 um unit has
+gm/I = 3.3 /V (a tt simulation of the diode), so one unit's current has a sigma of
+sqrt((3.3 /V x 7 mV)^2 + (0.5 %)^2) / sqrt(80) = 0.264 %. The 3 nm on l add 0.075 % per finger, and
+the extracted netlist draws each finger apart, so 0.053 % per unit of two fingers. The 3 nm on w
+add 0.02 %.
+That makes 0.270 % per unit, and the ratio of four output units to one reference has
+sqrt(1 + 1/4) times that, 0.302 %. On the schematic, where a unit is one instance, the same bench
+gives 0.310 %. The units are 80 um2 so that the row meets its limit with a third to spare, because
+the sigma of 40 samples is itself uncertain by about 11 %. Their l of 4 um keeps the bench at
+100 uA for that gm/I, and the l term small.
