@@ -9,7 +9,7 @@ namespace eval carquad::mirror {
     # SG13G2 layout rules
     variable lmin {nmos 0.45 pmos 0.4}   ;# Gat.a3, Gat.a4, min. 3.3 V gate length
     variable rule_l {nmos "Gat.a3, min. sg13_hv_nmos length" pmos "Gat.a4, min. sg13_hv_pmos length"}
-    # Under 0.3 the generator draws dogbone contacts, and its gate strip then breaks M1.b
+    # Under 0.3 the generator draws dogbone contacts on a wider pitch, and at 0.15 its gate strip breaks M1.b
     variable fmin 0.3
     variable latchup 20.0   ;# LU.a, LU.b, max. distance from the device diffusion to a tie
     variable defaults {-type nmos -w 10 -l 1 -nf 2 -ratio {} -order {} -dummies 1 -origin {0 0} -prefix m}

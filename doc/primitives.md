@@ -163,8 +163,9 @@ worth checking against the current of a finger.
 | `-prefix` | `m` | start of the instance names | a letter followed by letters, digits and _ |
 
 The finger width has two limits of the primitive's own. Under 0.3 the generator draws dogbone
-contacts, and its gate strip then sits closer than M1.b to the source and drain Metal1 (under 0.24
-it does in the generator's own output). Over 17.25 the far end of a finger is more than 20 um from
+contacts, which sit on a wider pitch than the row is planned for. At a finger of 0.15 the
+generator's own output also breaks M1.b between its gate strip and the contacts (0.25 passes).
+Over 17.25 the far end of a finger is more than 20 um from
 the tap under the row, which LU.a and LU.b forbid. Note that the kit's deck passes an N+ diffusion
 for LU.b as soon as any part of it lies near a tie, so there only the pmos limit (LU.a) shows.
 
