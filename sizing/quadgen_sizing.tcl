@@ -1,7 +1,7 @@
-# Hand sizing of quadgen, block by block: the RC-CR network (rccr.tcl) on the device models of
-# kit.tcl. Its predictions are compared with the figures of a sign-off report, by default that of
-# the last quadgen sign-off run, and a simulated figure more than a factor of 2 from its prediction
-# fails. Sourcing the file defines the procedures only.
+# Hand sizing of quadgen, block by block: the RC-CR network (rccr.tcl) and the VGA (vga.tcl), on
+# the device models of kit.tcl. Each block's predictions are compared with the figures of a
+# sign-off report, by default that of the last quadgen sign-off run, and a simulated figure more
+# than a factor of 2 from its prediction fails. Sourcing the file defines the procedures only.
 
 package require Tcl 8.6
 
@@ -10,10 +10,20 @@ namespace eval sizing {
 }
 
 apply {{folder} {
-    foreach part {kit report rccr} {
+    foreach part {kit report rccr vga} {
         uplevel #0 [list source [file join $folder $part.tcl]]
     }
 }} [file dirname [file normalize [info script]]]
+
+# Catches the sizing's own errors as a message, and lets any other error through
+proc sizing::attempt {script message_name} {
+    upvar 1 $message_name message
+    set code [catch {uplevel 1 $script} message options]
+    if {$code == 1 && [lindex [dict get $options -errorcode] 0] ne "SIZING"} {
+        return -options $options $message
+    }
+    return [expr {$code == 1}]
+}
 
 proc sizing::main {argv} {
     variable root
@@ -21,36 +31,112 @@ proc sizing::main {argv} {
     variable default_row
     variable factor
 
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh sizing/quadgen_sizing.tcl ?report.json?"
+    if {[llength $argv] > 2} {
+        puts stderr "usage: tclsh sizing/quadgen_sizing.tcl ?report.json? ?quadgen.toml?"
         return 2
     }
     set report [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff quadgen report.json]}]
+    set config [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root signoff quadgen.toml]}]
     set limits [file join $root signoff quadgen.limits.toml]
-    set config [file join $root signoff quadgen.toml]
+    set table [file join [file dirname $report] spec values.csv]
+    set bound [format %g $factor]
 
-    if {[catch {
-        set corners [read_corners $limits]
-        set side [unit_side]
-        print_sizing $side
-
-        set row [row_for_figure $config $figure $default_row]
-        set found [read_report $report $row]
-        set values [read_values [file join [file dirname $report] spec values.csv] $row]
-        lassign [compare $corners $side $found $values] pairs held
-        print_pairs $corners $pairs $found $report
-    } message options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "SIZING"} {
-            return -options $options $message
-        }
+    if {![file isfile $config]} {
+        puts "sizing: FAIL: no configuration at $config"
+        return 1
+    }
+    if {[attempt {set corners [read_corners $limits]} message]} {
         puts "sizing: FAIL: $message"
         return 1
     }
-    if {!$held} {
-        puts "sizing: FAIL: a simulated f0 differs from its prediction by more than a factor of [format %g $factor]"
+    set failures {}
+    set absent {}
+
+    # RC-CR network
+    if {[attempt {
+        set side [unit_side]
+        print_sizing $side
+        set row [row_for_figure $config $figure $default_row]
+        set found [read_report $report $row]
+        set values [read_values $table $row]
+        lassign [compare $corners $side $found $values] pairs held
+        print_pairs $corners $pairs $found $report
+    } message]} {
+        lappend failures $message
+        puts "sizing: FAIL: $message"
+    } elseif {!$held} {
+        lappend failures "a simulated f0 differs from its prediction by more than a factor of $bound"
+        puts "sizing: FAIL: [lindex $failures end]"
+    } else {
+        puts "sizing: PASS: every simulated f0 is within a factor of $bound of its prediction"
+    }
+    puts ""
+
+    # VGA. A figure whose row the configuration lacks is absent, not failed, until the circuit
+    # designer adds the row; from then on a missing figure fails.
+    if {[attempt {
+        vga::print_model
+        vga::print_study
+        vga::print_predictions $corners
+    } message]} {
+        lappend failures $message
+        puts "sizing: FAIL: $message"
+    }
+    foreach {quantity how} $vga::figures {
+        set row [row_for_figure $config $quantity ""]
+        set required [expr {$row ne ""}]
+        if {!$required} {
+            set row [dict get $how row]
+        }
+        set code [catch {
+            set found [read_report $report $row]
+            set values [read_values $table $row]
+            lassign [vga::compare $corners $quantity $found $values] pairs held
+            vga::print_pairs $corners $quantity $pairs $found $row
+        } message options]
+        if {$code == 1 && [dict get $options -errorcode] eq {SIZING MISSING} && !$required} {
+            lappend absent $quantity
+            continue
+        }
+        if {$code == 1 && [lindex [dict get $options -errorcode] 0] ne "SIZING"} {
+            return -options $options $message
+        }
+        if {$code == 1} {
+            lappend failures $message
+            puts "sizing: FAIL: $message"
+        } elseif {!$held} {
+            lappend failures "a simulated [dict get $how label] differs from its prediction by more than a factor of $bound"
+            puts "sizing: FAIL: [lindex $failures end]"
+        }
+    }
+    set row [row_for_figure $config vga.phase_error_deg vga_phase_error]
+    if {![catch {read_report $report $row} found]} {
+        puts [format "VGA phase error, row %s: %g deg at %s (the hand model gives no prediction)" \
+                  $row [dict get $found value] [dict get $found corner]]
+    }
+    set everything [expr {[llength $absent] == [dict size $vga::figures]}]
+    if {$everything} {
+        puts "The report has no VGA figures and $config has no row for them yet,"
+        puts "so the VGA model above is not checked against any simulation."
+    } elseif {[llength $absent]} {
+        puts "The report has no [join $absent {, }] and $config has no row for it yet,"
+        puts "so that part of the VGA model is not checked."
+    }
+    puts ""
+
+    if {[llength $failures]} {
+        puts "sizing: FAIL: [llength $failures] of the comparisons failed, first: [lindex $failures 0]"
         return 1
     }
-    puts "sizing: PASS: every simulated f0 is within a factor of [format %g $factor] of its prediction"
+    if {$everything} {
+        puts "sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked"
+        return 0
+    }
+    if {[llength $absent]} {
+        puts "sizing: OPEN: nothing failed, but the report has no [join $absent {, }], so that part is unchecked"
+        return 0
+    }
+    puts "sizing: PASS: every simulated figure is within a factor of $bound of its prediction"
     return 0
 }
 

@@ -1,0 +1,510 @@
+# VGA: operating point, stack voltages, gain and control slope of the current-steering cell
+#
+# An npn13G2 input pair with rppd degeneration Re in each emitter is fed from a common tail by a
+# sg13_hv_nmos sink, a 1:4 mirror of the reference. A steering quad on the pair's collectors sends
+# part of each side's current to that side's rppd load RL and dumps the rest into VDD. The quad's
+# bases sit at VDD - 0.45 V with the control Vc = vctl_p - vctl_n between them, and the two VGAs
+# take Vc in opposite senses, so their gain ratio is about exp(Vc/VT).
+
+namespace eval sizing::vga {
+    namespace path ::sizing
+
+    # Starting design
+    variable tail_ma 0.72
+    variable mirror_ratio 4
+    variable degeneration_ohm 150.0
+    variable load_ohm 1200.0
+    variable bias_v 1.4
+    variable control_drop 0.45
+    variable pair_instances 2
+    variable quad_instances 2
+    variable degeneration_width 2.0
+    variable load_width 2.0
+    # Output follower's base and wiring on each output
+    variable load_ff 20.0
+    # Largest differential drive at the bases: the I arm at 1 GHz, tt
+    variable input_peak_mv 122.0
+
+    variable range_db 12.0
+    variable frequency_ghz 3.0
+    variable supplies {2.375 2.625}
+    variable temps {-40.0 27.0 125.0}
+    variable nominal_vdd 2.5
+    variable vce_limit 1.5
+    variable forward_limit 0.1
+    variable sink_vds_min 0.25
+
+    # Figures of sizing/vga_study.sp at tt and 27 C: supply and control (mV), then op and gain
+    variable study_control_mv 43.8
+    variable study {
+        {2.375 0} {tail_ma 0.704641 tail_v 0.539162 vce_in 0.546927 vce_out 1.02605 vce_dump 1.23606 drop 0.21001}
+        {2.5 0} {tail_ma 0.704654 tail_v 0.539407 vce_in 0.671681 vce_out 1.02605 vce_dump 1.23606 drop 0.210014
+                 gain_lf_db 7.70919 gain_db 6.36573}
+        {2.5 43.8} {vce_in 0.678499 vce_out 0.883013 vce_dump 1.22923 drop 0.346214}
+        {2.5 -43.8} {vce_in 0.678956 vce_out 1.15462 vce_dump 1.22877 drop 0.0741505}
+        {2.625 0} {tail_ma 0.704667 tail_v 0.539651 vce_in 0.796435 vce_out 1.02604 vce_dump 1.23606 drop 0.210017}
+    }
+    # Ratio slope over +-0.5 mV, and the ratio at +-study_control_mv, both at 3 GHz
+    variable study_slope 0.26604
+    variable study_range_db 12.06731
+
+    # Figures of the vga bench: how each is compared, and which value decides a corner
+    variable figures {
+        vga.gain_db {row vga_gain key gain_db label "gain at 3 GHz" unit dB scale db pick farthest}
+        vga.ratio_slope_db_mv {row vga_ratio_slope key slope label "ratio slope" unit dB/mV scale ratio pick farthest}
+        vga.vce_max_v {row vga_vce_max key vce_max label "largest VCE" unit V scale ratio pick largest}
+    }
+}
+
+# Re and RL, with the strip lengths drawn for them
+proc sizing::vga::resistors {res temp} {
+    variable degeneration_ohm
+    variable degeneration_width
+    variable load_ohm
+    variable load_width
+    set degeneration_length [rppd_length $degeneration_ohm $degeneration_width]
+    set load_length [rppd_length $load_ohm $load_width]
+    return [dict create \
+                re [rppd_ohm $degeneration_width $degeneration_length $res $temp] re_length $degeneration_length \
+                rl [rppd_ohm $load_width $load_length $res $temp] rl_length $load_length]
+}
+
+# Tail current and tail node. The sink's current falls with its drain voltage, which in turn
+# follows the tail current through Re, so a few rounds settle both.
+proc sizing::vga::tail {temp hbt res} {
+    variable tail_ma
+    variable bias_v
+    variable pair_instances
+    set re [dict get [resistors $res $temp] re]
+    set current $tail_ma
+    for {set round 0} {$round < 8} {incr round} {
+        set side [expr {$current / 2.0}]
+        set emitter [expr {$bias_v - [vbe [expr {$side / $pair_instances}] $temp $hbt]}]
+        set node [expr {$emitter - $side * 1e-3 * $re}]
+        set current [expr {$tail_ma * [sink_ratio $node $temp]}]
+    }
+    return [list $current $node $emitter]
+}
+
+# Output and dump currents of one side at control vc (V)
+proc sizing::vga::steer {side vc temp hbt} {
+    variable quad_instances
+    set low 0.0
+    set high $side
+    for {set step 0} {$step < 40} {incr step} {
+        set out [expr {($low + $high) / 2.0}]
+        set difference [expr {[vbe [expr {$out / $quad_instances}] $temp $hbt]
+                              - [vbe [expr {($side - $out) / $quad_instances}] $temp $hbt]}]
+        if {$difference < $vc} {
+            set low $out
+        } else {
+            set high $out
+        }
+    }
+    return [list $out [expr {$side - $out}]]
+}
+
+# Share of a side's signal current that reaches the load
+proc sizing::vga::fraction {side vc temp hbt} {
+    variable quad_instances
+    lassign [steer $side $vc $temp $hbt] out dump
+    set out_ohm [emitter_ohm [expr {$out / $quad_instances}] $temp $hbt]
+    set dump_ohm [emitter_ohm [expr {$dump / $quad_instances}] $temp $hbt]
+    return [expr {$dump_ohm / ($out_ohm + $dump_ohm)}]
+}
+
+# I/Q gain ratio (dB) of two VGAs at +vc and -vc
+proc sizing::vga::ratio_db {vc temp {hbt typ} {res typ}} {
+    set side [expr {[lindex [tail $temp $hbt $res] 0] / 2.0}]
+    return [expr {20.0 * log10([fraction $side $vc $temp $hbt] / [fraction $side [expr {-$vc}] $temp $hbt])}]
+}
+
+# Control (V) for a ratio of db
+proc sizing::vga::control {db temp {hbt typ} {res typ}} {
+    set low 0.0
+    set high [expr {20.0 * [thermal_v $temp]}]
+    for {set step 0} {$step < 32} {incr step} {
+        set vc [expr {($low + $high) / 2.0}]
+        if {[ratio_db $vc $temp $hbt $res] < $db} {
+            set low $vc
+        } else {
+            set high $vc
+        }
+    }
+    return $vc
+}
+
+# Slope of the ratio at the centre (dB/mV), over +-0.5 mV as the study deck takes it
+proc sizing::vga::slope {temp {hbt typ} {res typ}} {
+    return [expr {[ratio_db 0.5e-3 $temp $hbt $res] / 0.5}]
+}
+
+# exp(Vc/VT) alone
+proc sizing::vga::ideal_slope {temp} {
+    return [expr {20.0 / log(10.0) / ([thermal_v $temp] * 1e3)}]
+}
+
+# Everything at one supply, control and temperature
+proc sizing::vga::point {vdd vc temp {hbt typ} {res typ}} {
+    variable control_drop
+    variable pair_instances
+    variable quad_instances
+    variable load_width
+    variable load_ff
+    variable frequency_ghz
+    variable input_peak_mv
+
+    set resistors [resistors $res $temp]
+    set rl [dict get $resistors rl]
+    lassign [tail $temp $hbt $res] current node emitter
+    set side [expr {$current / 2.0}]
+    lassign [steer $side $vc $temp $hbt] out dump
+
+    set base [expr {$vdd - $control_drop + $vc / 2.0}]
+    set collector [expr {$base - [vbe [expr {$out / $quad_instances}] $temp $hbt]}]
+    set drop [expr {$out * 1e-3 * $rl}]
+    set output [expr {$vdd - $drop}]
+
+    # Gain: the side's current through re + Re, steered to RL, then the output pole
+    set pair_ohm [expr {[emitter_ohm [expr {$side / $pair_instances}] $temp $hbt] / $pair_instances}]
+    set emitter_side [expr {$pair_ohm + [dict get $resistors re]}]
+    set share [fraction $side $vc $temp $hbt]
+    set gain [expr {$share * $rl / $emitter_side}]
+    set output_ff [expr {$quad_instances * [collector_ff [expr {$output - $base}] $output $hbt]
+                         + [rppd_head_ff $load_width [dict get $resistors rl_length]] + $load_ff}]
+    set pole_ghz [expr {1e6 / (2.0 * acos(-1) * $rl * $output_ff)}]
+    set peak [expr {$gain * $input_peak_mv * 1e-3 / 2.0}]
+
+    return [dict create tail_ma $current tail_v $node emitter_v $emitter collector_v $collector \
+                out_ma $out dump_ma $dump output_v $output \
+                vce_in [expr {$collector - $emitter}] vce_out [expr {$output - $collector}] \
+                vce_dump [expr {$vdd - $collector}] drop $drop \
+                forward [expr {$base - ($output - $peak)}] peak $peak \
+                re $pair_ohm re_total $emitter_side share $share \
+                gain_lf_db [expr {20.0 * log10($gain)}] output_ff $output_ff pole_ghz $pole_ghz \
+                gain_db [expr {20.0 * log10($gain) - 10.0 * log10(1.0 + pow($frequency_ghz / $pole_ghz, 2))}]]
+}
+
+# Centre and the two ends of the range
+proc sizing::vga::settings {temp {hbt typ} {res typ}} {
+    variable range_db
+    set vc [control $range_db $temp $hbt $res]
+    set range [format %g $range_db]
+    return [list centre 0.0 +$range $vc -$range [expr {-$vc}]]
+}
+
+# Predicted figures at a corner of the limits. Each figure's comparison asks again for the same
+# corner, so the answers are kept, keyed by the corner and every variable of the design.
+proc sizing::vga::predict {corner} {
+    variable nominal_vdd
+    variable predictions
+    set key [list $corner [lmap name [lsort [info vars [namespace current]::*]] {
+        expr {[array exists $name] || $name eq "[namespace current]::predictions" ? "" : [set $name]}
+    }]]
+    if {[info exists predictions($key)]} {
+        return $predictions($key)
+    }
+    set vdd [expr {[dict exists $corner vdd] ? [dict get $corner vdd] : $nominal_vdd}]
+    set temp [dict get $corner temp]
+    set hbt [dict get $corner hbt]
+    set res [dict get $corner res]
+    set largest 0.0
+    foreach {name vc} [settings $temp $hbt $res] {
+        set here [point $vdd $vc $temp $hbt $res]
+        set largest [expr {max($largest, [dict get $here vce_in], [dict get $here vce_out], [dict get $here vce_dump])}]
+    }
+    set centre [point $vdd 0.0 $temp $hbt $res]
+    set predictions($key) [dict create gain_db [dict get $centre gain_db] slope [slope $temp $hbt $res] vce_max $largest]
+    return $predictions($key)
+}
+
+# Printing
+
+proc sizing::vga::print_model {} {
+    variable tail_ma
+    variable mirror_ratio
+    variable degeneration_ohm
+    variable degeneration_width
+    variable load_ohm
+    variable load_width
+    variable bias_v
+    variable control_drop
+    variable pair_instances
+    variable quad_instances
+    variable load_ff
+    variable input_peak_mv
+    variable range_db
+    variable frequency_ghz
+    variable supplies
+    variable temps
+    variable nominal_vdd
+    variable vce_limit
+    variable forward_limit
+    variable sink_vds_min
+
+    set typical [resistors typ 27.0]
+    puts "VGA, starting design"
+    puts [format "  tail %.3g mA (1:%d of %.3g mA), Re %g ohm (rppd %g x %g um), RL %g ohm (rppd %g x %g um)" \
+              $tail_ma $mirror_ratio [expr {$tail_ma / $mirror_ratio}] \
+              $degeneration_ohm $degeneration_width [dict get $typical re_length] \
+              $load_ohm $load_width [dict get $typical rl_length]]
+    puts [format "  VB %g V, controls at VDD - %g V, %d npn13G2 (Nx = 1) per pair device and %d per quad device" \
+              $bias_v $control_drop $pair_instances $quad_instances]
+    puts [format "  %g fF load on each output, %g mV peak differential drive for the peaks below" $load_ff $input_peak_mv]
+    puts ""
+
+    # Stack voltages
+    set range [format %g $range_db]
+    set columns {}
+    foreach vdd $supplies {
+        foreach temp $temps {
+            set settings [settings $temp]
+            set column [dict create control [dict get $settings +$range]]
+            foreach {name vc} $settings {
+                dict set column $name [point $vdd $vc $temp]
+            }
+            lappend columns $column
+        }
+    }
+    puts "VGA stack voltages (V), typical devices and resistors"
+    set header [format "  %-34s" ""]
+    foreach vdd $supplies {
+        append header [format " %-23s" "$vdd V"]
+    }
+    puts $header
+    set header [format "  %-34s" ""]
+    foreach vdd $supplies {
+        foreach temp $temps {
+            append header [format " %7s" "[format %g $temp] C"]
+        }
+    }
+    puts $header
+    set rows [list \
+        "control for +$range dB (mV)" {} control 1e3 \
+        "tail current (mA)" centre tail_ma 1 \
+        "tail node, sink VDS" centre tail_v 1 \
+        "input pair VCE, centre" centre vce_in 1 \
+        "               +$range dB" +$range vce_in 1 \
+        "               -$range dB" -$range vce_in 1 \
+        "quad output VCE, centre" centre vce_out 1 \
+        "                +$range dB" +$range vce_out 1 \
+        "                -$range dB" -$range vce_out 1 \
+        "quad dump VCE, centre" centre vce_dump 1 \
+        "              +$range dB" +$range vce_dump 1 \
+        "              -$range dB" -$range vce_dump 1 \
+        "load drop, centre" centre drop 1 \
+        "           +$range dB" +$range drop 1 \
+        "           -$range dB" -$range drop 1 \
+        "quad B-C forward at peak, centre" centre forward 1 \
+        "                         +$range dB" +$range forward 1]
+    set warnings {}
+    foreach {label setting key scale} $rows {
+        set line [format "  %-34s" $label]
+        foreach column $columns {
+            set value [expr {$setting eq "" ? [dict get $column $key] : [dict get $column $setting $key]}]
+            append line [format " %7.3f" [expr {$value * $scale}]]
+        }
+        puts $line
+    }
+    set line [format "  %-34s" "largest VCE"]
+    foreach column $columns {
+        set largest 0.0
+        foreach setting [list centre +$range -$range] {
+            foreach key {vce_in vce_out vce_dump} {
+                set largest [expr {max($largest, [dict get $column $setting $key])}]
+            }
+        }
+        append line [format " %7.3f" $largest]
+    }
+    puts $line
+
+    # Limits of the plan
+    set index 0
+    foreach vdd $supplies {
+        foreach temp $temps {
+            set column [lindex $columns $index]
+            incr index
+            set where "$vdd V, [format %g $temp] C"
+            foreach setting [list centre +$range -$range] {
+                set here [dict get $column $setting]
+                set at [expr {$setting eq "centre" ? "$where, centre" : "$where, $setting dB"}]
+                foreach key {vce_in vce_out vce_dump} {
+                    if {[dict get $here $key] > $vce_limit} {
+                        lappend warnings [format "%s at %s: %.3f V, over %g V" $key $at [dict get $here $key] $vce_limit]
+                    }
+                }
+                if {[dict get $here forward] > $forward_limit} {
+                    lappend warnings [format "quad B-C forward bias at %s: %.3f V, over %g V" $at [dict get $here forward] $forward_limit]
+                }
+            }
+            if {[dict get $column centre tail_v] < $sink_vds_min} {
+                lappend warnings [format "sink VDS at %s: %.3f V, under %g V" $where [dict get $column centre tail_v] $sink_vds_min]
+            }
+        }
+    }
+    foreach warning $warnings {
+        puts "  note: $warning"
+    }
+    puts "  The peak assumes the largest drive at every setting, which is pessimistic at +$range dB, where that VGA"
+    puts "  takes the smaller arm."
+    puts ""
+
+    # Gain and control
+    puts "VGA gain and control at the centre, $nominal_vdd V, typical devices and resistors"
+    puts [format "  %-34s %8s %8s %8s" "" {*}[lmap temp $temps {format "%g C" $temp}]]
+    set points [lmap temp $temps {point $nominal_vdd 0.0 $temp}]
+    foreach {label key format} {
+        "re of a pair device (ohm)" re %8.1f
+        "re + Re + parasitics (ohm)" re_total %8.1f
+        "share steered to RL" share %8.3f
+        "low-frequency gain (dB)" gain_lf_db %8.2f
+        "output node (fF)" output_ff %8.1f
+        "output pole (GHz)" pole_ghz %8.2f
+    } {
+        set line [format "  %-34s" $label]
+        foreach here $points {
+            append line [format " $format" [dict get $here $key]]
+        }
+        puts $line
+    }
+    set line [format "  %-34s" "gain at [format %g $frequency_ghz] GHz (dB)"]
+    foreach here $points {
+        append line [format " %8.2f" [dict get $here gain_db]]
+    }
+    puts $line
+    foreach {label command} {
+        "ratio slope (dB/mV)" slope
+        "exp(Vc/VT) alone (dB/mV)" ideal_slope
+    } {
+        set line [format "  %-34s" $label]
+        foreach temp $temps {
+            append line [format " %8.3f" [$command $temp]]
+        }
+        puts $line
+    }
+    set line [format "  %-34s" "control for +-$range dB (mV)"]
+    foreach temp $temps {
+        append line [format " %8.1f" [expr {1e3 * [control $range_db $temp]}]]
+    }
+    puts $line
+    puts "  The quad's emitter resistance flattens the slope below exp(Vc/VT)."
+    puts ""
+}
+
+# The model against the study deck, tt, 27 C
+proc sizing::vga::print_study {} {
+    variable study
+    variable study_control_mv
+    variable study_slope
+    variable study_range_db
+    set labels {
+        tail_ma "tail current (mA)" tail_v "tail node (V)" vce_in "input pair VCE" vce_out "quad output VCE"
+        vce_dump "quad dump VCE" drop "load drop" gain_lf_db "gain at 10 MHz (dB)" gain_db "gain at 3 GHz (dB)"
+    }
+    set line "  %-22s %6s %8s %8s %8s %10s"
+    puts "VGA model against the study deck sizing/vga_study.sp (tt, 27 C)"
+    puts [format $line figure supply "Vc (mV)" model study difference]
+    foreach {setting figures} $study {
+        lassign $setting vdd control_mv
+        set here [point $vdd [expr {$control_mv * 1e-3}] 27.0]
+        foreach {key simulated} $figures {
+            set predicted [dict get $here $key]
+            puts [format $line [dict get $labels $key] $vdd $control_mv [format %.3f $predicted] \
+                      [format %.3f $simulated] [format %+.3f [expr {$predicted - $simulated}]]]
+        }
+    }
+    set predicted [slope 27.0]
+    puts [format $line "ratio slope (dB/mV)" 2.5 +-0.5 [format %.3f $predicted] [format %.3f $study_slope] \
+              [format %+.3f [expr {$predicted - $study_slope}]]]
+    set predicted [ratio_db [expr {$study_control_mv * 1e-3}] 27.0]
+    puts [format $line "I/Q ratio (dB)" 2.5 +-$study_control_mv [format %.3f $predicted] \
+              [format %.3f $study_range_db] [format %+.3f [expr {$predicted - $study_range_db}]]]
+    puts ""
+}
+
+proc sizing::vga::print_predictions {corners} {
+    puts "VGA predictions at the corners of the limits"
+    puts [format "  %-13s %5s %4s %4s %5s %9s %11s %9s" corner vdd hbt res temp "gain dB" "slope dB/mV" "VCE max"]
+    foreach corner $corners {
+        set predicted [predict $corner]
+        dict with corner {
+            puts [format "  %-13s %5s %4s %4s %5s %9.2f %11.3f %9.3f" $name $vdd $hbt $res $temp \
+                      [dict get $predicted gain_db] [dict get $predicted slope] [dict get $predicted vce_max]]
+        }
+    }
+    puts ""
+}
+
+# Predicted against simulated for one figure of the vga bench
+proc sizing::vga::compare {corners figure found values} {
+    variable figures
+    set how [dict get $figures $figure]
+    set key [dict get $how key]
+    set scale [dict get $how scale]
+    set pick [dict get $how pick]
+
+    set names [lmap corner $corners {dict get $corner name}]
+    if {[dict get $found corner] ni $names} {
+        fail "the report's $figure was taken at [dict get $found corner], which is no corner of the limits"
+    }
+    set values [corner_values $found $values]
+
+    set pairs {}
+    set expected {}
+    set held 1
+    foreach corner $corners {
+        set predicted [dict get [predict $corner] $key]
+        lappend expected $predicted
+        set name [dict get $corner name]
+        set simulated ""
+        if {[dict exists $values $name]} {
+            set simulated [worst [dict get $values $name] $predicted $scale $pick]
+            if {![held $simulated $predicted $scale]} {
+                set held 0
+            }
+        }
+        lappend pairs [list $name $predicted $simulated]
+    }
+
+    # Ends of the range without every corner's value
+    if {[dict size $values] < [llength $corners] && [dict get $found count] >= [llength $corners]} {
+        set sorted [lsort -real $expected]
+        lappend pairs [list lowest [lindex $sorted 0] [dict get $found low]] \
+            [list highest [lindex $sorted end] [dict get $found high]]
+        if {![held [dict get $found low] [lindex $sorted 0] $scale]
+                || ![held [dict get $found high] [lindex $sorted end] $scale]} {
+            set held 0
+        }
+    }
+    return [list $pairs $held]
+}
+
+proc sizing::vga::print_pairs {corners figure pairs found row} {
+    variable figures
+    set how [dict get $figures $figure]
+    set scale [dict get $how scale]
+    set where [expr {[dict get $found schematic] ? "schematic, not extracted" : "extracted"}]
+    puts "VGA [dict get $how label] ([dict get $how unit]) predicted against simulated, row $row ($where)"
+    set measure [expr {$scale eq "db" ? "dB off" : "ratio"}]
+    puts [format "  %-13s %5s %4s %4s %5s %10s %10s %7s" corner vdd hbt res temp predicted simulated $measure]
+    set known {}
+    foreach corner $corners {
+        dict set known [dict get $corner name] $corner
+    }
+    foreach pair $pairs {
+        lassign $pair name predicted simulated
+        set corner [expr {[dict exists $known $name] ? [dict get $known $name] : {vdd "" hbt "" res "" temp ""}}]
+        set line [format "  %-13s %5s %4s %4s %5s %10.3f" $name [dict get $corner vdd] [dict get $corner hbt] \
+                      [dict get $corner res] [dict get $corner temp] $predicted]
+        if {$simulated eq ""} {
+            puts [format "%s %10s %7s" $line - -]
+            continue
+        }
+        set off [expr {$scale eq "db" ? $simulated - $predicted : $simulated / $predicted}]
+        set mark [expr {[held $simulated $predicted $scale] ? "" : "  outside the factor of [format %g $::sizing::factor]"}]
+        if {$scale ne "db" && $simulated * $predicted <= 0.0} {
+            set mark "  opposite sign, outside the factor of [format %g $::sizing::factor]"
+        }
+        puts [format "%s %10.3f %7.3f%s" $line $simulated $off $mark]
+    }
+}
