@@ -234,5 +234,409 @@ test sizing-5.4 {the table of values beside the report is used} -setup {
     removeDirectory sizing_run
 } -result {0 1 1}
 
+# VGA: the in-process tests hold the starting design, at which the fixtures were written
+foreach {name value} {
+    tail_ma 0.72 mirror_ratio 4 degeneration_ohm 150.0 load_ohm 1200.0 bias_v 1.4 control_drop 0.45
+    pair_instances 2 quad_instances 2 degeneration_width 2.0 load_width 2.0 load_ff 20.0 input_peak_mv 122.0
+} {
+    set ::sizing::vga::$name $value
+}
+set predicted {}
+foreach corner $corners {
+    dict set predicted [dict get $corner name] [sizing::vga::predict $corner]
+}
+set vga_config [file join $cases sizing_vga.toml]
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+
+# A deck of sizing/ run by ngspice beside the kit's .spiceinit, with text replaced by edits
+proc run_deck {deck name {edits {}}} {
+    set folder [file join $::scratch-decks $name]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join [file dirname $::here] sizing $deck]]
+    set text [string map $edits [read $channel]]
+    close $channel
+    set channel [open [file join $folder $deck] w]
+    puts -nonewline $channel $text
+    close $channel
+    # Notes on stderr can land inside a line of stdout, so they go to a file of their own
+    set previous [pwd]
+    cd $folder
+    catch {exec ngspice -b $deck 2> ngspice.err} output
+    cd $previous
+    return $output
+}
+
+# Lines "WORD field ..." of a run with all their fields
+proc lines_of {output word count} {
+    set lines {}
+    foreach line [regexp -all -inline -line "^$word \[^\\n\]*" $output] {
+        if {[llength $line] == $count + 1} {
+            lappend lines [lrange $line 1 end]
+        }
+    }
+    return $lines
+}
+
+# A run folder holding a report and its table of values
+proc run_folder {name report {table ""}} {
+    set folder [makeDirectory $name]
+    file mkdir [file join $folder spec]
+    file copy -force [file join $::cases $report] [file join $folder report.json]
+    if {$table ne ""} {
+        file copy -force [file join $::cases $table] [file join $folder spec values.csv]
+    }
+    return [file join $folder report.json]
+}
+
+proc last_line {output} {
+    return [lindex [split [string trim $output] \n] end]
+}
+
+# Corners whose picked value holds, in the order of the limits
+proc holds {figure pairs} {
+    set scale [dict get $::sizing::vga::figures $figure scale]
+    return [lmap pair [lrange $pairs 0 5] {
+        lassign $pair name expected simulated
+        sizing::held $simulated $expected $scale
+    }]
+}
+
+set rccr_only [makeFile {
+[[spec]]
+name = "rccr_f0"
+figure = "rccr.rccr_f0_ghz"
+stretch = true
+} sizing_rccr_only.toml]
+
+# npn13G2, rppd and sink models of the VGA
+
+test sizing-6.1 {the VBE fit meets every trial point within 1 mV} {
+    lmap point $::sizing::trial_vbe {
+        lassign $point temp current value
+        expr {abs([sizing::vbe $current $temp] - $value) < 1e-3}
+    }
+} {1 1 1 1 1 1 1 1 1}
+
+test sizing-6.2 {the kit's VBE falls about 1 mV per kelvin at 0.1 mA} {
+    set slope [expr {([sizing::vbe 0.1 125] - [sizing::vbe 0.1 -40]) / 165.0 * 1e3}]
+    expr {$slope > -1.1 && $slope < -0.9}
+} 1
+
+test sizing-6.3 {the hbt corners move VBE by their is and re factors} {
+    set typical [sizing::vbe 0.1 27]
+    list [format %.1f [expr {1e3 * ([sizing::vbe 0.1 27 bcs] - $typical)}]] \
+        [format %.1f [expr {1e3 * ([sizing::vbe 0.1 27 wcs] - $typical)}]]
+} {-6.9 8.8}
+
+test sizing-6.4 {the sink ratio is read from its table and held at the ends} {
+    list [sizing::sink_ratio 0.5 27] [sizing::sink_ratio 0.2 27] [sizing::sink_ratio 1.5 125] \
+        [expr {abs([sizing::sink_ratio 0.4 76] - (0.962575 + 0.948943) / 2.0) < 1e-6}]
+} {0.975468 0.927762 0.99941 1}
+
+test sizing-6.5 {Re and RL are drawn 2 um wide, and the lengths give back their values} {
+    set re [sizing::rppd_length 150.0 2.0]
+    set rl [sizing::rppd_length 1200.0 2.0]
+    list $re $rl [near [sizing::rppd_ohm 2.0 $re typ 27] 150.0] [near [sizing::rppd_ohm 2.0 $rl typ 27] 1200.0]
+} {0.890 9.015 1 1}
+
+# VGA model
+
+test sizing-7.1 {exp(Vc/VT) gives 0.336 dB/mV at 27 C and 0.253 dB/mV at 125 C} {
+    list [format %.3f [sizing::vga::ideal_slope 27]] [format %.3f [sizing::vga::ideal_slope 125]]
+} {0.336 0.253}
+
+test sizing-7.2 {the model's slope is positive and below exp(Vc/VT) at every corner} {
+    lmap corner $corners {
+        set slope [dict get $predicted [dict get $corner name] slope]
+        expr {$slope > 0.0 && $slope < [sizing::vga::ideal_slope [dict get $corner temp]]}
+    }
+} {1 1 1 1 1 1}
+
+test sizing-7.3 {the ratio is odd in the control and reaches 12 dB at the solved control} {
+    set vc [sizing::vga::control 12.0 27]
+    list [format %.3f [sizing::vga::ratio_db $vc 27]] [format %.3f [sizing::vga::ratio_db [expr {-$vc}] 27]] \
+        [expr {$vc > 0.040 && $vc < 0.048}]
+} {12.000 -12.000 1}
+
+test sizing-7.4 {the dump VCE ignores VDD, and the input pair's VCE follows it volt for volt} {
+    set low [sizing::vga::point 2.375 0.0 27]
+    set high [sizing::vga::point 2.625 0.0 27]
+    list [format %.4f [expr {[dict get $high vce_dump] - [dict get $low vce_dump]}]] \
+        [format %.4f [expr {[dict get $high vce_in] - [dict get $low vce_in]}]]
+} {0.0000 0.2500}
+
+test sizing-7.5 {the low-frequency gain is the steered share of RL over re + Re} {
+    set here [sizing::vga::point 2.5 0.0 27]
+    set rl [sizing::rppd_ohm 2.0 9.015 typ 27]
+    list [format %.3f [dict get $here share]] \
+        [near [dict get $here gain_lf_db] [expr {20.0 * log10(0.5 * $rl / [dict get $here re_total])}] 1e-6]
+} {0.500 1}
+
+test sizing-7.6 {the starting design keeps every VCE under 1.5 V at every corner and supply} {
+    set largest 0.0
+    foreach corner $corners {
+        set largest [expr {max($largest, [dict get $predicted [dict get $corner name] vce_max])}]
+    }
+    foreach vdd {2.375 2.625} {
+        foreach temp {-40 27 125} {
+            foreach {name vc} [sizing::vga::settings $temp] {
+                set here [sizing::vga::point $vdd $vc $temp]
+                set largest [expr {max($largest, [dict get $here vce_in], [dict get $here vce_out], [dict get $here vce_dump])}]
+            }
+        }
+    }
+    expr {$largest > 1.2 && $largest < 1.5}
+} 1
+
+# Study decks, against the model
+
+test sizing-8.1 {the study deck prints nine operating points and five gains} -body {
+    set study_output [run_deck vga_study.sp study]
+    list [llength [lines_of $study_output op 14]] [llength [lines_of $study_output ac 5]]
+} -result {9 5}
+
+test sizing-8.2 {the study figures recorded in vga.tcl are those of the deck} -body {
+    set found {}
+    foreach line [lines_of $study_output op 14] {
+        dict set found [lrange $line 0 1] [lrange $line 2 end]
+    }
+    set gains {}
+    foreach line [lines_of $study_output ac 5] {
+        dict set gains [lindex $line 0] [lrange $line 1 end]
+    }
+    dict set found {2.5 0} [dict merge [dict get $found {2.5 0}] [dict get $gains 0]]
+    set stale {}
+    foreach {setting figures} $::sizing::vga::study {
+        foreach {key value} $figures {
+            if {abs([dict get $found $setting $key] - $value) > 1e-5} {
+                lappend stale "$setting $key"
+            }
+        }
+    }
+    set control $::sizing::vga::study_control_mv
+    set slope [expr {([dict get $gains 0.5 gain_db] - [dict get $gains -0.5 gain_db]) / 0.5}]
+    set range [expr {[dict get $gains $control gain_db] - [dict get $gains -$control gain_db]}]
+    list $stale [expr {abs($slope - $::sizing::vga::study_slope) < 1e-4}] \
+        [expr {abs($range - $::sizing::vga::study_range_db) < 1e-4}]
+} -result {{} 1 1}
+
+test sizing-8.3 {the model's operating point is within 5 mV of the deck's and its tail within 1 percent} -body {
+    set misses {}
+    foreach line [lines_of $study_output op 14] {
+        lassign $line vdd control
+        set here [sizing::vga::point $vdd [expr {$control * 1e-3}] 27]
+        foreach {key value} [lrange $line 2 end] {
+            set tolerance [expr {$key eq "tail_ma" ? 0.01 * $value : 0.005}]
+            if {abs([dict get $here $key] - $value) > $tolerance} {
+                lappend misses "$vdd $control $key"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test sizing-8.4 {the model's gain is within 0.5 dB of the deck's at 10 MHz and 3 GHz} -body {
+    set here [sizing::vga::point 2.5 0.0 27]
+    set deck [lrange [lindex [lsearch -inline -index 0 -all [lines_of $study_output ac 5] 0] 0] 1 end]
+    list [expr {abs([dict get $here gain_lf_db] - [dict get $deck gain_lf_db]) < 0.5}] \
+        [expr {abs([dict get $here gain_db] - [dict get $deck gain_db]) < 0.5}]
+} -result {1 1}
+
+test sizing-8.5 {raising vctl_p raises the deck's gain, and the model's slope is within 10 percent of it} -body {
+    set gains {}
+    foreach line [lines_of $study_output ac 5] {
+        dict set gains [lindex $line 0] [dict get [lrange $line 1 end] gain_db]
+    }
+    set slope [expr {([dict get $gains 0.5] - [dict get $gains -0.5]) / 0.5}]
+    set control $::sizing::vga::study_control_mv
+    set range [expr {[dict get $gains $control] - [dict get $gains -$control]}]
+    list [expr {$slope > 0.0}] [expr {abs([sizing::vga::slope 27] / $slope - 1.0) < 0.1}] \
+        [expr {abs($range - [sizing::vga::ratio_db [expr {$control * 1e-3}] 27]) < 0.5}]
+} -result {1 1 1}
+
+test sizing-8.6 {the device deck gives the recorded fit, thermal term and sink table} -body {
+    set output [run_deck vga_devices.sp devices]
+    set worst 0.0
+    set points {}
+    foreach line [lines_of $output npn 5] {
+        lassign $line temp current value isothermal
+        set worst [expr {max($worst, abs([sizing::vbe [expr {$current * 1e3}] $temp] - $value))}]
+        if {$temp == 27} {
+            dict set points $current [expr {$isothermal - $value}]
+        }
+    }
+    set thermal [expr {([dict get $points 220e-6] - [dict get $points 150e-6]) / 70e-6}]
+    set stale 0
+    foreach line [lines_of $output sink 3] {
+        lassign $line temp drain ratio
+        if {abs([sizing::interpolate [dict get $::sizing::sink_ratio $temp] $drain] - $ratio) > 1e-5} {
+            incr stale
+        }
+    }
+    list [llength [lines_of $output npn 5]] [expr {$worst < 1e-3}] \
+        [expr {abs($thermal - $::sizing::npn_thermal_ohm) < 1.0}] [llength [lines_of $output sink 3]] $stale
+} -result {27 1 1 30 0}
+
+test sizing-8.7 {the hbt corner factors reproduce the bcs and wcs runs within 1.5 mV} -body {
+    lmap hbt {bcs wcs} {
+        set output [run_deck vga_devices.sp devices_$hbt [list hbt_typ hbt_$hbt]]
+        set worst 0.0
+        foreach line [lines_of $output npn 5] {
+            lassign $line temp current value
+            set worst [expr {max($worst, abs([sizing::vbe [expr {$current * 1e3}] $temp $hbt] - $value))}]
+        }
+        list [llength [lines_of $output npn 5]] [expr {$worst < 1.5e-3}]
+    }
+} -result {{27 1} {27 1}}
+
+# Reading and comparing the VGA figures
+
+test sizing-9.1 {a VGA figure is read from its schematic item or from an extracted note} {
+    set schematic [sizing::read_report [case vga_match] vga_vce_max]
+    set extracted [sizing::read_report [case vga_edges] vga_gain]
+    list [dict get $schematic corner] [dict get $schematic schematic] [dict get $schematic count] \
+        [dict get $extracted corner] [dict get $extracted schematic] [dict get $extracted value]
+} {fast_cold 1 6 tt 0 12.4168}
+
+test sizing-9.2 {VGA rows are found by the whole figure, never by another bench's figure} -setup {
+    set config [makeFile {
+[[spec]]
+name = "detector_gain"
+figure = "detector.gain_db"
+stretch = true
+
+[[spec]]
+name = "vga_gain_mc"
+figure = "vga.gain_db"
+samples = 40
+
+[[spec]]
+name = "vga_gain_3ghz"
+figure = "vga.gain_db"
+stretch = true
+} sizing_vga_rows.toml]
+} -body {
+    list [sizing::row_for_figure $config vga.gain_db ""] [sizing::row_for_figure $config vga.vce_max_v ""] \
+        [sizing::row_for_figure $config gain_db ""]
+} -cleanup {
+    removeFile sizing_vga_rows.toml
+} -result {vga_gain_3ghz {} detector_gain}
+
+test sizing-9.3 {every VGA figure holds just inside the factor of 2 and fails just past it} {
+    lmap {figure row} {vga.gain_db vga_gain vga.ratio_slope_db_mv vga_ratio_slope vga.vce_max_v vga_vce_max} {
+        set found [sizing::read_report [case vga_edges] $row]
+        set values [sizing::read_values [file join $cases sizing_vga_edges.csv] $row]
+        lassign [sizing::vga::compare $corners $figure $found $values] pairs held
+        list [holds $figure $pairs] $held
+    }
+} {{{1 0 1 0 1 1} 0} {{1 0 1 0 1 1} 0} {{1 0 1 0 1 1} 0}}
+
+test sizing-9.4 {the edge fixtures straddle the factor of 2} {
+    lmap {key row} {gain_db vga_gain slope vga_ratio_slope vce_max vga_vce_max} {
+        set values [sizing::read_values [file join $cases sizing_vga_edges.csv] $row]
+        lmap name {tt slow_hot fast_cold rc_high_fast} {
+            set simulated [dict get $values $name]
+            set expected [dict get $predicted $name $key]
+            format %.2f [expr {$key eq "gain_db" ? pow(10.0, ($simulated - $expected) / 20.0) : $simulated / $expected}]
+        }
+    }
+} {{1.99 2.01 0.51 0.49} {1.99 2.01 0.51 0.49} {1.99 2.01 0.51 0.49}}
+
+test sizing-9.5 {a slope of the wrong sign fails, whether in the figure or in the table} {
+    set figure vga.ratio_slope_db_mv
+    set found [sizing::read_report [case vga_wrong_sign] vga_ratio_slope]
+    set alone [sizing::vga::compare $corners $figure $found {}]
+    set found [sizing::read_report [case vga_match] vga_ratio_slope]
+    set values [sizing::read_values [file join $cases sizing_vga_wrong_sign.csv] vga_ratio_slope]
+    set table [sizing::vga::compare $corners $figure $found $values]
+    set good [sizing::read_values [file join $cases sizing_vga_match.csv] vga_ratio_slope]
+    list [dict get $found value] [lindex $alone 1] [holds $figure [lindex $table 0]] [lindex $table 1] \
+        [lindex [sizing::vga::compare $corners $figure $found $good] 1]
+} {0.260435 0 {1 1 0 1 1 1} 0 1}
+
+test sizing-9.6 {two values at a corner decide the same in either order} {
+    lmap {figure row} {vga.gain_db vga_gain vga.ratio_slope_db_mv vga_ratio_slope vga.vce_max_v vga_vce_max} {
+        lmap order {ab ba} {
+            set values [sizing::read_values [file join $cases sizing_vga_order_$order.csv] $row]
+            set found [dict create value [lindex [dict get $values tt] 0] corner tt count 7 low 0 high 0 schematic 0]
+            lassign [sizing::vga::compare $corners $figure $found $values] pairs held
+            list [format %.4g [lindex $pairs 0 2]] $held
+        }
+    }
+} {{{12.74 0} {12.74 0}} {{0.1196 0} {0.1196 0}} {{1.261 1} {1.261 1}}}
+
+test sizing-9.7 {a garbled VGA figure or table value fails} -body {
+    list [catch {sizing::read_report [case vga_garbled] vga_ratio_slope} first] $first \
+        [catch {sizing::read_values [file join $cases sizing_vga_garbled.csv] vga_gain} second] $second
+} -match glob -result {1 {*spec.vga_ratio_slope is '0.26575 dB/mV', not a number} 1 {*vga_gain at fast_cold is '6.9.3'}}
+
+test sizing-9.8 {a VGA figure at an unknown corner fails} -body {
+    sizing::vga::compare $corners vga.gain_db {value 6.4 corner ss_cold count 1 low 6.4 high 6.4 schematic 0} {}
+} -returnCodes error -match glob -result {*ss_cold, which is no corner*}
+
+# The command with VGA figures
+
+test sizing-10.1 {a matching VGA report passes once its rows are in the configuration} -body {
+    set report [run_folder sizing_vga_run sizing_vga_match.json sizing_vga_match.csv]
+    lassign [run_sizing $report $vga_config] code output
+    list $code [last_line $output] [regexp {\n  tt\s+2\.5\s+typ\s+typ\s+27\s+6\.\d+\s+6\.\d+\s+-0\.150} $output] \
+        [regexp {row vga_vce_max \(schematic, not extracted\)} $output]
+} -cleanup {
+    removeDirectory sizing_vga_run
+} -result {0 {sizing: PASS: every simulated figure is within a factor of 2 of its prediction} 1 1}
+
+test sizing-10.2 {a report without VGA figures or rows is open, never a pass} {
+    lassign [run_sizing [case match] $rccr_only] code output
+    list $code [last_line $output] [regexp {no VGA figures} $output] [regexp {every simulated figure} $output]
+} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked} 1 0}
+
+test sizing-10.3 {once its row is in the configuration, a missing VGA figure fails} {
+    lassign [run_sizing [case match] $vga_config] none none_output
+    lassign [run_sizing [case vga_missing] $vga_config] one one_output
+    lassign [run_sizing [case vga_missing] $rccr_only] open open_output
+    list $none [regexp {has no figure spec\.vga_gain} $none_output] \
+        $one [regexp {has no figure spec\.vga_vce_max} $one_output] \
+        $open [last_line $open_output]
+} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked}}
+
+test sizing-10.4 {a slope of the wrong sign fails the command} -body {
+    lassign [run_sizing [case vga_wrong_sign] $vga_config] alone alone_output
+    set report [run_folder sizing_vga_sign sizing_vga_match.json sizing_vga_wrong_sign.csv]
+    lassign [run_sizing $report $vga_config] table table_output
+    list $alone [regexp {opposite sign} $alone_output] $table \
+        [regexp {\n  fast_cold\s+2\.625\s+bcs\s+bcs\s+-40\s+0\.343\s+-0\.336\s+-0\.980  opposite sign} $table_output]
+} -cleanup {
+    removeDirectory sizing_vga_sign
+} -result {1 1 1 1}
+
+test sizing-10.5 {a garbled VGA figure or table value fails the command} -body {
+    lassign [run_sizing [case vga_garbled] $vga_config] figure
+    set report [run_folder sizing_vga_garbled sizing_vga_match.json sizing_vga_garbled.csv]
+    lassign [run_sizing $report $vga_config] table table_output
+    list $figure $table [regexp {sizing: FAIL: .*'6\.9\.3'} $table_output]
+} -cleanup {
+    removeDirectory sizing_vga_garbled
+} -result {1 1 1}
+
+test sizing-10.6 {the VGA stack is printed at 2.375 V and 2.625 V, with the study deck beside the model} {
+    lassign [run_sizing [case match] $rccr_only] code output
+    list [regexp {VGA stack voltages \(V\)[^\n]*\n\s+2\.375 V\s+2\.625 V} $output] \
+        [regexp {\n  quad dump VCE, centre(\s+\d\.\d{3}){6}\n} $output] \
+        [regexp {\n  gain at 3 GHz \(dB\)\s+2\.5\s+0\s+\d\.\d{3}\s+\d\.\d{3}} $output] \
+        [regexp {\n  ratio slope \(dB/mV\)\s+2\.5\s+\+-0\.5} $output]
+} {1 1 1 1}
+
+test sizing-10.7 {a missing configuration fails, and three arguments are a usage error} {
+    list [lindex [run_sizing [case match] [file join $cases absent.toml]] 0] \
+        [lindex [run_sizing [case match] $rccr_only extra] 0]
+} {1 2}
+
+removeFile sizing_rccr_only.toml
+
 cleanupTests
-file delete -force $scratch
+file delete -force $scratch $scratch-decks
