@@ -7,7 +7,7 @@ S3. All of them stand, and each is listed with its fix and the test or run that
 covers it. The second document gave no severities, so those of S1 to S3 are our own.
 
 So far the project has the rppd and cap_cmim array primitives, the ``rccr`` cell with
-its bench, and the RC-CR part of the sizing script. Most of the tests and runs named
+its bench, and the RC-CR and VGA parts of the sizing script. Most of the tests and runs named
 below are therefore not written yet, and the table says so.
 
 .. list-table::
@@ -42,7 +42,7 @@ below are therefore not written yet, and the table says so.
        lengths follow from it.
      - The settledness check on every window of the ``lo`` bench, the ``startup``
        row, and the sizing model's settling time against the simulated one. Not written
-       yet, as the sizing script has only its RC-CR part.
+       yet, as the sizing script has no loop model yet.
    * - R3
      - The locked PSRR rows cover 1, 2 and 3 GHz, but the psrr bench drove only
        2 GHz. The benches also needed 315 runs and about 409 CPU minutes after

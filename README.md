@@ -9,7 +9,7 @@ carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process
 | Resistor array | `carquad/res_array.tcl`, test cell `test_res_array` | drawn, signed off in `signoff/primitives.toml` |
 | Capacitor array | `carquad/cap_array.tcl`, test cell `test_cap_array` | drawn, signed off in `signoff/primitives.toml` |
 | RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch`, bench `xschem/benches/rccr_tb.sch` | drawn, its own rows met in `signoff/quadgen.toml` |
-| Hand sizing | `sizing/quadgen_sizing.tcl` | RC-CR values and f0 over corners |
+| Hand sizing | `sizing/quadgen_sizing.tcl`, one model per block (`rccr.tcl`, `vga.tcl`) | RC-CR values and f0 over corners; VGA stack, gain and ratio slope, not yet held to a vga bench |
 
 Everything else of the plan is open and listed in `signoff/pending`.
 
@@ -53,7 +53,7 @@ Every procedure checks its parameters against the kit's rules first and stops wi
 | `carquad/` | the Tcl package, one primitive per file |
 | `cells/` | one Magic Tcl build script per layout cell |
 | `xschem/` | schematics, symbols and `benches/` |
-| `sizing/` | hand sizing |
+| `sizing/` | hand sizing, with the trial and study decks behind its constants |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests, `cases/` (own inputs), `faults/` (planted bugs) |
 | `doc/` | design description and design review |
