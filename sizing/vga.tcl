@@ -318,7 +318,7 @@ proc sizing::vga::print_model {} {
     }
     puts $line
 
-    # Limits of the plan
+    # Headroom limits
     set index 0
     foreach vdd $supplies {
         foreach temp $temps {
