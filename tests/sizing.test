@@ -190,14 +190,17 @@ test sizing-4.3 {every corner of a table of values is compared} {
 
 # The command
 
+# The RC-CR cases predate the VGA rows, so they run against a configuration without them
+set rccr_only [file join $cases sizing_rccr_only.toml]
+
 test sizing-5.1 {a matching report passes} {
-    lassign [run_sizing [case match]] code output
+    lassign [run_sizing [case match] $rccr_only] code output
     list $code [regexp {sizing: PASS} $output] [regexp {\n  tt\s+typ\s+typ\s+27\s+2\.000\s+1\.930\s+0\.965} $output]
 } {0 1 1}
 
 test sizing-5.2 {just past the factor of 2 fails, just inside passes} {
     lmap name {past_high inside_high inside_low past_low} {
-        lindex [run_sizing [case $name]] 0
+        lindex [run_sizing [case $name] $rccr_only] 0
     }
 } {1 0 0 1}
 
@@ -225,10 +228,10 @@ test sizing-5.4 {the table of values beside the report is used} -setup {
     }
 } -body {
     write_table $table 2.38
-    lassign [run_sizing [file join $folder report.json]] good output
+    lassign [run_sizing [file join $folder report.json] $rccr_only] good output
     set shown [regexp {\n  fast_cold\s+bcs\s+bcs\s+-40\s+2\.476\s+2\.380} $output]
     write_table $table [expr {2.01 * [sizing::f0_ghz $side bcs bcs -40]}]
-    lassign [run_sizing [file join $folder report.json]] bad
+    lassign [run_sizing [file join $folder report.json] $rccr_only] bad
     list $good $shown $bad
 } -cleanup {
     removeDirectory sizing_run
