@@ -79,6 +79,7 @@ dummy units, all on one pitch.
 | `-ring` | 1 | rings of dummy units | whole number, at least 1 |
 | `-origin` | `{0 0}` | lower-left corner of the returned `bbox` | two numbers on the grid |
 | `-prefix` | `c` | start of the instance names | a name |
+| `-route` | `none` | `cross` also draws matched wiring for a 2 x 2 cross (see below) | `none` or `cross`; for `cross` see the limits below |
 
 The matched units are named `${prefix}${label}_${R}_${C}`, for example `cA_0_0`. The dummies are
 named `${prefix}dummy_${i}_${j}`, with i and j counted from the top left over the whole array
@@ -92,6 +93,7 @@ The procedure returns a dict.
 | `tie` | `{layer metal5 box {x1 y1 x2 y2}}` for the Metal5 tie rail, 1.0 tall, along the bottom of the bbox |
 | `bbox` | `{x1 y1 x2 y2}` |
 | `pitch` | the unit pitch, `size + 1.2 + space` |
+| `terminals` | only with `-route cross`: for each label a dict `{top {layer metal6 box {x1 y1 x2 y2}} bottom {layer metal4 box {x1 y1 x2 y2}}}`, the ends of its wiring at the edge of the bbox |
 
 The dummies are tied together so that LVS drops them as shorted. Neighbouring dummies' bottom
 plates are bridged on Metal5 across the gap, so the plates of a ring form one closed Metal5 ring.
@@ -110,19 +112,116 @@ Wiring between units has to meet these rules of the kit's deck.
 | A matched bottom plate's way out | The dummies' Metal5 ring is closed, so the wire hops to TopMetal1 through a TopVia1 on a Metal5 wire outside any MIM, or the plate is labelled inside. | |
 | TopMetal1 out of the array | It crosses the ring over the gaps between dummies, which needs `-space` of at least 3.32. | TM1.a, TM1.b |
 
-The test cell test_cap_array is a worked example, with tops on TopMetal1, bottoms on Metal5 and
-`-space 3.4`.
+### Matched wiring
+
+With `-route cross` the procedure also wires a 2 x 2 cross such as `{{A B} {B A}}`, and this is
+the only case in the package where the primitive draws the wiring itself. We call the label at the
+top left A and the other one B. B's wiring is A's turned by 90 degrees clockwise about the centre
+of the matched units, apart from the crossing in the middle, so every piece of wiring near A's
+plates has a twin near B's.
+
+The tops are joined on TopMetal1. Each of A's units has a stub (1.64 wide) to the middle column
+channel, where a 1.9 um strip joins the two and runs on up out of the array. B's stubs go to the
+middle row channel, whose strip runs out at the right. In the middle, B's strip stops 1.64 short of
+A's on both sides and crosses over it on a TopMetal2 bridge, 2.0 wide, with a TopVia2 in a 1.9 um
+pad at each end.
+
+The bottoms are joined on Metal4 under the innermost dummy ring. Each matched plate has a Metal5 tab
+with a Via4 array on both of its outer sides, so the four units have eight drops, all alike. Under
+every side of the ring run two Metal4 lanes 0.6 wide, an inner one 1.0 in from the ring's inner
+edge and an outer one 0.3 in from its outer edge. On each side the drop of the left-hand unit (seen
+from the centre) joins the inner lane, and the drop of the right-hand unit passes under it on Metal3
+to the outer lane. This puts A on the inner lane at the top and bottom and on the outer lane at the
+left and right, and B the other way round. The dummy plates and their Metal5 bridges cover the
+lanes, so the tops reach them only through that shield. Each label leaves from the bottom corner
+where its two lanes meet.
+
+| Terminal | Layer | Place |
+|---|---|---|
+| A top | TopMetal1 (metal6), 1.9 wide | top edge, on the centre line |
+| B top | TopMetal1 (metal6), 1.9 wide | right edge, on the centre line |
+| A bottom | Metal4, 0.6 wide | left edge, next to the bottom left corner dummy |
+| B bottom | Metal4, 0.6 wide | bottom edge, under the tie rail, next to the bottom right corner dummy |
+
+Each terminal box is the last 0.95 (1.95 for B's bottom, across the rail) of the wire, from the
+outer dummies' plates to the bbox edge. The caller routes on from there.
+
+| Limit of `-route cross` | Reason |
+|---|---|
+| a 2 x 2 grid with one label on each diagonal | the scheme is drawn for that case only |
+| `-space` at least 3.58 | the 1.9 um strips and TopVia2 pads in the middle channels, TM1.b 1.64 from the unit tops, which sit 0.8 inside their plates |
+| `-space` a multiple of 0.01 | puts the centre on the 5 nm grid, so that the turned copies land exactly |
+| `-size` at least 5.62 - space (2.04 at the least space) | TM1.b 1.64 between a unit's stub and the other label's strip or pad |
+
+A unit's top is 0.8 inside its plate only from a side of 2.04 up, which the last limit ensures.
+
+The benches drive both tops and read the current of each bottom, so what counts is the coupling
+from A's and B's tops together into A's bottoms against the same into B's. The 90 degree turn maps
+A's bottoms onto B's and the tops' wiring onto itself, except for the bridge, the two strip exits
+and the bottoms' ways out. The bridge is mirror symmetric about the vertical centre line, which
+also swaps A and B. The two strip exits map
+onto each other: the top exit over the lanes on top couples into A as the right exit over the lanes
+on the right couples into B, and the other way round. The exits matter because Magic's extraction
+still couples a top wire to the Metal4 under the dummies' Metal5, slightly. The terminals at the
+bottom corners are out of reach of every top wire. An earlier layout, with only A's lanes under the
+right exit, read +0.030 fF.
+
+The table gives Magic's extraction of the flattened GDS for several arrays, as the coupling from
+both tops into A's bottoms less the coupling into B's. The remainder grows as the units shrink,
+because the unit stubs then come within Magic's 8 um halo of the bridge, which is mirror symmetric
+but not symmetric under the turn.
+
+| Size | Space | Rings | Tops into A2 less tops into B2 | About, of the pair's capacitance |
+|---|---|---|---|---|
+| 30 | 3.58 | 1 | 0.0000 fF | 0 % |
+| 16 | 3.6 | 1 | 0.0000 fF | 0 % |
+| 8 | 3.6 | 1 and 2 | +0.0002 fF | +0.0001 % |
+| 8 | 5.0 | 1 and 3 | -0.0044 fF | -0.002 % |
+| 6 | 3.6 | 1 | +0.0018 fF | +0.002 % |
+| 4 | 3.6 | 1 | +0.0110 fF | +0.02 % |
+| 3 | 3.6 | 1 | +0.0164 fF | +0.06 % |
+| 2.04 | 3.58 | 1 | +0.0196 fF | +0.15 % |
+
+The percentages scale the 196.6 fF of two 8 x 8 um units by area, so they are rough for small
+units. Around a side of 3 um the wiring alone uses up the 0.05 % that the test array is allowed.
+Every array in the table passes the kit's back-end and maximal KLayout decks.
+
+The test cell test_cap_array is a worked example, with `-route cross` and `-space 3.6`.
 
 ## Test cells
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `test_res_array` | A and B, each two 4 x 30 um strips in series, order A B B A, one dummy each end, ptap | A1 A2 B1 B2 VSS |
-| `test_cap_array` | A and B, each two 8 x 8 um units, grid {{A B} {B A}}, one dummy ring, space 3.4 | A1 A2 (top and bottom of A) B1 B2 VSS |
+| `test_cap_array` | A and B, each two 8 x 8 um units, grid {{A B} {B A}}, one dummy ring, space 3.6, `-route cross` | A1 A2 (top and bottom of A) B1 B2 VSS, on the terminals |
 
-In test_cap_array a space of 3.4 leaves room for one TopMetal1 wire in each channel. That wire
-needs 3.32, which is TM1.b of 1.64 on each side of a 1.64 wide wire, less the 0.8 on each side by
-which the tops sit inside their plates.
+test_cap_array takes a space of 3.6, a little above the 3.58 that `-route cross` needs. Its
+wiring used to be drawn in the cell script, with A's tops around the top and right, B's down the
+middle, A's bottoms around the left and bottom and B's across the middle. That gave A and B
+different wiring and a ratio error of -0.23 % without mismatch. The couplings between the ports
+compare as follows (Magic's extraction in the sign-off netlist, in fF).
+
+| Coupling | Before, at 5032522 | After, at bdfc58c |
+|---|---|---|
+| A1 to A2 | 1.625 | 1.815 |
+| B1 to B2 | 1.931 | 1.792 |
+| B1 to A2 | 0.414 | 0.398 |
+| A1 to B2 | 0.561 | 0.420 |
+| Both tops into A2 | 2.039 | 2.213 |
+| Both tops into B2 | 2.492 | 2.213 |
+| A1 to B1 | 2.712 | 2.893 |
+| A2 to B2 | 1.681 | 2.242 |
+| A1 and B1 to VSS | 3.919 and 0.486 | 3.863 and 3.863 |
+| A1 and B1 to the substrate | 1.977 and 1.066 | 1.569 and 1.911 |
+| A2 and B2 to VSS | 2.372 and 0.322 | 13.189 and 13.469 |
+| A2 and B2 to the substrate | 2.522 and 2.122 | 10.642 and 10.706 |
+
+After the change, both tops together couple equally into A2 and B2 to 0.0002 fF, which is what the
+bench reads. Each top alone into its own bottom still differs by 0.022 fF (A1 to A2 against B1 to
+B2), and the cross terms by the same amount the other way, so a circuit that drives only one top
+sees about 0.011 %. The bottoms now run under the ring on Metal4, which brings each to about 24 fF
+to VSS and the substrate (from 4.9 and 2.4 fF), 0.34 fF more on B2, whose exit crosses the rail.
+The bridge adds 0.34 fF from B1 to the substrate.
 
 The benches res_match_tb and cap_match_tb print `ratio_error_pct`. The primitives sign-off
 configuration takes the sigma of 40 mismatch samples in the rows `res_ratio_sigma` and
@@ -132,11 +231,31 @@ configuration takes the sigma of 40 mismatch samples in the rows `res_ratio_sigm
 each one's units. For the 8 x 8 um units of test_cap_array this gives 1 % / sqrt(64) per unit and
 about 0.125 % for the ratio of two pairs.
 
-| Row | Hand estimate | Sign-off run, 40 samples at tt | Limit |
-|---|---|---|---|
-| `res_ratio_sigma` | 0.137 % | 0.138 % | 0.2 % |
-| `cap_ratio_sigma` | 0.125 % | 0.153 % | 0.2 % |
+Two more rows, `res_ratio_systematic` and `cap_ratio_systematic`, read the same figure at every
+corner without mismatch, between -0.05 % and +0.05 %. A sigma row cannot see a systematic error,
+because it is taken about the mean. test_res_array is extracted with wire resistance
+(`parasitics = "rc"`), because at DC the resistance of the wiring is the only way its layout can
+unbalance the ratio.
 
-The figures are from `signoff run signoff/primitives.toml` on the extracted test cells. The test
+| Row | Hand estimate | tt | slow_hot | fast_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| `res_ratio_sigma` | 0.137 % | 0.138 % | | | 0.2 % | sign-off at bdfc58c, 40 samples at tt |
+| `cap_ratio_sigma` | 0.125 % | 0.144 % | | | 0.2 % | sign-off at bdfc58c, 40 samples at tt |
+| `res_ratio_systematic` | 0 | +0.038 % | +0.034 % | +0.042 % | -0.05 to 0.05 % | sign-off at bdfc58c |
+| `cap_ratio_systematic` | 0 | +0.0001 % | +0.0001 % | +0.0001 % | -0.05 to 0.05 % | sign-off at bdfc58c |
+| res, no mismatch, without wire resistance | | 0.000 % | 0.000 % | 0.000 % | | `signoff sim ... res_match --samples 0` at 5032522 |
+| cap, no mismatch, old wiring | | -0.230 % | -0.209 % | -0.255 % | | `signoff sim ... cap_match --samples 0` at 5032522 |
+
+The sign-off runs are `signoff run signoff/primitives.toml` on the extracted test cells. The test
 resistor strips were 4 x 20 um at first, which gave 0.170 %; at 4 x 30 um the row has a third more
-margin, which matters because the sigma of 40 samples is itself uncertain by about 11 %.
+margin, which matters because the sigma of 40 samples is itself uncertain by about 11 %. The
+`cap_ratio_sigma` figure was 0.153 % with the old wiring. The new netlist lists the devices in
+another order, which most likely hands each device other random values in every sample, and the
+change is within that uncertainty.
+
+test_res_array reads +0.038 % at tt, close to its limit, because B's two strips are joined by a
+short Metal2 bar between neighbouring heads while A's outer strips are joined by a longer Metal2
+loop under the rail, 1.5 ohm more (7.56 against 6.07 ohm with vias). The other corners scale with
+the strips' resistance. A and B strips at the ends and the middle cannot have links of one shape in
+a single row, so a smaller error needs a link for B of the same resistance as A's, or ports that
+take both links out of the measurement.
