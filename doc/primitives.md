@@ -109,7 +109,7 @@ Wiring between units has to meet these rules of the kit's deck.
 |---|---|---|
 | TopMetal1 wire between two units | `-space` of at least 3.32, as TopMetal1 is at least 1.64 wide and 1.64 from other TopMetal1 and a unit's top sits 0.8 inside its plate. The wire then also stays 0.6 from any MIM it does not cover. | TM1.a, TM1.b, MIM.e |
 | Metal5 wire between plates | `-space` of at least 0.2 + 2 x 0.24 = 0.68, or 0.6 on each side next to a plate over 10 um wide | Mn.a, Mn.e, Mn.f |
-| A matched bottom plate's way out | The dummies' Metal5 ring is closed, so the wire hops to TopMetal1 through a TopVia1 on a Metal5 wire outside any MIM, or the plate is labelled inside. | |
+| A matched bottom plate's way out | The dummies' Metal5 ring is closed, so the wire hops to TopMetal1 through a TopVia1 on a Metal5 wire outside any MIM, drops through Via4 on a Metal5 tab to Metal4 under the ring (as `-route cross` does, with the Via4 0.81 from the MIM as in rccr), or the plate is labelled inside. | |
 | TopMetal1 out of the array | It crosses the ring over the gaps between dummies, which needs `-space` of at least 3.32. | TM1.a, TM1.b |
 
 ### Matched wiring
