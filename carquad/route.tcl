@@ -39,14 +39,14 @@ proc carquad::vias {level x1 y1 x2 y2} {
     }
     carquad::rect metal$level $x1 $y1 $x2 $y2
     carquad::rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
-    set x0 [expr {($x1 + $x2 - ($nx - 1) * $pitch - $cut) / 2.0}]
-    set y0 [expr {($y1 + $y2 - ($ny - 1) * $pitch - $cut) / 2.0}]
+    # Only the first cut is snapped, so every cut keeps the exact pitch wherever the box lies
+    set x0 [carquad::snap [expr {($x1 + $x2 - ($nx - 1) * $pitch - $cut) / 2.0}]]
+    set y0 [carquad::snap [expr {($y1 + $y2 - ($ny - 1) * $pitch - $cut) / 2.0}]]
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
             set x [expr {$x0 + $i * $pitch}]
             set y [expr {$y0 + $j * $pitch}]
-            carquad::rect via$level [carquad::snap $x] [carquad::snap $y] \
-                [carquad::snap [expr {$x + $cut}]] [carquad::snap [expr {$y + $cut}]]
+            carquad::rect via$level $x $y [expr {$x + $cut}] [expr {$y + $cut}]
         }
     }
 }

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Current-steering VGA: fixed-current input pair with rppd degeneration (2 strips in parallel, 147 ohm), steering quad, rppd loads (2 strips in series, 1.23 kohm), 1:4 tail mirror} -400 -720 0 0 0.3 0.3 {}
+T {Current-steering VGA: fixed-current input pair with rppd degeneration (2 strips in parallel, 121 ohm), steering quad, rppd loads (2 strips in series, 1.23 kohm), 1:4 tail mirror, CN1 and CN2 cancel each output's collector-to-emitter wiring coupling} -400 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 300 -620 0 0 {name=RLP1
 w=2e-6
 l=4.5e-6
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} -50 -190 0 1 {name=l55 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} -50 -220 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=REA1
 w=2e-6
-l=2e-6
+l=1.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 100 -130 0 0 {name=l57 sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l58 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 180 -100 0 0 {name=REA2
 w=2e-6
-l=2e-6
+l=1.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 180 -130 0 0 {name=l59 sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 180 -70 0 0 {name=l60 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 260 -100 0 0 {name=REB1
 w=2e-6
-l=2e-6
+l=1.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 260 -130 0 0 {name=l61 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 260 -70 0 0 {name=l62 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 340 -100 0 0 {name=REB2
 w=2e-6
-l=2e-6
+l=1.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -202,6 +202,22 @@ m=1
 }
 C {devices/lab_pin.sym} 340 -130 0 0 {name=l63 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 340 -70 0 0 {name=l64 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CN1
+model=cap_cmim
+w=2.0e-6
+l=2.0e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -430 0 0 {name=l65 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 500 -370 0 0 {name=l66 sig_type=std_logic lab=CA}
+C {sg13g2_pr/cap_cmim.sym} 580 -400 0 0 {name=CN2
+model=cap_cmim
+w=2.0e-6
+l=2.0e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 580 -430 0 0 {name=l67 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 580 -370 0 0 {name=l68 sig_type=std_logic lab=CB}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 40 0 0 {name=MREF
 l=1u
 w=20u
@@ -210,10 +226,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -380 10 0 1 {name=l65 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -420 40 0 0 {name=l66 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -380 70 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -380 40 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 10 0 1 {name=l69 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -420 40 0 0 {name=l70 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -380 70 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 40 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -280 40 0 0 {name=MT1
 l=1u
 w=20u
@@ -222,10 +238,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -260 10 0 1 {name=l69 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -300 40 0 0 {name=l70 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -260 70 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -260 40 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -260 10 0 1 {name=l73 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -300 40 0 0 {name=l74 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -260 70 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -260 40 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -170 40 0 0 {name=MT2
 l=1u
 w=20u
@@ -234,10 +250,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -150 10 0 1 {name=l73 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -190 40 0 0 {name=l74 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -150 70 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -150 40 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -150 10 0 1 {name=l77 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -190 40 0 0 {name=l78 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -150 70 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -150 40 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 40 0 0 {name=MT3
 l=1u
 w=20u
@@ -246,10 +262,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 10 0 1 {name=l77 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -80 40 0 0 {name=l78 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -40 70 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -40 40 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -40 10 0 1 {name=l81 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l82 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -40 70 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -40 40 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 40 0 0 {name=MT4
 l=1u
 w=20u
@@ -258,10 +274,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 70 10 0 1 {name=l81 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 30 40 0 0 {name=l82 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 70 70 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 70 40 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 70 10 0 1 {name=l85 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 30 40 0 0 {name=l86 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 70 70 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 70 40 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -650 -700 0 0 {name=pINP lab=INP}
 C {devices/ipin.sym} -650 -670 0 0 {name=pINN lab=INN}
 C {devices/ipin.sym} -650 -640 0 0 {name=pVCTLP lab=VCTLP}
