@@ -12,10 +12,12 @@ value raises a Tcl error with the errorcode `CARQUAD PARAMETER` and a message st
 `carquad: `, and the cell stays as it was. A call that would reuse an instance name already in the
 cell fails in the same way, so a second array in one cell needs its own `-prefix`.
 
-res_array and cap_array place only the devices, the dummies and the tie that joins the dummies.
-The caller routes between units with paint and vias, using the boxes returned, and connects the
-tie, usually to VSS. hbt_pair also joins the instances of each device, because its users need the
-matched nets, and returns one box per terminal. The mirror comes wired, and the caller only
+res_array places only the strips, the dummies and the tie that joins the dummies. The caller
+routes between strips with paint and vias, using the head pads returned, and connects the tie,
+usually to VSS. cap_array does the same by default, and with `-route cross` it also wires a 2 x 2
+cross so that both labels get wiring of the same shape, and returns the ends of that wiring.
+hbt_pair joins the instances of each device, because its users need the matched nets, and returns
+a Metal3 spine for each terminal of each device. The mirror comes wired, and the caller only
 connects its rails.
 
 Rule names and values are those of the SG13G2 layout rules as the kit's KLayout decks check them.
@@ -397,7 +399,7 @@ usually `-nf 2` and `-dummies 1`.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `test_res_array` | A and B, each two 4 x 30 um strips in series, order A B B A, one dummy each end, ptap | A1 A2 B1 B2 VSS |
+| `test_res_array` | A and B, each two 4 x 30 um strips in series, order A B B A, one dummy each end, ptap, series links of equal length below the rail | A1 A2 B1 B2 VSS |
 | `test_cap_array` | A and B, each two 8 x 8 um units, grid {{A B} {B A}}, one dummy ring, space 3.6, `-route cross` | A1 A2 (top and bottom of A) B1 B2 VSS, on the terminals |
 | `test_hbt_pair` | A and B, each twelve npn13G2 (Nx = 1) in parallel, two rows of twelve, one dummy at each row end, space 0 | CA BA EA (collector, base and emitter of A) CB BB EB VSS |
 | `test_mos_mirror` | 1:4 sg13_hv_nmos mirror of 20/4 um units in two fingers, generated order B B A B B, one dummy finger each end, sources joined to the tap | IREF (diode and gates) IOUT VSS |
@@ -470,13 +472,14 @@ unbalance the ratio.
 
 | Row | Hand estimate | tt | slow_hot | fast_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| `res_ratio_sigma` | 0.137 % | 0.138 % | | | 0.2 % | sign-off at bdfc58c, 40 samples at tt |
+| `res_ratio_sigma` | 0.137 % | 0.138 % | | | 0.2 % | sign-off at f30b5f2, 40 samples at tt |
 | `cap_ratio_sigma` | 0.125 % | 0.144 % | | | 0.2 % | sign-off at bdfc58c, 40 samples at tt |
-| `res_ratio_systematic` | 0 | +0.038 % | +0.034 % | +0.042 % | -0.05 to 0.05 % | sign-off at bdfc58c |
+| `res_ratio_systematic` | 0 | 0.000 % | 0.000 % | 0.000 % | -0.05 to 0.05 % | sign-off at f30b5f2 |
 | `cap_ratio_systematic` | 0 | +0.0001 % | +0.0001 % | +0.0001 % | -0.05 to 0.05 % | sign-off at bdfc58c |
 | `hbt_offset_sigma` | 1.07 mV | 1.17 mV | | | 1.5 mV | sign-off at 3448030, 40 samples at tt |
 | `mirror_ratio_sigma` | 0.302 % | 0.302 % | | | 0.5 % | sign-off at 302746d, 40 samples at tt |
 | res, no mismatch, without wire resistance | | 0.000 % | 0.000 % | 0.000 % | | `signoff sim ... res_match --samples 0` at 5032522 |
+| res, no mismatch, old links | | +0.038 % | +0.034 % | +0.042 % | | sign-off at 6db26f8 |
 | cap, no mismatch, old wiring | | -0.230 % | -0.209 % | -0.255 % | | `signoff sim ... cap_match --samples 0` at 5032522 |
 
 The sign-off runs are `signoff run signoff/primitives.toml` on the extracted test cells. The test
@@ -486,12 +489,39 @@ margin, which matters because the sigma of 40 samples is itself uncertain by abo
 another order, which most likely hands each device other random values in every sample, and the
 change is within that uncertainty.
 
-test_res_array reads +0.038 % at tt, close to its limit, because B's two strips are joined by a
-short Metal2 bar between neighbouring heads while A's outer strips are joined by a longer Metal2
-loop under the rail, 1.5 ohm more (7.56 against 6.07 ohm with vias). The other corners scale with
-the strips' resistance. A and B strips at the ends and the middle cannot have links of one shape in
-a single row, so a smaller error needs a link for B of the same resistance as A's, or ports that
-take both links out of the measurement.
+test_res_array used to read +0.038 % at tt, close to its limit, because B's two strips were joined
+by a short Metal2 bar between neighbouring heads while A's outer strips were joined by a longer
+Metal2 loop under the rail, 1.5 ohm more (7.56 against 6.07 ohm with vias). Strips at the ends and
+in the middle of one row cannot have links of one shape, so we gave the links the same length
+instead. Both are U-shaped on Metal2, 1.2 um wide, and drop from the middle of the bottom heads to a
+bar below the rail. B's strips are two pitches closer together than A's, so B's bar runs one pitch
+(4.48 um) deeper, and each link runs 20.41 um along its centreline from one Via1 row to the other,
+with two corners. B's drops cross A's bar, and each link takes one of the two crossings on a Metal3
+bridge, 3.0 um between the centres of two pads of 3 x 3 Via2. The links differ only in where the
+bridge sits along the path.
+
+The hand estimate of a link below uses the nominal values of the kit's Magic extraction rules:
+110 mohm per square for Metal1, 88 for Metal2 and Metal3, 15 ohm per contact and 9 ohm per Via1 or
+Via2. Magic merges a head's row of nine Via1 into one contact region, and the extraction joins it
+to the metals at its middle, so the current of the eleven contacts crosses the Metal1 pad (0.29
+tall) sideways from up to 1.78 um on each side. A corner square of the Metal2 counts about 0.56
+square, against the full square of its centreline.
+
+| Part of one link | Calculation | Ohm |
+|---|---|---|
+| Contacts, 11 per head | 2 x 15 / 11 | 2.73 |
+| Metal1 head pads | 0.11 x 1.78 / (3 x 0.29) per side, two sides in parallel, two heads | 0.22 |
+| Via1, 9 per head | 2 x 9 / 9 | 2.00 |
+| Metal2 | 0.088 x ((20.41 - 3.0) / 1.2 - 2 x 0.44) | 1.20 |
+| Via2, 9 per bridge pad | 2 x 9 / 9 | 2.00 |
+| Metal3 bridge | 0.088 x 3.0 / 1.2 | 0.22 |
+| Total | | 8.37 |
+
+The sign-off netlist at f30b5f2 has 8.374 ohm for each link, and `signoff sim ... res_match
+--samples 0` there reads 3932.2 ohm for both resistors at tt. The same kind of sum gives 6.06 ohm
+for the old B bar, against 6.07 extracted. Magic extracts the
+wiring once with the nominal values, so the two links stay equal at every corner and the row reads
+0.000 % at all three. The links cost 6.4 um of height, which takes the cell from 906 to 1078 um2.
 
 mirror_match_tb drives 100 uA into IREF and holds IOUT at the diode's voltage (1.23 V at tt) with
 an ideal voltage follower, so the ratio error is mismatch alone, and `ratio_error_pct` is
