@@ -7,10 +7,9 @@
 # left. Run by cells/make_cell.tcl.
 
 namespace eval vga {
-    variable x0 4.0
+    variable x0 6.0
     variable gap 1.6
     variable track 0.6
-    variable edge 46.0
 }
 
 # Via from Metal(level) to Metal(level + 1) on a 0.3 um spine or track
@@ -47,9 +46,9 @@ lassign [dict get $mirror reference box] rx1 ry1 rx2 ry2
 carquad::rect metal1 $sx1 $bulk_y2 $sx2 $sy1
 
 # Degeneration strips, A = EA and B = EB, two of each in parallel
-set re_x [expr {$x0 - 1.5}]
+set re_x [expr {$x0 - 5.4}]
 set re_y [carquad::snap [expr {$mirror_top + $gap}]]
-set re [carquad::res_array -w 2 -l 1.6 -order {A B B A} -dummies 1 -origin [list $re_x $re_y] -prefix re]
+set re [carquad::res_array -w 4 -l 2.2 -order {A B B A} -dummies 1 -origin [list $re_x $re_y] -prefix re]
 foreach strip [dict get $re strips] {
     set restrip([dict get $strip index]) $strip
 }
@@ -69,6 +68,7 @@ foreach label {A B C D} {
     set q($label) [dict get [dict get $quad devices] $label]
 }
 lassign [dict get $quad bbox] - - quad_right quad_top
+set vga::edge [carquad::snap [expr {$quad_right + 2.0}]]
 
 # Load strips: the outer pair is OUTN (strip 0) to VDD (strip 3), the inner pair OUTP (strip 2) to VDD (strip 1)
 set tracks_y [expr {$quad_top + $pitch}]

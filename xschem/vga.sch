@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Current-steering VGA: fixed-current input pair with rppd degeneration (2 strips in parallel, 121 ohm), steering quad, rppd loads (2 strips in series, 1.23 kohm), 1:4 tail mirror, CN1 and CN2 cancel each output's collector-to-emitter wiring coupling} -400 -720 0 0 0.3 0.3 {}
+T {Current-steering VGA: fixed-current input pair with rppd degeneration (2 strips in parallel, 80 ohm), steering quad, rppd loads (2 strips in series, 1.23 kohm), 1:4 tail mirror, CN1 and CN2 cancel each output's collector-to-emitter wiring coupling} -400 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 300 -620 0 0 {name=RLP1
 w=2e-6
 l=4.5e-6
@@ -159,8 +159,8 @@ C {devices/lab_pin.sym} -90 -220 0 0 {name=l54 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} -50 -190 0 1 {name=l55 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} -50 -220 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=REA1
-w=2e-6
-l=1.6e-6
+w=4e-6
+l=2.2e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -170,8 +170,8 @@ m=1
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l57 sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l58 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 180 -100 0 0 {name=REA2
-w=2e-6
-l=1.6e-6
+w=4e-6
+l=2.2e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -181,8 +181,8 @@ m=1
 C {devices/lab_pin.sym} 180 -130 0 0 {name=l59 sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 180 -70 0 0 {name=l60 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 260 -100 0 0 {name=REB1
-w=2e-6
-l=1.6e-6
+w=4e-6
+l=2.2e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -192,8 +192,8 @@ m=1
 C {devices/lab_pin.sym} 260 -130 0 0 {name=l61 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 260 -70 0 0 {name=l62 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 340 -100 0 0 {name=REB2
-w=2e-6
-l=1.6e-6
+w=4e-6
+l=2.2e-6
 model=rppd
 body=VSS
 spiceprefix=X

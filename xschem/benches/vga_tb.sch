@@ -168,7 +168,14 @@ C {devices/isource.sym} 200 200 0 0 {name=IRQ value=0.18m}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l98 sig_type=std_logic lab=iref_q}
 C {devices/code_shown.sym} -700 400 0 0 {name=MEASURE only_toplevel=true
-value=".control
+value="* Starting guesses near the operating point, so that no junction starts at VB or VDD forward biased
+.nodeset v(ip)=1.4 v(in)=1.4 v(qp)=1.4 v(qn)=1.4
+.nodeset v(iop)=2.3 v(ion)=2.3 v(qop)=2.3 v(qon)=2.3
+.nodeset v(fiop)=1.45 v(fion)=1.45 v(fqop)=1.45 v(fqon)=1.45
+.nodeset v(xvi.ca)=1.2 v(xvi.cb)=1.2 v(xvq.ca)=1.2 v(xvq.cb)=1.2
+.nodeset v(xvi.ea)=0.55 v(xvi.eb)=0.55 v(xvq.ea)=0.55 v(xvq.eb)=0.55
+.nodeset v(xvi.tail)=0.5 v(xvq.tail)=0.5 v(iref_i)=1.0 v(iref_q)=1.0
+.control
 * Vectors made before the first analysis live in the const plot and stay visible in every later one
 let worst = 0
 let vce_max_v = 0

@@ -120,8 +120,8 @@ Wiring between units has to meet these rules of the kit's deck.
 
 ### Matched wiring
 
-With `-route cross` the procedure also wires a 2 x 2 cross such as `{{A B} {B A}}`, and this is
-the only case in the package where the primitive draws the wiring itself. We call the label at the
+With `-route cross` the procedure also wires a 2 x 2 cross such as `{{A B} {B A}}`, the only
+grid whose wiring cap_array draws itself. We call the label at the
 top left A and the other one B. B's wiring is A's turned by 90 degrees clockwise about the centre
 of the matched units, apart from the crossing in the middle, so every piece of wiring near A's
 plates has a twin near B's.
@@ -232,6 +232,66 @@ twelve of them fill the height of a device.
 The matched instances are named `${prefix}${label}_${row}_${col}`, with row and col indexing
 `-grid` from 0, for example `qA_0_0 qB_0_1 qB_1_0 qA_1_1`. The dummies are named
 `${prefix}dummy_${row}_${k}`, with k counting from 0 left to right over both ends of the row.
+
+The procedure returns a dict.
+
+| Key | Value |
+|---|---|
+| `devices` | for each label, a dict `{instances {NAMES} C {x1 y1 x2 y2} B {x1 y1 x2 y2} E {x1 y1 x2 y2}}`, where C, B and E are the label's Metal3 spines |
+| `tie` | `{x1 y1 x2 y2}` of the Metal1 substrate rail, 0.5 tall, over the bottom side of the bottom row's rings |
+| `bbox` | `{x1 y1 x2 y2}` around the instances' outlines, with all the wiring inside |
+| `pitch` | `{x y}`, the instance pitch, outline width or height plus `-space` |
+
+The spines stand side by side over the left dummies and run from the bottom row's lowest bus to
+the top row's highest. The caller extends a spine straight up or down on Metal3 out of the array,
+where nothing else lies on that layer, as test_hbt_pair does. For the pair above the boxes are
+these (x1 and x2 in um, every spine from y 1.06 to 12.71, bbox `{0 0 26.8 14.22}`, tie
+`{0.2 0.2 26.6 0.7}`).
+
+| Label | C | E | B |
+|---|---|---|---|
+| A | 1.90 to 2.20 | 2.42 to 2.72 | 2.94 to 3.24 |
+| B | 4.50 to 4.80 | 3.98 to 4.28 | 3.46 to 3.76 |
+
+For the quad `{{A B C D} {D C B A}}` with one dummy at each row end, the bbox is
+`{0 0 40.2 14.22}` and the twelve spines run from y 0.02 to 13.75 at a pitch of 0.52, starting at
+x 0.34 in the order CA EA BA, BB EB CB, CC EC BC, BD ED CD.
+
+### Routing
+
+Every matched instance carries the same wiring, whatever its label.
+
+| Part | Layer | Where |
+|---|---|---|
+| C pad | Metal1 to Metal3, Via1 and Via2 | 0.4 um square centred 1.7 um left of the first emitter, joined to the C strip on Metal1 |
+| B pad | Metal1 to Metal3, Via1 and Via2 | 0.4 um square centred 0.725 um right of the B strip's end, joined on Metal1 |
+| E pad | Via2 array, Metal3 | over the whole emitter Metal2 of the PCell |
+| Stubs | Metal3, 0.3 wide | one each from the C, B and E pads across every bus of that terminal |
+| Buses | Metal4, 0.3 wide, pitch 0.52 | one per label and terminal over each row, the full width of the array: C above the C strip, E over the emitter, B below the B strip |
+| Via3 | | on each stub where it crosses its own label's bus |
+| Spines | Metal3, 0.3 wide, pitch 0.52 | over the left dummies, label by label, C E B and B E C in turn, a Via3 to the bus in every row |
+
+Because every instance has the same stubs, every bus runs the full row and every spine spans all
+rows, the route of each label has the same lengths, layers, crossings and vias as the others. Only
+the buses' neighbours differ. Odd rows reverse the order of the labels on the tracks, and the
+tracks are ordered (C upwards, E and B downwards) so that buses next to each other across the
+terminal groups and across rows belong to one label. In the scratch pair the couplings between
+the two labels come out symmetric. A to B is 14.6 fF on B, 12.2 fF on C and 12.5 fF on E, and every
+cross term such as CA to EB or CB to EA lies within 0.02 fF of its mirror. What remains is at the
+edges. The outermost buses (C of the top row, B of the bottom row) both belong to the last label and
+see about 0.5 fF more to VSS, and the first label's B and C buses meet across the row boundary
+(0.66 fF, against 0.14 fF for the other label). Both grow with the row, to about 2 fF in
+test_hbt_pair. In a quad the outer labels of the order have one neighbouring bus of the same
+terminal and the inner ones two, so a circuit that cares which collectors couple should choose
+its label order.
+
+Each instance's ring gets a row of substrate contacts (psc) along its bottom side under a Metal1
+rail, 0.5 wide, that runs across the row. The rails of all rows join over the right side of the
+last instance's ring, away from the spines. A dummy's C strip, emitter and B strip are joined by a
+0.7 um Metal1 bar down the emitter onto the rail, so LVS drops the dummies as shorted. Magic
+extracts no wire resistance to an npn13G2, so only the capacitance of this wiring reaches the
+simulations.
+
 ## carquad::mos_mirror
 
     set m [carquad::mos_mirror -type nmos -w 40 -l 1 -nf 4 -order {B B A B B} -dummies 1 -origin {0 0} -prefix m]
@@ -305,60 +365,6 @@ The procedure returns a dict.
 
 | Key | Value |
 |---|---|
-| `devices` | for each label, a dict `{instances {NAMES} C {x1 y1 x2 y2} B {x1 y1 x2 y2} E {x1 y1 x2 y2}}`, where C, B and E are the label's Metal3 spines |
-| `tie` | `{x1 y1 x2 y2}` of the Metal1 substrate rail, 0.5 tall, over the bottom side of the bottom row's rings |
-| `bbox` | `{x1 y1 x2 y2}` around the instances' outlines, with all the wiring inside |
-| `pitch` | `{x y}`, the instance pitch, outline width or height plus `-space` |
-
-The spines stand side by side over the left dummies and run from the bottom row's lowest bus to
-the top row's highest. The caller extends a spine straight up or down on Metal3 out of the array,
-where nothing else lies on that layer, as test_hbt_pair does. For the pair above the boxes are
-these (x1 and x2 in um, every spine from y 1.06 to 12.71, bbox `{0 0 26.8 14.22}`, tie
-`{0.2 0.2 26.6 0.7}`).
-
-| Label | C | E | B |
-|---|---|---|---|
-| A | 1.90 to 2.20 | 2.42 to 2.72 | 2.94 to 3.24 |
-| B | 4.50 to 4.80 | 3.98 to 4.28 | 3.46 to 3.76 |
-
-For the quad `{{A B C D} {D C B A}}` with one dummy at each row end, the bbox is
-`{0 0 40.2 14.22}` and the twelve spines run from y 0.02 to 13.75 at a pitch of 0.52, starting at
-x 0.34 in the order CA EA BA, BB EB CB, CC EC BC, BD ED CD.
-
-### Routing
-
-Every matched instance carries the same wiring, whatever its label.
-
-| Part | Layer | Where |
-|---|---|---|
-| C pad | Metal1 to Metal3, Via1 and Via2 | 0.4 um square centred 1.7 um left of the first emitter, joined to the C strip on Metal1 |
-| B pad | Metal1 to Metal3, Via1 and Via2 | 0.4 um square centred 0.725 um right of the B strip's end, joined on Metal1 |
-| E pad | Via2 array, Metal3 | over the whole emitter Metal2 of the PCell |
-| Stubs | Metal3, 0.3 wide | one each from the C, B and E pads across every bus of that terminal |
-| Buses | Metal4, 0.3 wide, pitch 0.52 | one per label and terminal over each row, the full width of the array: C above the C strip, E over the emitter, B below the B strip |
-| Via3 | | on each stub where it crosses its own label's bus |
-| Spines | Metal3, 0.3 wide, pitch 0.52 | over the left dummies, label by label, C E B and B E C in turn, a Via3 to the bus in every row |
-
-Because every instance has the same stubs, every bus runs the full row and every spine spans all
-rows, the route of each label has the same lengths, layers, crossings and vias as the others. Only
-the buses' neighbours differ. Odd rows reverse the order of the labels on the tracks, and the
-tracks are ordered (C upwards, E and B downwards) so that buses next to each other across the
-terminal groups and across rows belong to one label. In the scratch pair the couplings between
-the two labels come out symmetric. A to B is 14.6 fF on B, 12.2 fF on C and 12.5 fF on E, and every
-cross term such as CA to EB or CB to EA lies within 0.02 fF of its mirror. What remains is at the
-edges. The outermost buses (C of the top row, B of the bottom row) both belong to the last label and
-see about 0.5 fF more to VSS, and the first label's B and C buses meet across the row boundary
-(0.66 fF, against 0.14 fF for the other label). Both grow with the row, to about 2 fF in
-test_hbt_pair. In a quad the outer labels of the order have one neighbouring bus of the same
-terminal and the inner ones two, so a circuit that cares which collectors couple should choose
-its label order.
-
-Each instance's ring gets a row of substrate contacts (psc) along its bottom side under a Metal1
-rail, 0.5 wide, that runs across the row. The rails of all rows join over the right side of the
-last instance's ring, away from the spines. A dummy's C strip, emitter and B strip are joined by a
-0.7 um Metal1 bar down the emitter onto the rail, so LVS drops the dummies as shorted. Magic
-extracts no wire resistance to an npn13G2, so only the capacitance of this wiring reaches the
-simulations.
 | `units` | the units from left to right, each a dict `{label L index I instance NAME}` |
 | `gate` | `{layer metal1 box {x1 y1 x2 y2}}`, the gate rail, which is also the reference drain through the diode strap |
 | `reference` | `{layer metal2 box {...}}`, the rail of the A drains |
