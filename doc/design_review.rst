@@ -6,9 +6,10 @@ plan" and cases 1 to 3 of "Cases from a second review of the plan", kept here as
 S3. All of them stand, and each is listed with its fix and the test or run that
 covers it. The second document gave no severities, so those of S1 to S3 are our own.
 
-So far the project has the rppd and cap_cmim array primitives, the ``rccr`` cell with
-its bench, and the RC-CR and VGA parts of the sizing script. Most of the tests and runs named
-below are therefore not written yet, and the table says so.
+So far the project has the rppd, cap_cmim, npn13G2 pair and sg13_hv mirror primitives,
+the ``rccr`` and ``vga`` cells with their benches, and the RC-CR and VGA parts of the
+sizing script. Most of the tests and runs named below are therefore not written yet, and
+the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +91,14 @@ below are therefore not written yet, and the table says so.
        passives, 125 C, 2.375 V). The follower VCE with the control at a clamp is
        checked (see S2).
      - The fast_hot_low corner of every binding row. It is in the locked limits and
-       already runs the ``rccr`` rows, and the sizing script predicts f0 there. The
-       loop, its range check and the ``vce_max`` row are not written yet.
+       already runs the ``rccr`` and ``vga`` rows, and the sizing script predicts f0
+       there. The ``vga`` bench measures the ratio slope and the gain at every corner
+       (``vga_ratio_slope`` and ``vga_gain``): at slow_hot 0.200 dB/mV and 2.4 dB at
+       3 GHz, at fast_cold 0.351 dB/mV and 5.9 dB, so plus or minus 12 dB takes 33 mV
+       to 58 mV of control. The slope is about 20 percent below exp(Vc/VT), and the
+       loop's clamp must be sized from the 58 mV. The sizing script compares both with
+       its model at every corner. The loop, its range check and the ``vce_max`` row are
+       not written yet.
    * - R7
      - The PSRR window began while the loop was still settling, and at
        tau = 213 ns the decaying error put 0.5 mV to 0.95 mV into the bins at the LO
@@ -163,3 +170,26 @@ below are therefore not written yet, and the table says so.
        ``lo`` and ``startup`` benches also run on ``quadgen``, judged by the locked
        limits, besides each sub-block's shortest bench.
      - The corner crossings study. Not run yet.
+
+Budget lines
+------------
+
+Some lines of the plan's error budget have no locked row of their own. Those with a run
+so far are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Budget line
+     - Budget
+     - Covered by
+   * - VGA phase change over its used control range at 3 GHz
+     - 1.0 degree
+     - The ``vga`` bench at every corner prints the I/Q phase at 1, 2 and 3 GHz at the
+       control's centre and at plus and minus 8 dB, and the row ``vga_phase_error``
+       (network and VGA together, at most 1.5 degrees) holds it. On the sign-off run at
+       b12380f the lead at 3 GHz moves by at most 0.45 degrees from the centre
+       (rc_low_slow), and by 0.90 degrees between plus and minus 8 dB. The row reads
+       0.49 degrees at the worst corner and 1.41 degrees worst of 40 samples, where
+       capacitance mismatch on the VGA nodes dominates.

@@ -70,6 +70,81 @@ Two effects are not visible to these checks. The kit's model lumps each strip's 
 
 The hand sizing prints its predicted f0 next to the extracted one for every corner. On the sign-off run above they agree within 0.3 percent (tt 2.000 against 2.003 GHz, slow_hot 1.631 against 1.636 GHz, fast_cold 2.476 against 2.474 GHz).
 
+## VGA (`vga`)
+
+Each arm of the network drives a current-steering VGA. An npn13G2 input pair runs at a fixed tail current with rppd degeneration in each emitter, and a steering quad on its collectors sends a fraction x of each side's signal current into an rppd load and dumps the rest into VDD. The quad's bases take `VCTLP` and `VCTLN` near VDD - 0.45 V. The two VGAs get the control with opposite signs, so their gain ratio is x(Vc)/x(-Vc), about exp(Vc/VT). Because the input pair's current never changes, its input impedance, and so the load on the RC-CR network, does not depend on the gain setting. That keeps the network's two arms equally loaded at every correction.
+
+### Values
+
+| Part | Drawn as | Value at tt |
+|---|---|---|
+| Input pair | `hbt_pair` `{{A B} {B A}}`, two npn13G2 (Nx = 1) per device | 0.36 mA per device, bases at VB = 1.4 V |
+| Degeneration Re | `res_array` `{A B B A}`, two 4 x 2.2 um strips in parallel per emitter | 80 ohm |
+| Tail | `mos_mirror` nmos 1:4, 20/1 um units in two fingers, order B B A B B | 0.72 mA from a 0.18 mA reference at `IREF` |
+| Steering quad | `hbt_pair` `{{A B C D} {D C B A}}`, two npn13G2 per device | A and D steer to `OUTN` and `OUTP`, B and C dump to VDD |
+| Loads RL | `res_array` `{P N N P}`, two 2 x 4.5 um strips in series per side | 1.23 kohm |
+| Neutralisation | CN1 (CA to `OUTP`) and CN2 (CB to `OUTN`), cap_cmim 2 x 2 um | 6.3 fF each |
+
+The supply current is 0.9 mA per VGA with its reference. The degeneration started at 150 ohm and was lowered to 80 ohm after extraction, because the output node's wiring cost 5 dB of gain at 3 GHz. The strips are 2.2 um long and not shorter, because the kit's rppd model clamps a short strip's area to zero with `postsim = 1`.
+
+The neutralisation caps came out of the first extracted run. In the quad each output device's collector bus runs next to its own emitter bus for the whole row, which puts about 7 fF from `OUTN` to CA (and from `OUTP` to CB). The emitter node carries a small copy of the signal current that does not depend on the steering, so this path adds a fixed phasor to an output that scales with x, and the I/Q phase then moved by 0.9 degrees at 3 GHz between +8 dB and -8 dB. CN1 and CN2 feed the same current in opposite phase from the other side's emitter node. With them the extracted phase error at tt fell from 1.07 to 0.38 degrees, for 1.1 dB of gain at 3 GHz.
+
+### Layout
+
+From the bottom, the cell contains the tail mirror, the degeneration strips, the input pair, the quad, the two neutralisation caps and the load strips. The primitives bring out each device's terminals on Metal3 spines over their left dummies, and the cell joins the spines on Metal2 and Metal4 tracks between the blocks: the pair's collectors to the quad's emitters in the gap above the pair, the pair's emitters down onto the degeneration heads, and the quad's signal collectors straight up into the load heads, whose strip pitch of 2.86 um puts them under the spines. Each VSS tie runs on Metal1 to a Metal3 strap at the right edge. The two VGAs of the block are placed as mirror images about its centre line, so inputs face the network and outputs face the followers.
+
+| Pin | Layer | Position (um) | Description |
+|---|---|---|---|
+| INP, INN | Metal2 | right edge, y = 23.05 and 22.45 | inputs from the network, DC at VB |
+| OUTP, OUTN | Metal4 | left edge, y = 56.7 and 56.09 | outputs to the followers |
+| VCTLP, VCTLN | Metal4 | left edge, y = 54.9 and 54.3 | steering control |
+| IREF | Metal2 | left edge, y = 2.65 | 0.18 mA into the mirror's diode |
+| VDD | Metal4 | right edge, y = 55.49 | supply |
+| VSS | Metal3 | right edge, x = 47.2 | substrate, ties and dummies |
+
+The cell is 48.5 x 76.4 um (3,705 um2).
+
+### Bench
+
+`xschem/benches/vga_tb.sch` drives `rccr` with the specification's LO (0.4 Vppd from 50 ohm per side) and feeds its I and Q outputs into two `vga` cells. VB is an ideal 1.4 V source and each `IREF` an ideal 0.18 mA source, both standing in for the bias cell. The controls are ideal sources from VDD, at -0.45 V +- Vc/2, with the Q VGA's swapped. Each output carries only the input of an output follower made of the kit's devices planned for the buffer: two npn13G2 (Nx = 2) with 2.1 kohm and 0.55 pF on the emitter. The control script runs AC analyses. It measures the ratio slope from +-1 mV, finds the settings for +-8 dB and +-12 dB of gain ratio at 2 GHz by Newton steps on that slope, and prints:
+
+| Figure | What it is |
+|---|---|
+| `phase_error_deg` | worst departure from 90 degrees of the I/Q phase at the VGA outputs, Q leading, at 1, 2 and 3 GHz, at the centre and at +-8 dB |
+| `vce_max_v` | largest VCE of every npn13G2 in both VGAs, read from the cells' nets, at the centre and at +-12 dB |
+| `gain_db` | geometric mean of the two VGAs' differential gains at 3 GHz at the centre |
+| `ratio_slope_db_mv` | dB of I/Q gain ratio per mV of control at the centre, positive when `VCTLP` above `VCTLN` raises I |
+| `input_shift_deg` | change of the network's I/Q phase at 3 GHz between the centre and +-12 dB |
+
+The last figure is the point of the cell: the network's phase moves by a few thousandths of a degree over the whole control range. The kit's npn13G2 finds no operating point from a cold start at 125 C without gmin stepping (one device alone shows it, with "The temperature limiting function received NaN"), so the bench sets `.nodeset` guesses on the main nets, and the configuration gives `rshunt=1e12` for the extracted nets that only capacitors reach. A run takes 1 to 4 s at 27 C and below and 25 to 41 s at 125 C and in the 27 C crossings, where every analysis still steps gmin.
+
+### Results
+
+All results are from `signoff run signoff/quadgen.toml` at b12380f on the extracted netlists (RC). The run took 2 min 38 s of wall time with `-j 4` and 9 min 21 s of CPU.
+
+| Corner | Phase error (deg) | Largest VCE (V) | Gain at 3 GHz (dB) | Ratio slope (dB/mV) | Control for 12 dB (mV) |
+|---|---|---|---|---|---|
+| tt | 0.380 | 1.236 | 4.42 | 0.267 | 43.4 |
+| slow_hot | 0.339 | 1.145 | 2.38 | 0.200 | 58.1 |
+| fast_cold | 0.308 | 1.294 | 5.88 | 0.351 | 33.1 |
+| rc_high_fast | 0.258 | 1.229 | 4.60 | 0.279 | 41.9 |
+| fast_hot_low | 0.412 | 1.125 | 3.59 | 0.215 | 54.8 |
+| rc_low_slow | 0.492 | 1.244 | 4.16 | 0.256 | 44.9 |
+
+| Row | Limit | Result |
+|---|---|---|
+| vga_phase_error | 1.5 deg | 0.492 deg (rc_low_slow), met |
+| vga_phase_error_mc | 1.5 deg, 40 samples | 1.407 deg worst (mean 0.714, sd 0.278), met with little margin |
+| vga_vce_max | 1.5 V | 1.294 V (fast_cold), met |
+| vga_gain | stretch | 2.38 to 5.88 dB |
+| vga_ratio_slope | stretch | 0.200 to 0.351 dB/mV |
+| vga_input_shift | stretch | 0.0002 to 0.0030 deg |
+| drc, lvs, pex | | pass (27 devices and 9 ports match; 328 fF and 383 resistors of wiring) |
+
+The VGA's own phase change over +-8 dB, at 3 GHz and against the centre, is at most 0.45 degrees (rc_low_slow), and the I/Q lead differs by at most 0.90 degrees between the +8 dB and -8 dB settings, inside the 1.0 degree budget line. The Monte Carlo figure is mostly capacitance mismatch on the VGA nodes. With RL and the output node's 80 fF putting the pole near 3 GHz, 1 fF of difference between two outputs moves the phase by about 0.6 degrees there, and the quad's collector junctions and the followers' bases each carry about 1 fF of sigma. Sample 7 already leads by 1.05 degrees at the centre. The ratio slope is about 20 percent below exp(Vc/VT) at every corner, so the loop's clamp needs 58 mV at slow_hot for +-12 dB, not the 47 mV of the exp law.
+
+The gain is low for the outputs' 250 mVppd target, and the buffer must be designed with it in mind. At tt the network gives 65 mV (I) and 98 mV (Q) peak differential at 3 GHz, which the loop equalises at about 78 mV times the centre gain, so about 130 mV peak at each VGA output (260 mVppd) before the followers.
+
 ## VGA hand model
 
 The VGA is not drawn yet, but the hand sizing already models it (`sizing/vga.tcl`), so that its stack can be checked before any layout. The model starts from these values, which are kept at the top of the file and will move as the cell is simulated:
