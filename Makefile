@@ -43,7 +43,7 @@ build/benches/%.spice: xschem/benches/%.sch xschemrc $(wildcard xschem/*.sym xsc
 	  || { cat build/benches/$*.log; exit 1; }
 	@test -s $@
 
-tests: build/benches/rccr_tb.spice
+tests: build/benches/rccr_tb.spice build/benches/vga_tb.spice
 	tclsh tests/all.tcl
 
 # Each sign-off run must end in PASS or OPEN
