@@ -262,6 +262,18 @@ test vga-bench-worst-at-minus-8 {a phase at -8 dB larger than the one at +8 dB r
         [near [lindex [dict get $run leads -8] 2] 91.0 0.002]
 } -result {1 1 1 1}
 
+test vga-bench-compressive {a ratio whose slope halves beyond 4 dB still has its phase read at +8 dB} -body {
+    # Past 4 dB the ratio grows at half the centre slope, so +8 dB lies at the control that gives
+    # 12 dB on the centre slope. The I VGA's phase grows with its control to 1 degree there.
+    set knee [control 4]
+    set vd "V(VCTLP,VCTLN)"
+    set law "$gain * exp($kappa * ($vd - 0.5 * (max($vd - $knee, 0) + min($vd + $knee, 0))))"
+    set scale [expr {tan([radians 1.0]) / ([omega 3] * 1e-9 * [control 12])}]
+    set run [run_bench compressive \
+        vga [vga law $law shape [lead_stage "$scale * max($vd, 0)"]] vga_q [vga law $law]]
+    near [figure $run phase_error_deg] 1.0 0.002
+} -result 1
+
 test vga-bench-swapped-sense {a VGA whose gain falls with Vd reads a negative slope of the same size} -body {
     set falling [vga law "$gain * exp(-$kappa * V(VCTLP,VCTLN))"]
     set run [run_bench sense vga $falling vga_q $falling]
@@ -335,6 +347,15 @@ test vga-bench-input-shift-q {a Q VGA load that grows below the centre reads the
         [expr {$expected > 0.5}]
 } -result {1 1}
 
+test vga-bench-input-shift-both-sides {loads that move oppositely read the largest change from the centre, not the span} -body {
+    # At +12 dB the I load is 1.5 mS and the Q load 0.5 mS, at -12 dB the other way round
+    set g1 [expr {0.5e-3 / [control 12]}]
+    set load [loaded 1e-3 $g1 "V(VCTLP,VCTLN)"]
+    set run [run_bench shift-both network [network source $source] vga $load vga_q $load]
+    set expected [expr {abs([side_phase 0.5e-3] - [side_phase 1.5e-3])}]
+    near [figure $run input_shift_deg] $expected [expr {0.005 * $expected}]
+} -result 1
+
 test vga-bench-no-vga {a netlist without the vga subcircuit gives no figure} -body {
     accepted [run_bench no-vga vga "" vga_q [vga]]
 } -result {}
@@ -354,6 +375,15 @@ test vga-bench-no-control {VGAs that ignore the control give no figure} -body {
 test vga-bench-dead-vga {a Q VGA with no gain gives no figure} -body {
     accepted [run_bench dead vga_q [vga law 0]]
 } -result {}
+
+test vga-bench-short-range {VGAs whose ratio stops at +-10 dB give no figure at +-12 dB} -body {
+    # Ratio 10 tanh(vc / vs) dB with the usual centre slope, so the Newton steps never reach 12 dB
+    set swing [expr {10.0 / $db_per_volt}]
+    set short [vga law "$gain * exp([expr {10.0 / (2 * 20 / log(10))}] * tanh(V(VCTLP,VCTLN) / $swing))"]
+    set run [run_bench short vga $short vga_q $short]
+    set found [accepted $run]
+    list [expr {"vce_max_v" in $found}] [expr {"input_shift_deg" in $found}]
+} -result {0 0}
 
 file delete -force $scratch
 cleanupTests
