@@ -25,6 +25,12 @@ proc vga::hline {layer y x1 x2} {
     carquad::wire $layer 0.3 $x1 $y $x2 $y
 }
 
+# Net name for the benches' probes, which reach only labelled nets under a layout fault
+proc vga::name {net layer x y} {
+    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
+    label $net c $layer
+}
+
 # Centre x of a spine, and its ends
 proc vga::spine {device terminal} {
     lassign [dict get $device $terminal] x1 y1 x2 y2
@@ -87,7 +93,7 @@ lassign [dict get $rl bbox] - - - rl_top
 
 # Pair collectors to the quad emitters, in the gap between them
 set link_y [expr {$pair_top + $gap / 2.0}]
-foreach {collector emitters} [list [dict get $pa C] [list $q(A) $q(B)] [dict get $pb C] [list $q(C) $q(D)]] {
+foreach {net collector emitters} [list CA [dict get $pa C] [list $q(A) $q(B)] CB [dict get $pb C] [list $q(C) $q(D)]] {
     lassign [carquad::centre $collector] cx
     lassign $collector - - - cy2
     vga::vline metal3 $cx $cy2 $link_y
@@ -100,6 +106,7 @@ foreach {collector emitters} [list [dict get $pa C] [list $q(A) $q(B)] [dict get
         lappend xs $ex
     }
     vga::hline metal2 $link_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    vga::name $net metal2 $cx $link_y
 }
 
 # Input bases out to the right edge
@@ -130,6 +137,8 @@ lassign [carquad::centre [dict get $restrip(3) top]] a3x
 vga::vline metal3 $a3x $body_y $head_y
 vga::via 2 $a3x $head_y
 vga::hline metal3 $body_y $eax $a3x
+vga::name EA metal3 $a3x $body_y
+vga::name EB metal2 [expr {($b1x1 + $b2x2) / 2.0}] $head_y
 
 # Tail: every bottom head, down to the mirror's output rail
 lassign [dict get $restrip(0) bottom] t0x1
@@ -141,6 +150,7 @@ set tail_high [expr {($bottom_y1 + $bottom_y2) / 2.0}]
 vga::vline metal3 $tail_x $tail_low $tail_high
 vga::via 2 $tail_x $tail_low
 vga::via 2 $tail_x $tail_high
+vga::name TAIL metal3 $tail_x [expr {($tail_low + $tail_high) / 2.0}]
 
 # Reference in from the left edge
 carquad::rect metal2 0 $ry1 $rx1 $ry2

@@ -179,8 +179,11 @@ value="* Starting guesses near the operating point, so that no junction starts a
 * Vectors made before the first analysis live in the const plot and stay visible in every later one
 let worst = 0
 let vce_max_v = 0
-let network_low = 0
-let network_high = 0
+let network_centre = 0
+let input_shift_deg = 0
+let reached = 1
+let miss = 0
+let steps = 0
 let gain_db = 0
 let vc = 0
 let vp = 0
@@ -208,11 +211,10 @@ let hi = (v(iop) - v(ion)) / (v(ip) - v(in))
 let hq = (v(qop) - v(qon)) / (v(qp) - v(qn))
 let gain_db = 10 * log10(mag(hi[2]) * mag(hq[2]))
 let network = 180 / pi * ph((v(qp) - v(qn)) / (v(ip) - v(in)))
-let network_low = network[2]
-let network_high = network[2]
+let network_centre = network[2]
 echo centre: I/Q lead $&lead deg at 1, 2, 3 GHz
 op
-let vce = vector(12)
+let vce = 0 * vector(12)
 let vce[0] = v(xvi.ca) - v(xvi.ea)
 let vce[1] = v(xvi.cb) - v(xvi.eb)
 let vce[2] = v(ion) - v(xvi.ca)
@@ -251,9 +253,12 @@ let ratio_minus = 20 * log10(mag((v(iop) - v(ion)) / (v(ip) - v(in))) / mag((v(q
 let slope = (ratio_plus - ratio_minus) / 0.002
 
 * +-8 dB (phase) and +-12 dB (VCE, network phase), found by Newton steps on the centre slope
+* until the ratio at 2 GHz is within 0.01 dB; a setting never reached voids the figures taken there
 foreach target 8 -8 12 -12
   let vc = $target / slope
-  repeat 4
+  let miss = 1
+  let steps = 0
+  while abs(miss) gt 0.01 & steps lt 20 & abs(vc) lt 0.2
     let vp = -0.45 + vc / 2
     let vn = -0.45 - vc / 2
     alter vcpi dc = $&vp
@@ -263,7 +268,13 @@ foreach target 8 -8 12 -12
     ac lin 3 1e9 3e9
     let ratio = 20 * log10(mag((v(iop) - v(ion)) / (v(ip) - v(in))) / mag((v(qop) - v(qon)) / (v(qp) - v(qn))))
     let used = vc
-    let vc = vc + ($target - ratio[1]) / slope
+    let miss = $target - ratio[1]
+    let vc = vc + miss / slope
+    let steps = steps + 1
+  end
+  if abs(miss) gt 0.01
+    let reached = 0
+    echo $target dB not reached: ratio $&ratio dB at 1, 2, 3 GHz, control $&used V
   end
   echo $target dB: ratio $&ratio dB at 1, 2, 3 GHz, control $&used V
   if abs($target) lt 10
@@ -275,10 +286,10 @@ foreach target 8 -8 12 -12
     echo $target dB: I/Q lead $&lead deg at 1, 2, 3 GHz
   else
     let network = 180 / pi * ph((v(qp) - v(qn)) / (v(ip) - v(in)))
-    let network_low = network_low + (network[2] - network_low) * (network[2] lt network_low)
-    let network_high = network_high + (network[2] - network_high) * (network[2] gt network_high)
+    let shift = abs(network[2] - network_centre)
+    let input_shift_deg = input_shift_deg + (shift - input_shift_deg) * (shift gt input_shift_deg)
     op
-    let vce = vector(12)
+    let vce = 0 * vector(12)
     let vce[0] = v(xvi.ca) - v(xvi.ea)
     let vce[1] = v(xvi.cb) - v(xvi.eb)
     let vce[2] = v(ion) - v(xvi.ca)
@@ -299,12 +310,13 @@ end
 
 let phase_error_deg = worst
 let ratio_slope_db_mv = slope / 1000
-let input_shift_deg = network_high - network_low
-echo phase_error_deg = $&phase_error_deg
-echo vce_max_v = $&vce_max_v
 echo gain_db = $&gain_db
 echo ratio_slope_db_mv = $&ratio_slope_db_mv
-echo input_shift_deg = $&input_shift_deg
+if reached
+  echo phase_error_deg = $&phase_error_deg
+  echo vce_max_v = $&vce_max_v
+  echo input_shift_deg = $&input_shift_deg
+end
 rusage all
 .endc
 "}
