@@ -25,7 +25,9 @@ proc vga::hline {layer y x1 x2} {
     carquad::wire $layer 0.3 $x1 $y $x2 $y
 }
 
-# Net name for the benches' probes, which reach only labelled nets under a layout fault
+# Net name for the benches' probes, which reach only labelled nets under a layout fault. Nets of
+# an npn13G2 stay unlabelled: the extraction joins its terminals where a net is named, and a
+# label away from the transistors would take the wiring's resistance out of their path.
 proc vga::name {net layer x y} {
     box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
     label $net c $layer
@@ -93,7 +95,7 @@ lassign [dict get $rl bbox] - - - rl_top
 
 # Pair collectors to the quad emitters, in the gap between them
 set link_y [expr {$pair_top + $gap / 2.0}]
-foreach {net collector emitters} [list CA [dict get $pa C] [list $q(A) $q(B)] CB [dict get $pb C] [list $q(C) $q(D)]] {
+foreach {collector emitters} [list [dict get $pa C] [list $q(A) $q(B)] [dict get $pb C] [list $q(C) $q(D)]] {
     lassign [carquad::centre $collector] cx
     lassign $collector - - - cy2
     vga::vline metal3 $cx $cy2 $link_y
@@ -106,7 +108,6 @@ foreach {net collector emitters} [list CA [dict get $pa C] [list $q(A) $q(B)] CB
         lappend xs $ex
     }
     vga::hline metal2 $link_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    vga::name $net metal2 $cx $link_y
 }
 
 # Input bases out to the right edge
@@ -120,25 +121,30 @@ foreach {device y name} [list $pa $inp_y INP $pb $inn_y INN] {
     carquad::pin $name metal2 [expr {$vga::edge - 0.5}] [expr {$y - 0.15}] $vga::edge [expr {$y + 0.15}]
 }
 
-# Pair emitters to the degeneration strips: EB on Metal2 over the inner heads, EA on Metal3 across the bodies
+# Pair emitters to the degeneration strips: EB on Metal2 over the inner heads, EA on Metal3 across
+# the bodies. Below the input tracks each emitter spine widens to 1 um and lands on a raised head
+# through a via array, so no single via sits in series with the degeneration.
 lassign [dict get $restrip(1) top] b1x1 top_y1 - top_y2
 lassign [dict get $restrip(2) top] - - b2x2 -
 set head_y [expr {($top_y1 + $top_y2) / 2.0}]
+set raised_y [expr {$top_y2 + 1.2}]
+set wide_y [expr {$inn_y - 0.5}]
 carquad::rect metal2 [expr {$b1x1 + 0.07}] [expr {$top_y1 - 0.04}] [expr {$b2x2 - 0.07}] [expr {$top_y2 + 0.04}]
-lassign [vga::spine $pb E] ebx eby1
-vga::vline metal3 $ebx $head_y $eby1
-vga::via 2 $ebx $head_y
 lassign [dict get $restrip(1) bottom] - bottom_y1 - bottom_y2
 set body_y [expr {($head_y + $bottom_y2) / 2.0 + 0.2}]
 lassign [vga::spine $pa E] eax eay1
-vga::vline metal3 $eax $body_y $eay1
-vga::via 2 $eax $head_y
+lassign [vga::spine $pb E] ebx eby1
 lassign [carquad::centre [dict get $restrip(3) top]] a3x
-vga::vline metal3 $a3x $body_y $head_y
-vga::via 2 $a3x $head_y
-vga::hline metal3 $body_y $eax $a3x
-vga::name EA metal3 $a3x $body_y
-vga::name EB metal2 [expr {($b1x1 + $b2x2) / 2.0}] $head_y
+foreach {y1 y2 x1 x2} [list $body_y $wide_y [expr {$eax - 0.85}] [expr {$eax + 0.15}] \
+                           $top_y1 $wide_y [expr {$ebx - 0.15}] [expr {$ebx + 0.85}] \
+                           $body_y $raised_y [expr {$a3x - 0.5}] [expr {$a3x + 0.5}]] {
+    carquad::rect metal3 $x1 $y1 $x2 $y2
+    carquad::vias 2 $x1 $top_y1 $x2 $raised_y
+}
+foreach x [list $eax $ebx] y1 [list $eay1 $eby1] {
+    vga::vline metal3 $x $wide_y $y1
+}
+carquad::wire metal3 0.8 $eax $body_y $a3x $body_y
 
 # Tail: every bottom head, down to the mirror's output rail
 lassign [dict get $restrip(0) bottom] t0x1
