@@ -93,8 +93,8 @@ the table says so.
      - The fast_hot_low corner of every binding row. It is in the locked limits and
        already runs the ``rccr`` and ``vga`` rows, and the sizing script predicts f0
        there. The ``vga`` bench measures the ratio slope and the gain at every corner
-       (``vga_ratio_slope`` and ``vga_gain``): at slow_hot 0.200 dB/mV and 2.4 dB at
-       3 GHz, at fast_cold 0.351 dB/mV and 5.9 dB, so plus or minus 12 dB takes 33 mV
+       (``vga_ratio_slope`` and ``vga_gain``): at slow_hot 0.200 dB/mV and 2.6 dB at
+       3 GHz, at fast_cold 0.351 dB/mV and 6.2 dB, so plus or minus 12 dB takes 33 mV
        to 58 mV of control. The slope is about 20 percent below exp(Vc/VT), and the
        loop's clamp must be sized from the 58 mV. The sizing script compares both with
        its model at every corner. The loop, its range check and the ``vce_max`` row are
@@ -189,7 +189,7 @@ so far are listed here.
      - The ``vga`` bench at every corner prints the I/Q phase at 1, 2 and 3 GHz at the
        control's centre and at plus and minus 8 dB, and the row ``vga_phase_error``
        (network and VGA together, at most 1.5 degrees) holds it. On the sign-off run at
-       b12380f the lead at 3 GHz moves by at most 0.45 degrees from the centre
+       78141aa the lead at 3 GHz moves by at most 0.45 degrees from the centre
        (rc_low_slow), and by 0.90 degrees between plus and minus 8 dB. The row reads
-       0.49 degrees at the worst corner and 1.41 degrees worst of 40 samples, where
+       0.49 degrees at the worst corner and 1.42 degrees worst of 40 samples, where
        capacitance mismatch on the VGA nodes dominates.

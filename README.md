@@ -11,8 +11,8 @@ carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process
 | npn13G2 pair and quad | `carquad/hbt_pair.tcl`, test cell `test_hbt_pair` | signed off: offset sigma 1.17 mV (run at 3448030) |
 | Current mirror | `carquad/mos_mirror.tcl`, test cell `test_mos_mirror` | signed off: ratio sigma 0.302 % (run at 302746d) |
 | Wires, vias and pins | `carquad/route.tcl` | shared by every cell script |
-| RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch`, bench `xschem/benches/rccr_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.054 deg, 0.134 deg worst of 40 (run at b12380f) |
-| VGA | `cells/vga.tcl`, `xschem/vga.sch`, bench `xschem/benches/vga_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.49 deg, 1.41 deg worst of 40, largest VCE 1.29 V, gain 2.4 to 5.9 dB at 3 GHz (run at b12380f) |
+| RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch`, bench `xschem/benches/rccr_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.054 deg, 0.134 deg worst of 40 (run at 78141aa) |
+| VGA | `cells/vga.tcl`, `xschem/vga.sch`, bench `xschem/benches/vga_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.49 deg, 1.42 deg worst of 40, largest VCE 1.29 V, gain 2.6 to 6.2 dB at 3 GHz (run at 78141aa) |
 | Hand sizing | `sizing/quadgen_sizing.tcl`, one model per block (`sizing/rccr.tcl`, `sizing/vga.tcl`) | RC-CR f0 and VGA operating point, gain and ratio slope, each compared with the sign-off report |
 
 Everything else of the plan is open and listed in `signoff/pending`.

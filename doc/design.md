@@ -120,30 +120,32 @@ The last figure is the point of the cell: the network's phase moves by a few tho
 
 ### Results
 
-All results are from `signoff run signoff/quadgen.toml` at b12380f on the extracted netlists (RC). The run took 2 min 38 s of wall time with `-j 4` and 9 min 21 s of CPU.
+All results are from `signoff run signoff/quadgen.toml` at 78141aa on the extracted netlists (RC). The run took 2 min 15 s of wall time with `-j 4` and 8 min 3 s of CPU.
 
 | Corner | Phase error (deg) | Largest VCE (V) | Gain at 3 GHz (dB) | Ratio slope (dB/mV) | Control for 12 dB (mV) |
 |---|---|---|---|---|---|
-| tt | 0.380 | 1.236 | 4.42 | 0.267 | 43.4 |
-| slow_hot | 0.339 | 1.145 | 2.38 | 0.200 | 58.1 |
-| fast_cold | 0.308 | 1.294 | 5.88 | 0.351 | 33.1 |
-| rc_high_fast | 0.258 | 1.229 | 4.60 | 0.279 | 41.9 |
-| fast_hot_low | 0.412 | 1.125 | 3.59 | 0.215 | 54.8 |
-| rc_low_slow | 0.492 | 1.244 | 4.16 | 0.256 | 44.9 |
+| tt | 0.380 | 1.236 | 4.70 | 0.267 | 43.4 |
+| slow_hot | 0.340 | 1.145 | 2.62 | 0.200 | 58.1 |
+| fast_cold | 0.309 | 1.294 | 6.20 | 0.351 | 33.1 |
+| rc_high_fast | 0.258 | 1.229 | 4.88 | 0.279 | 41.9 |
+| fast_hot_low | 0.411 | 1.125 | 3.85 | 0.215 | 54.8 |
+| rc_low_slow | 0.493 | 1.244 | 4.44 | 0.256 | 44.9 |
 
 | Row | Limit | Result |
 |---|---|---|
-| vga_phase_error | 1.5 deg | 0.492 deg (rc_low_slow), met |
-| vga_phase_error_mc | 1.5 deg, 40 samples | 1.407 deg worst (mean 0.714, sd 0.278), met with little margin |
+| vga_phase_error | 1.5 deg | 0.493 deg (rc_low_slow), met |
+| vga_phase_error_mc | 1.5 deg, 40 samples | 1.417 deg worst (mean 0.713, sd 0.279), met with little margin |
 | vga_vce_max | 1.5 V | 1.294 V (fast_cold), met |
-| vga_gain | stretch | 2.38 to 5.88 dB |
+| vga_gain | stretch | 2.62 to 6.20 dB |
 | vga_ratio_slope | stretch | 0.200 to 0.351 dB/mV |
-| vga_input_shift | stretch | 0.0002 to 0.0030 deg |
-| drc, lvs, pex | | pass (27 devices and 9 ports match; 328 fF and 383 resistors of wiring) |
+| vga_input_shift | stretch | 0.0001 to 0.0016 deg |
+| drc, lvs, pex | | pass (27 devices and 9 ports match; 329 fF and 384 resistors of wiring) |
 
 The VGA's own phase change over +-8 dB, at 3 GHz and against the centre, is at most 0.45 degrees (rc_low_slow), and the I/Q lead differs by at most 0.90 degrees between the +8 dB and -8 dB settings, inside the 1.0 degree budget line. The Monte Carlo figure is mostly capacitance mismatch on the VGA nodes. With RL and the output node's 80 fF putting the pole near 3 GHz, 1 fF of difference between two outputs moves the phase by about 0.6 degrees there, and the quad's collector junctions and the followers' bases each carry about 1 fF of sigma. Sample 7 already leads by 1.05 degrees at the centre. The ratio slope is about 20 percent below exp(Vc/VT) at every corner, so the loop's clamp needs 58 mV at slow_hot for +-12 dB, not the 47 mV of the exp law.
 
-The gain is low for the outputs' 250 mVppd target, and the buffer must be designed with it in mind. At tt the network gives 65 mV (I) and 98 mV (Q) peak differential at 3 GHz, which the loop equalises at about 78 mV times the centre gain, so about 130 mV peak at each VGA output (260 mVppd) before the followers.
+The gain is low for the outputs' 250 mVppd target, and the buffer must be designed with it in mind. At tt the network gives 65 mV (I) and 98 mV (Q) peak differential at 3 GHz, which the loop equalises at about 78 mV times the centre gain, so about 135 mV peak at each VGA output (270 mVppd) before the followers, and less at slow_hot.
+
+The gain also depends on how the extraction places the wiring's resistance. Magic extracts no wire resistance up to an npn13G2's terminals, and joins each terminal to its net where the net is named. With labels on the emitter nets next to the degeneration the extracted emitter path shrank to about 1 ohm and the gain at tt read 5.82 dB. Without them it includes 26 ohm from one transistor's pad to the strips, and reads 4.70 dB. By hand each device's two instances reach the strips through a single Via3, a 0.3 um Metal4 bus of up to 27 um and the spine, about 25 ohm each and 13 ohm for the pair of them, so the truth lies between. We sign off the lower figure, and the npn13G2 nets carry no labels.
 
 ## VGA hand model
 
