@@ -87,7 +87,7 @@ Each arm of the network drives a current-steering VGA. An npn13G2 input pair run
 
 The supply current is 0.9 mA per VGA with its reference. The degeneration started at 150 ohm and was lowered to 80 ohm after extraction, because the output node's wiring cost 5 dB of gain at 3 GHz. The strips are 2.2 um long and not shorter, because the kit's rppd model clamps a short strip's area to zero with `postsim = 1`.
 
-The neutralisation caps came out of the first extracted run. In the quad each output device's collector bus runs next to its own emitter bus for the whole row, which puts about 7 fF from `OUTN` to CA (and from `OUTP` to CB). The emitter node carries a small copy of the signal current that does not depend on the steering, so this path adds a fixed phasor to an output that scales with x, and the I/Q phase then moved by 0.9 degrees at 3 GHz between +8 dB and -8 dB. CN1 and CN2 feed the same current in opposite phase from the other side's emitter node. We tried them as 7 fF capacitors added to the extracted netlist of the first layout at tt, and then drew them. In the drawn cell's extracted netlist at tt, deleting the two caps raises the phase error from 0.38 to 1.07 degrees and the gain at 3 GHz by 1.1 dB.
+The neutralisation caps came out of the first extracted run. In the quad each output device's collector bus runs next to its own emitter bus for the whole row, which puts about 7 fF from `OUTN` to CA (and from `OUTP` to CB). The emitter node carries a small copy of the signal current that does not depend on the steering, so this path adds a fixed phasor to an output that scales with x, and the I/Q phase then moved by 0.9 degrees at 3 GHz between +8 dB and -8 dB. CN1 and CN2 feed the same current in opposite phase from the other side's emitter node. We tried them as 7 fF capacitors added to the extracted netlist of the first layout at tt, and then drew them. In the extracted netlist of the drawn cell, at tt and still with 122 ohm of degeneration, deleting the two caps raised the phase error from 0.38 to 1.07 degrees and the gain at 3 GHz by 1.1 dB.
 
 ### Layout
 
