@@ -29,7 +29,7 @@ namespace eval sizing {
     variable npn_fit {v0 0.787433 gap 0.991590 n 1.040574 m 3.506740 r 26.3026}
     variable npn_reference_ma 0.1
     # A signal above the thermal pole sees no self-heating: 9.8 ohm more per instance (9.4 at 125 C
-    # to 10.2 at -40 C), from the run's copy with selft = 0
+    # to 10.2 at -40 C), from the run's copy with selft = 1e-6
     variable npn_thermal_ohm 9.8
     # Factors of the hbt corners on is and re, from cornerHBT.lib
     variable hbt_corners {

@@ -9,10 +9,12 @@ VB b 0 1.0
 XQ c b e 0 npn13G2 Nx=1
 IE e 0 dc 100u
 
-* The same without self-heating, as a signal above the thermal pole sees it
+* The same without self-heating, as a signal above the thermal pole sees it. With selft = 0 the
+* model's thermal node floats and this VBE moves by mV with the other devices in the deck, so the
+* thermal resistance is scaled down a millionfold instead.
 VC2 c2 0 1.2
 VB2 b2 0 1.0
-XQ2 c2 b2 e2 0 npn13G2 Nx=1 selft=0
+XQ2 c2 b2 e2 0 npn13G2 Nx=1 selft=1e-6
 IE2 e2 0 dc 100u
 
 * From a cold start the current sources pull the emitters to 0 V, and the self-heated op can fail
