@@ -4,24 +4,46 @@
 # sg13_hv_nmos sink, a 1:4 mirror of the reference. A steering quad on the pair's collectors sends
 # part of each side's current to that side's rppd load RL and dumps the rest into VDD. The quad's
 # bases sit at VDD - 0.45 V with the control Vc = vctl_p - vctl_n between them, and the two VGAs
-# take Vc in opposite senses, so their gain ratio is about exp(Vc/VT).
+# take Vc in opposite senses, so their gain ratio is about exp(Vc/VT). Each output drives the vga
+# bench's follower, and a MIM cap from the other side's quad emitter cancels its wiring coupling.
 
 namespace eval sizing::vga {
     namespace path ::sizing
 
-    # Starting design
+    # Drawn design. Re is two rppd strips in parallel in each emitter, RL two in series a side, and
+    # each neutralising cap a square cap_cmim.
     variable tail_ma 0.72
     variable mirror_ratio 4
-    variable degeneration_ohm 150.0
-    variable load_ohm 1200.0
+    variable degeneration_width 4.0
+    variable degeneration_length 2.2
+    variable degeneration_strips 2
+    variable load_width 2.0
+    variable load_length 4.5
+    variable load_strips 2
+    variable neutral_side 2.0
     variable bias_v 1.4
     variable control_drop 0.45
     variable pair_instances 2
     variable quad_instances 2
-    variable degeneration_width 2.0
-    variable load_width 2.0
-    # Output follower's base and wiring on each output
-    variable load_ff 20.0
+
+    # Wiring of the sign-off extraction of vga (build/signoff/quadgen/netlists/vga.spice), which the
+    # schematic can't give. The capacitance is the sum of the C elements on the pieces of OUTP
+    # (36.5 fF) and OUTN (38.2 fF), all taken to ground: the 7.2 fF of it from each output to its own
+    # quad emitter is what the neutralising cap cancels. The resistances are half the extracted EA to
+    # EB and OUTP to OUTN resistances less the strips; the extraction gives them no temperature
+    # coefficient, so neither does the model.
+    variable wiring_ff 37.4
+    variable emitter_wiring_ohm 34.4
+    variable load_wiring_ohm 61.5
+
+    # The vga bench's follower on each output (two npn13G2 Nx = 2 into 2.1 kohm and 0.55 pF): input
+    # capacitance (fF) and conductance (uS) at 3 GHz, base at 2.29 V, by hbt corner and temperature,
+    # from sizing/vga_devices.sp. The capacitive load makes the conductance negative.
+    variable follower {
+        typ {-40 {10.0452 -98.7555} 27 {11.2091 -109.156} 125 {12.8677 -117.356}}
+        bcs {-40 {8.78257 -85.1951} 27 {9.69686 -95.2171} 125 {11.0111 -104.031}}
+        wcs {-40 {11.4411 -111.375} 27 {12.9296 -121.137} 125 {15.0324 -127.031}}
+    }
     # Largest differential drive at the bases: the I arm at 1 GHz, tt
     variable input_peak_mv 122.0
 
@@ -35,18 +57,18 @@ namespace eval sizing::vga {
     variable sink_vds_min 0.25
 
     # Figures of sizing/vga_study.sp at tt and 27 C: supply and control (mV), then op and gain
-    variable study_control_mv 43.8
+    variable study_control_mv 43.7
     variable study {
-        {2.375 0} {tail_ma 0.704641 tail_v 0.539162 vce_in 0.546927 vce_out 1.02605 vce_dump 1.23606 drop 0.21001}
-        {2.5 0} {tail_ma 0.704654 tail_v 0.539407 vce_in 0.671681 vce_out 1.02605 vce_dump 1.23606 drop 0.210014
-                 gain_lf_db 7.70919 gain_db 6.36573}
-        {2.5 43.8} {vce_in 0.678499 vce_out 0.883013 vce_dump 1.22923 drop 0.346214}
-        {2.5 -43.8} {vce_in 0.678956 vce_out 1.15462 vce_dump 1.22877 drop 0.0741505}
-        {2.625 0} {tail_ma 0.704667 tail_v 0.539651 vce_in 0.796435 vce_out 1.02604 vce_dump 1.23606 drop 0.210017}
+        {2.375 0} {tail_ma 0.693124 tail_v 0.552885 vce_in 0.546864 vce_out 1.01174 vce_dump 1.23559 drop 0.22385}
+        {2.5 0} {tail_ma 0.693146 tail_v 0.553126 vce_in 0.67162 vce_out 1.01164 vce_dump 1.23559 drop 0.223957
+                 gain_lf_db 9.6608 gain_db 4.98319}
+        {2.5 43.7} {vce_in 0.678407 vce_out 0.860565 vce_dump 1.22879 drop 0.368229}
+        {2.5 -43.7} {vce_in 0.678886 vce_out 1.14826 vce_dump 1.22831 drop 0.0800539}
+        {2.625 0} {tail_ma 0.693168 tail_v 0.553366 vce_in 0.796378 vce_out 1.01153 vce_dump 1.23559 drop 0.224062}
     }
     # Ratio slope over +-0.5 mV, and the ratio at +-study_control_mv, both at 3 GHz
-    variable study_slope 0.26604
-    variable study_range_db 12.06731
+    variable study_slope 0.26758
+    variable study_range_db 12.09992
 
     # Figures of the vga bench: how each is compared, and which value decides a corner
     variable figures {
@@ -56,17 +78,35 @@ namespace eval sizing::vga {
     }
 }
 
-# Re and RL, with the strip lengths drawn for them
+# Re and RL with their wiring, and the strips alone
 proc sizing::vga::resistors {res temp} {
-    variable degeneration_ohm
     variable degeneration_width
-    variable load_ohm
+    variable degeneration_length
+    variable degeneration_strips
     variable load_width
-    set degeneration_length [rppd_length $degeneration_ohm $degeneration_width]
-    set load_length [rppd_length $load_ohm $load_width]
-    return [dict create \
-                re [rppd_ohm $degeneration_width $degeneration_length $res $temp] re_length $degeneration_length \
-                rl [rppd_ohm $load_width $load_length $res $temp] rl_length $load_length]
+    variable load_length
+    variable load_strips
+    variable emitter_wiring_ohm
+    variable load_wiring_ohm
+    set re_strips [expr {[rppd_ohm $degeneration_width $degeneration_length $res $temp] / $degeneration_strips}]
+    set rl_strips [expr {[rppd_ohm $load_width $load_length $res $temp] * $load_strips}]
+    return [dict create re_strips $re_strips rl_strips $rl_strips \
+                re [expr {$re_strips + $emitter_wiring_ohm}] rl [expr {$rl_strips + $load_wiring_ohm}]]
+}
+
+# Follower input capacitance (fF) and conductance (uS), linear in temperature between the runs
+proc sizing::vga::follower_input {temp hbt} {
+    variable follower
+    set table [dict get $follower $hbt]
+    set temps [lsort -real [dict keys $table]]
+    set temp [expr {min(max($temp, [lindex $temps 0]), [lindex $temps end])}]
+    foreach low [lrange $temps 0 end-1] high [lrange $temps 1 end] {
+        if {$temp <= $high} break
+    }
+    set weight [expr {($temp - $low) / double($high - $low)}]
+    return [lmap a [dict get $table $low] b [dict get $table $high] {
+        expr {(1.0 - $weight) * $a + $weight * $b}
+    }]
 }
 
 # Tail current and tail node. The sink's current falls with its drain voltage, which in turn
@@ -145,12 +185,14 @@ proc sizing::vga::ideal_slope {temp} {
 }
 
 # Everything at one supply, control and temperature
-proc sizing::vga::point {vdd vc temp {hbt typ} {res typ}} {
+proc sizing::vga::point {vdd vc temp {hbt typ} {res typ} {cap typ}} {
     variable control_drop
     variable pair_instances
     variable quad_instances
     variable load_width
-    variable load_ff
+    variable load_length
+    variable neutral_side
+    variable wiring_ff
     variable frequency_ghz
     variable input_peak_mv
 
@@ -165,14 +207,19 @@ proc sizing::vga::point {vdd vc temp {hbt typ} {res typ}} {
     set drop [expr {$out * 1e-3 * $rl}]
     set output [expr {$vdd - $drop}]
 
-    # Gain: the side's current through re + Re, steered to RL, then the output pole
+    # Gain: the side's current through re + Re, steered into the output node, where RL, the quad's
+    # collectors, the load strip's head, the neutralising cap, the follower and the wiring meet
     set pair_ohm [expr {[emitter_ohm [expr {$side / $pair_instances}] $temp $hbt] / $pair_instances}]
     set emitter_side [expr {$pair_ohm + [dict get $resistors re]}]
     set share [fraction $side $vc $temp $hbt]
     set gain [expr {$share * $rl / $emitter_side}]
+    lassign [follower_input $temp $hbt] follower_ff follower_us
     set output_ff [expr {$quad_instances * [collector_ff [expr {$output - $base}] $output $hbt]
-                         + [rppd_head_ff $load_width [dict get $resistors rl_length]] + $load_ff}]
-    set pole_ghz [expr {1e6 / (2.0 * acos(-1) * $rl * $output_ff)}]
+                         + [rppd_head_ff $load_width $load_length] + [unit_ff $neutral_side $cap $temp]
+                         + $follower_ff + $wiring_ff}]
+    set conductance [expr {1.0 / $rl + $follower_us * 1e-6}]
+    set pole_ghz [expr {$conductance / (2.0 * acos(-1) * $output_ff * 1e-15) * 1e-9}]
+    set admittance [expr {hypot($conductance, 2.0 * acos(-1) * $frequency_ghz * 1e9 * $output_ff * 1e-15)}]
     set peak [expr {$gain * $input_peak_mv * 1e-3 / 2.0}]
 
     return [dict create tail_ma $current tail_v $node emitter_v $emitter collector_v $collector \
@@ -182,7 +229,7 @@ proc sizing::vga::point {vdd vc temp {hbt typ} {res typ}} {
                 forward [expr {$base - ($output - $peak)}] peak $peak \
                 re $pair_ohm re_total $emitter_side share $share \
                 gain_lf_db [expr {20.0 * log10($gain)}] output_ff $output_ff pole_ghz $pole_ghz \
-                gain_db [expr {20.0 * log10($gain) - 10.0 * log10(1.0 + pow($frequency_ghz / $pole_ghz, 2))}]]
+                gain_db [expr {20.0 * log10($share / ($emitter_side * $admittance))}]]
 }
 
 # Centre and the two ends of the range
@@ -208,12 +255,13 @@ proc sizing::vga::predict {corner} {
     set temp [dict get $corner temp]
     set hbt [dict get $corner hbt]
     set res [dict get $corner res]
+    set cap [dict get $corner cap]
     set largest 0.0
     foreach {name vc} [settings $temp $hbt $res] {
-        set here [point $vdd $vc $temp $hbt $res]
+        set here [point $vdd $vc $temp $hbt $res $cap]
         set largest [expr {max($largest, [dict get $here vce_in], [dict get $here vce_out], [dict get $here vce_dump])}]
     }
-    set centre [point $vdd 0.0 $temp $hbt $res]
+    set centre [point $vdd 0.0 $temp $hbt $res $cap]
     set predictions($key) [dict create gain_db [dict get $centre gain_db] slope [slope $temp $hbt $res] vce_max $largest]
     return $predictions($key)
 }
@@ -223,15 +271,20 @@ proc sizing::vga::predict {corner} {
 proc sizing::vga::print_model {} {
     variable tail_ma
     variable mirror_ratio
-    variable degeneration_ohm
     variable degeneration_width
-    variable load_ohm
+    variable degeneration_length
+    variable degeneration_strips
     variable load_width
+    variable load_length
+    variable load_strips
+    variable neutral_side
     variable bias_v
     variable control_drop
     variable pair_instances
     variable quad_instances
-    variable load_ff
+    variable wiring_ff
+    variable emitter_wiring_ohm
+    variable load_wiring_ohm
     variable input_peak_mv
     variable range_db
     variable frequency_ghz
@@ -243,14 +296,21 @@ proc sizing::vga::print_model {} {
     variable sink_vds_min
 
     set typical [resistors typ 27.0]
-    puts "VGA, starting design"
-    puts [format "  tail %.3g mA (1:%d of %.3g mA), Re %g ohm (rppd %g x %g um), RL %g ohm (rppd %g x %g um)" \
+    lassign [follower_input 27.0 typ] follower_ff follower_us
+    puts "VGA, drawn design"
+    puts [format "  tail %.3g mA (1:%d of %.3g mA), Re %.1f ohm (%d rppd %g x %g um in parallel), RL %.0f ohm (%d rppd %g x %g um in series)" \
               $tail_ma $mirror_ratio [expr {$tail_ma / $mirror_ratio}] \
-              $degeneration_ohm $degeneration_width [dict get $typical re_length] \
-              $load_ohm $load_width [dict get $typical rl_length]]
+              [dict get $typical re_strips] $degeneration_strips $degeneration_width $degeneration_length \
+              [dict get $typical rl_strips] $load_strips $load_width $load_length]
     puts [format "  VB %g V, controls at VDD - %g V, %d npn13G2 (Nx = 1) per pair device and %d per quad device" \
               $bias_v $control_drop $pair_instances $quad_instances]
-    puts [format "  %g fF load on each output, %g mV peak differential drive for the peaks below" $load_ff $input_peak_mv]
+    puts [format "  cap_cmim %g x %g um (%.1f fF) from each output to the other side's quad emitter" \
+              $neutral_side $neutral_side [unit_ff $neutral_side typ 27.0]]
+    puts [format "  extracted wiring: %g fF on each output, %g ohm in each emitter, %g ohm in each load" \
+              $wiring_ff $emitter_wiring_ohm $load_wiring_ohm]
+    puts [format "  bench follower on each output: %.1f fF and %.0f uS at %g GHz, 27 C" \
+              $follower_ff $follower_us $frequency_ghz]
+    puts [format "  %g mV peak differential drive for the peaks below" $input_peak_mv]
     puts ""
 
     # Stack voltages
@@ -355,7 +415,7 @@ proc sizing::vga::print_model {} {
     set points [lmap temp $temps {point $nominal_vdd 0.0 $temp}]
     foreach {label key format} {
         "re of a pair device (ohm)" re %8.1f
-        "re + Re + parasitics (ohm)" re_total %8.1f
+        "re + Re + wiring (ohm)" re_total %8.1f
         "share steered to RL" share %8.3f
         "low-frequency gain (dB)" gain_lf_db %8.2f
         "output node (fF)" output_ff %8.1f

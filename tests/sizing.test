@@ -237,10 +237,12 @@ test sizing-5.4 {the table of values beside the report is used} -setup {
     removeDirectory sizing_run
 } -result {0 1 1}
 
-# VGA: the in-process tests hold the starting design, at which the fixtures were written
+# VGA: the in-process tests hold the drawn design, at which the fixtures were written
 foreach {name value} {
-    tail_ma 0.72 mirror_ratio 4 degeneration_ohm 150.0 load_ohm 1200.0 bias_v 1.4 control_drop 0.45
-    pair_instances 2 quad_instances 2 degeneration_width 2.0 load_width 2.0 load_ff 20.0 input_peak_mv 122.0
+    tail_ma 0.72 mirror_ratio 4 degeneration_width 4.0 degeneration_length 2.2 degeneration_strips 2
+    load_width 2.0 load_length 4.5 load_strips 2 neutral_side 2.0 bias_v 1.4 control_drop 0.45
+    pair_instances 2 quad_instances 2 wiring_ff 37.4 emitter_wiring_ohm 34.4 load_wiring_ohm 61.5
+    input_peak_mv 122.0
 } {
     set ::sizing::vga::$name $value
 }
@@ -296,6 +298,19 @@ proc run_folder {name report {table ""}} {
     return [file join $folder report.json]
 }
 
+# Follower lines of a device run, and how many differ from the table in vga.tcl
+proc follower_lines {output hbt} {
+    set stale 0
+    foreach line [lines_of $output follower 3] {
+        lassign $line temp input_ff input_us
+        lassign [dict get $::sizing::vga::follower $hbt $temp] recorded_ff recorded_us
+        if {abs($recorded_ff - $input_ff) > 1e-3 || abs($recorded_us - $input_us) > 1e-2} {
+            incr stale
+        }
+    }
+    return [list [llength [lines_of $output follower 3]] $stale]
+}
+
 proc last_line {output} {
     return [lindex [split [string trim $output] \n] end]
 }
@@ -338,14 +353,15 @@ test sizing-6.3 {the hbt corners move VBE by their is and re factors} {
 
 test sizing-6.4 {the sink ratio is read from its table and held at the ends} {
     list [sizing::sink_ratio 0.5 27] [sizing::sink_ratio 0.2 27] [sizing::sink_ratio 1.5 125] \
-        [expr {abs([sizing::sink_ratio 0.4 76] - (0.962575 + 0.948943) / 2.0) < 1e-6}]
-} {0.975468 0.927762 0.99941 1}
+        [expr {abs([sizing::sink_ratio 0.4 76] - (0.933766 + 0.916682) / 2.0) < 1e-6}]
+} {0.955158 0.889621 0.998244 1}
 
-test sizing-6.5 {Re and RL are drawn 2 um wide, and the lengths give back their values} {
-    set re [sizing::rppd_length 150.0 2.0]
-    set rl [sizing::rppd_length 1200.0 2.0]
-    list $re $rl [near [sizing::rppd_ohm 2.0 $re typ 27] 150.0] [near [sizing::rppd_ohm 2.0 $rl typ 27] 1200.0]
-} {0.890 9.015 1 1}
+test sizing-6.5 {the drawn strips give Re and RL, and the strip values give back the drawn lengths} {
+    set typical [sizing::vga::resistors typ 27]
+    list [sizing::rppd_length 160.0 4.0] [sizing::rppd_length 616.5 2.0] \
+        [near [dict get $typical re_strips] 80.0] [near [dict get $typical rl_strips] 1233.0] \
+        [near [dict get $typical re] [expr {80.0 + 34.4}]] [near [dict get $typical rl] [expr {1233.0 + 61.5}]]
+} {2.200 4.500 1 1 1 1}
 
 # VGA model
 
@@ -375,12 +391,12 @@ test sizing-7.4 {the dump VCE ignores VDD, and the input pair's VCE follows it v
 
 test sizing-7.5 {the low-frequency gain is the steered share of RL over re + Re} {
     set here [sizing::vga::point 2.5 0.0 27]
-    set rl [sizing::rppd_ohm 2.0 9.015 typ 27]
+    set rl [dict get [sizing::vga::resistors typ 27] rl]
     list [format %.3f [dict get $here share]] \
         [near [dict get $here gain_lf_db] [expr {20.0 * log10(0.5 * $rl / [dict get $here re_total])}] 1e-6]
 } {0.500 1}
 
-test sizing-7.6 {the starting design keeps every VCE under 1.5 V at every corner and supply} {
+test sizing-7.6 {the drawn design keeps every VCE under 1.5 V at every corner and supply} {
     set largest 0.0
     foreach corner $corners {
         set largest [expr {max($largest, [dict get $predicted [dict get $corner name] vce_max])}]
@@ -462,7 +478,7 @@ test sizing-8.5 {raising vctl_p raises the deck's gain, and the model's slope is
         [expr {abs($range - [sizing::vga::ratio_db [expr {$control * 1e-3}] 27]) < 0.5}]
 } -result {1 1 1}
 
-test sizing-8.6 {the device deck gives the recorded fit, thermal term and sink table} -body {
+test sizing-8.6 {the device deck gives the recorded fit, thermal term, sink table and follower input} -body {
     set output [run_deck vga_devices.sp devices]
     set worst 0.0
     set points {}
@@ -482,10 +498,11 @@ test sizing-8.6 {the device deck gives the recorded fit, thermal term and sink t
         }
     }
     list [llength [lines_of $output npn 5]] [expr {$worst < 1e-3}] \
-        [expr {abs($thermal - $::sizing::npn_thermal_ohm) < 1.0}] [llength [lines_of $output sink 3]] $stale
-} -result {27 1 1 30 0}
+        [expr {abs($thermal - $::sizing::npn_thermal_ohm) < 1.0}] [llength [lines_of $output sink 3]] $stale \
+        {*}[follower_lines $output typ]
+} -result {27 1 1 30 0 3 0}
 
-test sizing-8.7 {the hbt corner factors reproduce the bcs and wcs runs within 1.5 mV} -body {
+test sizing-8.7 {the hbt corner factors reproduce the bcs and wcs runs within 1.5 mV, and their follower input is recorded} -body {
     lmap hbt {bcs wcs} {
         set output [run_deck vga_devices.sp devices_$hbt [list hbt_typ hbt_$hbt]]
         set worst 0.0
@@ -493,9 +510,18 @@ test sizing-8.7 {the hbt corner factors reproduce the bcs and wcs runs within 1.
             lassign $line temp current value
             set worst [expr {max($worst, abs([sizing::vbe [expr {$current * 1e3}] $temp $hbt] - $value))}]
         }
-        list [llength [lines_of $output npn 5]] [expr {$worst < 1.5e-3}]
+        list [llength [lines_of $output npn 5]] [expr {$worst < 1.5e-3}] {*}[follower_lines $output $hbt]
     }
-} -result {{27 1} {27 1}}
+} -result {{27 1 3 0} {27 1 3 0}}
+
+test sizing-8.8 {the study deck lumps the same wiring as the model} {
+    set channel [open [file join [file dirname $here] sizing vga_study.sp]]
+    regexp -line {^\.param wiring=(\S+)f coupling=(\S+)f emitter_wiring=(\S+) load_wiring=(\S+)$} [read $channel] \
+        -> wiring coupling emitter load
+    close $channel
+    list [expr {abs($wiring + $coupling - $::sizing::vga::wiring_ff) < 1e-9}] \
+        [expr {$emitter == $::sizing::vga::emitter_wiring_ohm}] [expr {$load == $::sizing::vga::load_wiring_ohm}]
+} {1 1 1}
 
 # Reading and comparing the VGA figures
 
@@ -504,7 +530,7 @@ test sizing-9.1 {a VGA figure is read from its schematic item or from an extract
     set extracted [sizing::read_report [case vga_edges] vga_gain]
     list [dict get $schematic corner] [dict get $schematic schematic] [dict get $schematic count] \
         [dict get $extracted corner] [dict get $extracted schematic] [dict get $extracted value]
-} {fast_cold 1 6 tt 0 12.4168}
+} {fast_cold 1 6 tt 0 11.0228}
 
 test sizing-9.2 {VGA rows are found by the whole figure, never by another bench's figure} -setup {
     set config [makeFile {
@@ -560,7 +586,7 @@ test sizing-9.5 {a slope of the wrong sign fails, whether in the figure or in th
     set good [sizing::read_values [file join $cases sizing_vga_match.csv] vga_ratio_slope]
     list [dict get $found value] [lindex $alone 1] [holds $figure [lindex $table 0]] [lindex $table 1] \
         [lindex [sizing::vga::compare $corners $figure $found $good] 1]
-} {0.260435 0 {1 1 0 1 1 1} 0 1}
+} {0.26122 0 {1 1 0 1 1 1} 0 1}
 
 test sizing-9.6 {two values at a corner decide the same in either order} {
     lmap {figure row} {vga.gain_db vga_gain vga.ratio_slope_db_mv vga_ratio_slope vga.vce_max_v vga_vce_max} {
@@ -571,12 +597,12 @@ test sizing-9.6 {two values at a corner decide the same in either order} {
             list [format %.4g [lindex $pairs 0 2]] $held
         }
     }
-} {{{12.74 0} {12.74 0}} {{0.1196 0} {0.1196 0}} {{1.261 1} {1.261 1}}}
+} {{{11.35 0} {11.35 0}} {{0.1199 0} {0.1199 0}} {{1.261 1} {1.261 1}}}
 
 test sizing-9.7 {a garbled VGA figure or table value fails} -body {
     list [catch {sizing::read_report [case vga_garbled] vga_ratio_slope} first] $first \
         [catch {sizing::read_values [file join $cases sizing_vga_garbled.csv] vga_gain} second] $second
-} -match glob -result {1 {*spec.vga_ratio_slope is '0.26575 dB/mV', not a number} 1 {*vga_gain at fast_cold is '6.9.3'}}
+} -match glob -result {1 {*spec.vga_ratio_slope is '0.266551 dB/mV', not a number} 1 {*vga_gain at fast_cold is '6.9.3'}}
 
 test sizing-9.8 {a VGA figure at an unknown corner fails} -body {
     sizing::vga::compare $corners vga.gain_db {value 6.4 corner ss_cold count 1 low 6.4 high 6.4 schematic 0} {}
@@ -587,7 +613,7 @@ test sizing-9.8 {a VGA figure at an unknown corner fails} -body {
 test sizing-10.1 {a matching VGA report passes once its rows are in the configuration} -body {
     set report [run_folder sizing_vga_run sizing_vga_match.json sizing_vga_match.csv]
     lassign [run_sizing $report $vga_config] code output
-    list $code [last_line $output] [regexp {\n  tt\s+2\.5\s+typ\s+typ\s+27\s+6\.\d+\s+6\.\d+\s+-0\.150} $output] \
+    list $code [last_line $output] [regexp {\n  tt\s+2\.5\s+typ\s+typ\s+27\s+5\.\d+\s+4\.\d+\s+-0\.150} $output] \
         [regexp {row vga_vce_max \(schematic, not extracted\)} $output]
 } -cleanup {
     removeDirectory sizing_vga_run
@@ -612,7 +638,7 @@ test sizing-10.4 {a slope of the wrong sign fails the command} -body {
     set report [run_folder sizing_vga_sign sizing_vga_match.json sizing_vga_wrong_sign.csv]
     lassign [run_sizing $report $vga_config] table table_output
     list $alone [regexp {opposite sign} $alone_output] $table \
-        [regexp {\n  fast_cold\s+2\.625\s+bcs\s+bcs\s+-40\s+0\.343\s+-0\.336\s+-0\.980  opposite sign} $table_output]
+        [regexp {\n  fast_cold\s+2\.625\s+bcs\s+bcs\s+-40\s+0\.344\s+-0\.337\s+-0\.980  opposite sign} $table_output]
 } -cleanup {
     removeDirectory sizing_vga_sign
 } -result {1 1 1 1}
