@@ -29,7 +29,7 @@ namespace eval sizing {
     variable npn_fit {v0 0.787433 gap 0.991590 n 1.040574 m 3.506740 r 26.3026}
     variable npn_reference_ma 0.1
     # A signal above the thermal pole sees no self-heating: 9.8 ohm more per instance (9.4 at 125 C
-    # to 10.2 at -40 C), from the run's copy with selft = 0
+    # to 10.2 at -40 C), from the run's copy with selft = 1e-6
     variable npn_thermal_ohm 9.8
     # Factors of the hbt corners on is and re, from cornerHBT.lib
     variable hbt_corners {
@@ -46,15 +46,15 @@ namespace eval sizing {
         {125 0.02 0.629506} {125 0.1 0.689266} {125 0.5 0.758140}
     }
 
-    # sg13_hv_nmos sink unit (40/2 um, 8 fingers) against its diode-connected reference unit at
+    # sg13_hv_nmos sink unit (20/1 um, 2 fingers) against its diode-connected reference unit at
     # 0.18 mA, mos_tt: output over reference current against drain voltage, from sizing/vga_devices.sp
     variable sink_ratio {
-        -40 {0.3 0.943796 0.35 0.958163 0.4 0.966192 0.45 0.971521 0.5 0.975585
-             0.55 0.978961 0.6 0.981908 0.7 0.986980 0.8 0.991331 1.0 0.998711}
-        27 {0.3 0.927762 0.35 0.950134 0.4 0.962575 0.45 0.970210 0.5 0.975468
-            0.55 0.979457 0.6 0.982704 0.7 0.987924 0.8 0.992161 1.0 0.999071}
-        125 {0.3 0.888621 0.35 0.926280 0.4 0.948943 0.45 0.962749 0.5 0.971579
-             0.55 0.977621 0.6 0.982049 0.7 0.988312 0.8 0.992797 1.0 0.999410}
+        -40 {0.3 0.906677 0.35 0.926949 0.4 0.940283 0.45 0.949796 0.5 0.957116
+             0.55 0.963112 0.6 0.968262 0.7 0.977019 0.8 0.984542 1.0 0.997599}
+        27 {0.3 0.889621 0.35 0.916197 0.4 0.933766 0.45 0.946047 0.5 0.955158
+            0.55 0.962304 0.6 0.968182 0.7 0.977640 0.8 0.985312 1.0 0.997955}
+        125 {0.3 0.853612 0.35 0.891038 0.4 0.916682 0.45 0.934691 0.5 0.947770
+             0.55 0.957637 0.6 0.965371 0.7 0.976921 0.8 0.985466 1.0 0.998244}
     }
 }
 
