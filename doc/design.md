@@ -149,42 +149,28 @@ The gain also depends on how the extraction places the wiring's resistance. Magi
 
 ## VGA hand model
 
-The VGA is not drawn yet, but the hand sizing already models it (`sizing/vga.tcl`), so that its stack can be checked before any layout. The model starts from these values, which are kept at the top of the file and will move as the cell is simulated:
-
-| Part | Starting value |
-|---|---|
-| Tail | 0.72 mA, a 1:4 sg13_hv_nmos mirror (40/2 um units in 8 fingers) of a 0.18 mA reference |
-| Input pair | two npn13G2 (Nx = 1) per device, bases at VB = 1.4 V |
-| Re, in each emitter | 150 ohm, rppd 2 x 0.89 um |
-| Steering quad | two npn13G2 (Nx = 1) per device, bases at VDD - 0.45 V with Vc = vctl_p - vctl_n between them |
-| RL, on each output | 1.2 kohm, rppd 2 x 9.015 um |
-| Load on each output | 20 fF for the follower's base and wiring |
-
-VBE comes from a fit to the kit's npn13G2 over 20 uA to 0.5 mA and -40 C to 125 C (`sizing/vga_devices.sp`), which lands within 0.75 mV of every simulated point:
+`sizing/vga.tcl` models the drawn VGA, and `tclsh sizing/quadgen_sizing.tcl` prints it against the sign-off report. VBE comes from a fit to the kit's npn13G2 over 20 uA to 0.5 mA and -40 C to 125 C (`sizing/vga_devices.sp`), within 0.75 mV of every simulated point:
 
     VBE = v0 T/T0 + gap (1 - T/T0) + n VT ln(I / 0.1 mA) - m VT ln(T/T0) + r I
 
-with v0 = 0.7874 V, gap = 0.9916 V, n = 1.0406, m = 3.507 and r = 26.3 ohm per instance. The hbt corners shift it by their `is` and `re` factors. A signal above the thermal pole sees 9.8 ohm more emitter resistance per instance than this self-heated DC curve, and the model adds that to every small-signal resistance. Note that the kit's VBE falls only about 1.0 mV/K at these currents, rather than the 1.5 to 2 mV/K of a plain silicon junction.
+with v0 = 0.7874 V, gap = 0.9916 V, n = 1.0406, m = 3.507 and r = 26.3 ohm per instance. The hbt corners shift it by their `is` and `re` factors, and a signal above the thermal pole sees about 11 ohm more emitter resistance per instance than this self-heated curve. Note that the kit's VBE falls only about 1.0 mV/K at these currents.
 
-From the top down, the model solves the tail node (VB - VBE - Re It/2), the sink's current at that VDS from a trial table, the quad's split of each side's current so that VBE(out) - VBE(dump) = Vc, and then every node. The gain is the share of the signal current steered to RL, times RL over re + Re + the fitted emitter resistance, with one pole from RL and the output node's capacitance. The I/Q ratio is the ratio of that share at +Vc and -Vc.
+From the top down, the model solves the tail node (VB - VBE - Re It/2), the sink's current at that VDS from a table of the 20/1 um unit, the quad's split of each side's current so that VBE(out) - VBE(dump) = Vc, and then every node. The gain is the current steered to RL into the output node's admittance: RL, the neutralising cap, the bench follower's input (11.2 fF at 3 GHz, 27 C) and the extracted wiring. The wiring enters as three named constants taken from the sign-off extraction of `vga` (37.4 fF on each output, 34.4 ohm in each emitter and 61.5 ohm in each load), because a hand model cannot know them. The I/Q ratio is the ratio of the steered share at +Vc and -Vc.
 
 | At 2.375 V and 2.625 V, typical devices | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| Tail current (mA) | 0.701 | 0.705 | 0.709 |
-| Tail node, sink VDS (V) | 0.480 | 0.540 | 0.635 |
+| Tail current (mA) | 0.688 | 0.693 | 0.699 |
+| Tail node, sink VDS (V) | 0.494 | 0.554 | 0.648 |
 | Input pair VCE at 2.375 V / 2.625 V (V) | 0.542 / 0.792 | 0.546 / 0.796 | 0.552 / 0.802 |
-| Quad output VCE, centre (V) | 1.092 | 1.025 | 0.919 |
-| Quad dump VCE, centre (V) | 1.300 | 1.236 | 1.135 |
-| Load drop, -12 dB to +12 dB (V) | 0.073 to 0.345 | 0.076 to 0.347 | 0.080 to 0.353 |
-| Gain at 3 GHz, centre, 2.5 V (dB) | 6.97 | 6.44 | 5.75 |
-| Ratio slope (dB/mV) | 0.325 | 0.266 | 0.210 |
-| Control for 12 dB (mV) | 35.5 | 43.8 | 56.0 |
+| Quad output VCE, centre (V) | 1.078 | 1.012 | 0.905 |
+| Quad dump VCE, centre (V) | 1.300 | 1.236 | 1.134 |
+| Load drop, -12 dB to +12 dB (V) | 0.078 to 0.366 | 0.081 to 0.368 | 0.085 to 0.374 |
+| Gain at 3 GHz, centre, 2.5 V (dB) | 5.86 | 5.05 | 3.95 |
+| Ratio slope (dB/mV) | 0.326 | 0.267 | 0.210 |
 
-The largest VCE is the dump device's, 0.45 V plus its own VBE, so it does not follow VDD and peaks at 1.30 V at -40 C. Only the input pair's VCE moves with the supply. The sink sits at 0.54 V and gives about 2 percent less than 1:4.
+The largest VCE is the dump device's, 0.45 V plus its own VBE, so it does not follow VDD. Only the input pair's VCE moves with the supply. The ratio slope is about 20 percent below exp(Vc/VT) (0.336 dB/mV at 27 C), because the quad's emitter resistance is comparable with its re. With the largest drive at the bases (122 mV peak, the I arm at 1 GHz) and the control at +12 dB, the quad's base-collector junction would be forward biased by up to 0.26 V at the output peak, against the 0.1 V we allow. That pairing is pessimistic, because the VGA at +12 dB takes the smaller arm, but the loop's bench must check it.
 
-Two results need attention. First, the ratio slope is about 20 percent below exp(Vc/VT) (0.336 dB/mV at 27 C and 0.253 dB/mV at 125 C), because the quad's emitter resistance is comparable with its re. A range of plus or minus 12 dB therefore needs 43.8 mV of control at 27 C and 56.0 mV at 125 C, and the control stage's clamp must be sized from these figures. Second, with the largest drive at the bases (122 mV peak, the I arm at 1 GHz) and the control at +12 dB, the quad's base-collector junction is forward biased by up to 0.17 V at the output peak, against the 0.1 V we allow. That pairing is pessimistic, because the VGA at +12 dB takes the smaller arm, but it leaves little room.
-
-The study deck `sizing/vga_study.sp` simulates one VGA at tt with the starting values and the kit's devices. Its operating point at all three supplies and at the centre and plus or minus 43.8 mV agrees with the model within 2 mV and 0.1 percent of tail current, its gain within 0.1 dB (6.37 dB against 6.44 dB at 3 GHz), and its ratio slope to the third decimal (0.266 dB/mV). The sizing run prints this comparison and the predictions at every corner. It compares the vga bench's `vga_gain`, `vga_ratio_slope` and `vga_vce_max` rows with them once they are in `signoff/quadgen.toml`, and until then it ends in OPEN rather than PASS.
+The study deck `sizing/vga_study.sp` simulates one VGA at tt with the kit's devices, the bench's follower and the same wiring lumps. Its operating point agrees with the model within 1 mV at every supply and at the centre and +-43.7 mV, its gain within 0.11 dB and its ratio slope within 0.001 dB/mV. Against the sign-off run at 78141aa the model reads 0.08 to 0.78 dB above the extracted gain at 3 GHz (the coupling between CA and CB and between EA and EB is not in it), the ratio slope within 2 percent and the largest VCE within 0.1 percent at every corner.
 
 ## Rules for blocks not built yet
 
