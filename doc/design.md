@@ -145,7 +145,7 @@ The VGA's own phase change over +-8 dB, at 3 GHz and against the centre, is at m
 
 The gain is low for the outputs' 250 mVppd target, and the buffer must be designed with it in mind. At tt the network gives 65 mV (I) and 98 mV (Q) peak differential at 3 GHz, which the loop equalises at about 78 mV times the centre gain, so about 135 mV peak at each VGA output (270 mVppd) before the followers, and less at slow_hot.
 
-The gain also depends on how the extraction places the wiring's resistance. Magic extracts no wire resistance up to an npn13G2's terminals, and joins each terminal to its net where the net is named. With labels on the emitter nets next to the degeneration the extracted emitter path shrank to about 1 ohm and the gain at tt read 5.82 dB. Without them it includes 26 ohm from one transistor's pad to the strips, and reads 4.70 dB. By hand each device's two instances reach the strips through a single Via3, a 0.3 um Metal4 bus of up to 27 um and the spine, about 25 ohm each and 13 ohm for the pair of them, so the truth lies between. We sign off the lower figure, and the npn13G2 nets carry no labels.
+The gain also depends on how the extraction places the wiring's resistance. Magic extracts no wire resistance up to an npn13G2's terminals, and joins each terminal to its net where the net is named. With labels on the emitter nets next to the degeneration the extracted emitter path shrank to about 1 ohm and the gain at tt read 5.82 dB. Without them it includes 26 ohm from one transistor's pad to the strips, and reads 4.70 dB. Counted from the layout, each of a device's two instances reaches the strips through a single Via3, a 0.3 um Metal4 bus of up to 27 um and the spine, about 25 ohm each and 13 ohm for the two in parallel, so the true figure lies between. We sign off the lower figure, and the npn13G2 nets carry no labels.
 
 ## VGA hand model
 
