@@ -66,41 +66,13 @@ proc sizing::network_imbalance_db {f0_list {band {1.0 3.0}}} {
 
 # Predicted against simulated f0
 proc sizing::compare {corners side found values} {
-    set names [lmap corner $corners {dict get $corner name}]
-    if {[dict get $found corner] ni $names} {
-        fail "the report's figure was taken at [dict get $found corner], which is no corner of the limits"
-    }
-    set values [corner_values $found $values]
+    return [compare_corners $corners $found $values [list ::sizing::corner_f0 $side]]
+}
 
-    set pairs {}
-    set predictions {}
-    set held 1
-    foreach corner $corners {
-        dict with corner {
-            set predicted [f0_ghz $side $res $cap $temp]
-        }
-        lappend predictions $predicted
-        set name [dict get $corner name]
-        set simulated ""
-        if {[dict exists $values $name]} {
-            set simulated [worst [dict get $values $name] $predicted]
-            if {![within $simulated $predicted]} {
-                set held 0
-            }
-        }
-        lappend pairs [list $name $predicted $simulated]
+proc sizing::corner_f0 {side corner} {
+    dict with corner {
+        return [f0_ghz $side $res $cap $temp]
     }
-
-    # Ranges without every corner's value
-    set low [lindex [lsort -real $predictions] 0]
-    set high [lindex [lsort -real $predictions] end]
-    if {[dict size $values] < [llength $corners] && [dict get $found count] == [llength $corners]} {
-        lappend pairs [list lowest $low [dict get $found low]] [list highest $high [dict get $found high]]
-        if {![within [dict get $found low] $low] || ![within [dict get $found high] $high]} {
-            set held 0
-        }
-    }
-    return [list $pairs $held]
 }
 
 # Printing

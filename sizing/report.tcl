@@ -218,3 +218,43 @@ proc sizing::held {simulated predicted {scale ratio}} {
     }
     return [within $simulated $predicted]
 }
+
+# Predicted against simulated at every corner. predict is a command prefix that takes a corner
+# and returns the prediction; where the table of values lacks corners, the report's two ends are
+# compared with the predictions' ends instead.
+proc sizing::compare_corners {corners found values predict {scale ratio} {pick farthest}} {
+    set names [lmap corner $corners {dict get $corner name}]
+    if {[dict get $found corner] ni $names} {
+        fail "the report's figure was taken at [dict get $found corner], which is no corner of the limits"
+    }
+    set values [corner_values $found $values]
+
+    set pairs {}
+    set predictions {}
+    set held 1
+    foreach corner $corners {
+        set predicted [{*}$predict $corner]
+        lappend predictions $predicted
+        set name [dict get $corner name]
+        set simulated ""
+        if {[dict exists $values $name]} {
+            set simulated [worst [dict get $values $name] $predicted $scale $pick]
+            if {![held $simulated $predicted $scale]} {
+                set held 0
+            }
+        }
+        lappend pairs [list $name $predicted $simulated]
+    }
+
+    # Ends of the range without every corner's value
+    if {[dict size $values] < [llength $corners] && [dict get $found count] >= [llength $corners]} {
+        set sorted [lsort -real $predictions]
+        lappend pairs [list lowest [lindex $sorted 0] [dict get $found low]] \
+            [list highest [lindex $sorted end] [dict get $found high]]
+        if {![held [dict get $found low] [lindex $sorted 0] $scale]
+                || ![held [dict get $found high] [lindex $sorted end] $scale]} {
+            set held 0
+        }
+    }
+    return [list $pairs $held]
+}

@@ -499,44 +499,12 @@ proc sizing::vga::print_predictions {corners} {
 proc sizing::vga::compare {corners figure found values} {
     variable figures
     set how [dict get $figures $figure]
-    set key [dict get $how key]
-    set scale [dict get $how scale]
-    set pick [dict get $how pick]
+    return [compare_corners $corners $found $values [list ::sizing::vga::corner_figure [dict get $how key]] \
+                [dict get $how scale] [dict get $how pick]]
+}
 
-    set names [lmap corner $corners {dict get $corner name}]
-    if {[dict get $found corner] ni $names} {
-        fail "the report's $figure was taken at [dict get $found corner], which is no corner of the limits"
-    }
-    set values [corner_values $found $values]
-
-    set pairs {}
-    set expected {}
-    set held 1
-    foreach corner $corners {
-        set predicted [dict get [predict $corner] $key]
-        lappend expected $predicted
-        set name [dict get $corner name]
-        set simulated ""
-        if {[dict exists $values $name]} {
-            set simulated [worst [dict get $values $name] $predicted $scale $pick]
-            if {![held $simulated $predicted $scale]} {
-                set held 0
-            }
-        }
-        lappend pairs [list $name $predicted $simulated]
-    }
-
-    # Ends of the range without every corner's value
-    if {[dict size $values] < [llength $corners] && [dict get $found count] >= [llength $corners]} {
-        set sorted [lsort -real $expected]
-        lappend pairs [list lowest [lindex $sorted 0] [dict get $found low]] \
-            [list highest [lindex $sorted end] [dict get $found high]]
-        if {![held [dict get $found low] [lindex $sorted 0] $scale]
-                || ![held [dict get $found high] [lindex $sorted end] $scale]} {
-            set held 0
-        }
-    }
-    return [list $pairs $held]
+proc sizing::vga::corner_figure {key corner} {
+    return [dict get [predict $corner] $key]
 }
 
 proc sizing::vga::print_pairs {corners figure pairs found row} {
