@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Resistors A (A1-A2) and B (B1-B2): two 4 x 20 um rppd strips each, in series; dummies are shorted to VSS in the layout} -200 -400 0 0 0.3 0.3 {}
+T {Resistors A (A1-A2) and B (B1-B2): two 4 x 30 um rppd strips each, in series; dummies are shorted to VSS in the layout} -200 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RA1
 w=4e-6
 l=30e-6
