@@ -91,7 +91,7 @@ The neutralisation caps came out of the first extracted run. In the quad each ou
 
 ### Layout
 
-From the bottom, the cell contains the tail mirror, the degeneration strips, the input pair, the quad, the two neutralisation caps and the load strips. The primitives bring out each device's terminals on Metal3 spines over their left dummies, and the cell joins the spines on Metal2 and Metal4 tracks between the blocks: the pair's collectors to the quad's emitters in the gap above the pair, the pair's emitters down onto the degeneration heads, and the quad's signal collectors straight up into the load heads, whose strip pitch of 2.86 um puts them under the spines. Each VSS tie runs on Metal1 to a Metal3 strap at the right edge. The two VGAs of the block are placed as mirror images about its centre line, so inputs face the network and outputs face the followers.
+From the bottom, the cell contains the tail mirror, the degeneration strips, the input pair, the quad, the two neutralisation caps and the load strips. The primitives bring out each device's terminals on Metal3 spines over their left dummies, and the cell joins the spines on Metal2 and Metal4 tracks between the blocks: the pair's collectors to the quad's emitters in the gap above the pair, the pair's emitters down onto the degeneration heads, and the quad's signal collectors straight up into the load heads, whose strip pitch of 2.86 um puts them under the spines. Each VSS tie runs on Metal1 to a Metal3 strap at the right edge. The two VGAs of the block are placed as mirror images about its centre line, so inputs face the network and outputs face the followers, and the I and Q paths see the same parasitics. Inside the cell the P and N halves are not mirror images, because every spine of a primitive sits on its left side. After extraction OUTP carries 36.5 fF of wiring and OUTN 38.2 fF, a common-mode difference that is the same in both VGAs.
 
 | Pin | Layer | Position (um) | Description |
 |---|---|---|---|
