@@ -1,0 +1,238 @@
+# outbuf: a pair of npn13G2 output followers with active pull-down (IHP SG13G2)
+#
+# Each follower's collector current runs through its own rppd strips RC, and the signal there
+# reaches its sink's gates through the MIM cap CK, so the sink pulls harder as the follower's
+# current falls. The cap array fills the lower left, the sinks sit on its top edge, the followers
+# above them and the collector strips on top. Run by cells/make_cell.tcl.
+
+namespace eval outbuf {
+    variable gap 1.0
+    variable track 0.6
+    # Left channel for CP on Metal3
+    variable cp_x 0.9
+    variable cp_width 0.6
+    # Follower arrays; the right channel (CN, then the VSS strap) starts past them
+    variable pair_x 28.0
+}
+
+# Via from Metal(level) to Metal(level + 1) on a 0.3 um spine or track
+proc outbuf::via {level x y} {
+    carquad::vias $level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc outbuf::vline {layer x y1 y2} {
+    carquad::wire $layer 0.3 $x $y1 $x $y2
+}
+
+proc outbuf::hline {layer y x1 x2} {
+    carquad::wire $layer 0.3 $x1 $y $x2 $y
+}
+
+# Net name for the benches' probes. As in vga, a net that only npn13G2 terminals reach stays
+# unlabelled, because the extraction joins those terminals where the net is named.
+proc outbuf::name {net layer x y} {
+    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
+    label $net c $layer
+}
+
+proc outbuf::spine {device terminal} {
+    lassign [dict get $device $terminal] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+}
+
+# Gate rail up to TopMetal1: single vias to Metal5, then one TopVia1 in a 1.64 um pad
+proc outbuf::gate_stack {x y} {
+    carquad::post 1 5 $x $y 0.5
+    carquad::vias 5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+set gap $outbuf::gap
+set pitch $outbuf::track
+set cp_x $outbuf::cp_x
+set pair_x $outbuf::pair_x
+set cn_x [expr {$pair_x + 26.8 + 0.6}]
+set vss_x1 [expr {$cn_x + 0.6}]
+set vss_x2 [expr {$vss_x1 + 2.0}]
+set edge [expr {$vss_x2 + 0.5}]
+
+# Coupling caps: P is the label at the top left, so its top leaves at the top edge and its
+# bottom at the left edge; N's leave at the right and bottom edges
+set cap_x 1.6
+set cap_y 2.0
+set ck [carquad::cap_array -size 8 -grid {{P N} {N P}} -space 3.6 -ring 1 -origin [list $cap_x $cap_y] -prefix ck -route cross]
+lassign [dict get $ck bbox] - - cap_right cap_top
+foreach label {P N} {
+    foreach plate {top bottom} {
+        set ck_end($label,$plate) [dict get $ck terminals $label $plate box]
+    }
+}
+lassign $ck_end(P,top) tx1 - tx2 -
+set gp_x [expr {($tx1 + $tx2) / 2.0}]
+
+# Sinks, 1:4 with 6/0.45 um units, above the caps' top edge: P's gate rail over its cap's top
+# terminal, N to the right
+set mirror_y [expr {$cap_top + 3.0}]
+set sink(P) [carquad::mos_mirror -type nmos -w 6 -l 0.45 -nf 2 -ratio {1 4} -dummies 1 \
+    -origin [list [carquad::snap [expr {$gp_x - 8.35}]] $mirror_y] -prefix mp]
+lassign [dict get $sink(P) bbox] px1 - px2 mirror_top
+set sink(N) [carquad::mos_mirror -type nmos -w 6 -l 0.45 -nf 2 -ratio {1 4} -dummies 1 \
+    -origin [list [expr {$pair_x + 3.2}] $mirror_y] -prefix mn]
+lassign [dict get $sink(N) bbox] nx1 - nx2 -
+foreach side {P N} {
+    lassign [dict get $sink($side) source box] sx1 sy1 sx2 sy2
+    lassign [dict get $sink($side) bulk box] - by1 - by2
+    carquad::rect metal1 $sx1 $by2 $sx2 $sy1
+}
+lassign [dict get $sink(P) bulk box] - bulk_y1 - bulk_y2
+lassign [dict get $sink(P) source box] - source_y1 - source_y2
+carquad::rect metal1 $px2 $bulk_y1 $nx1 $source_y2
+
+# Followers, one single-label array each, N below and P above. Two labels in one array would put
+# their base buses side by side along both rows, about 19 fF from INP to INN. P sits four tracks
+# to the left, so that its emitter and base spines pass down over N's left dummy, one track clear
+# of N's collector spine on its way up.
+set pair_y [carquad::snap [expr {$mirror_top + 5 * $pitch + 1.05}]]
+set follower(N) [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 -origin [list $pair_x $pair_y] -prefix qn]
+lassign [dict get $follower(N) bbox] - - - n_top
+set follower(P) [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 \
+    -origin [list [expr {$pair_x - 4 * 0.52}] [expr {$n_top + $gap}]] -prefix qp]
+foreach side {P N} {
+    set q($side) [dict get [dict get $follower($side) devices] A]
+}
+lassign [dict get $follower(P) bbox] - - - pair_top
+
+# Collector strips RC, two 2 x 3.6 um strips in parallel per side: P outer, N inner
+set cn_y [expr {$pair_top + $pitch}]
+set cp_y [expr {$pair_top + 2 * $pitch}]
+set rc_y [carquad::snap [expr {$cp_y + $pitch}]]
+set rc [carquad::res_array -w 2 -l 3.6 -order {P N N P} -dummies 1 -origin [list [expr {$pair_x - 4.0}] $rc_y] -prefix rc]
+foreach strip [dict get $rc strips] {
+    set rcstrip([dict get $strip index]) $strip
+}
+lassign [dict get $rc bbox] - - - rc_top
+
+# Inputs: bases down to Metal2 tracks under the followers and out to the right edge. The two
+# tracks lie three tracks apart, with the outputs between them, as they run side by side.
+set inp_y [expr {$pair_y - $pitch}]
+set inn_y [expr {$pair_y - 4 * $pitch}]
+foreach side {P N} y [list $inp_y $inn_y] {
+    lassign [outbuf::spine $q($side) B] bx base_y
+    outbuf::vline metal3 $bx $y $base_y
+    outbuf::via 2 $bx $y
+    outbuf::hline metal2 $y $bx [expr {$edge - 0.15}]
+    carquad::pin IN$side metal2 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+}
+
+# Outputs: emitters down to their sink's output rail, and on Metal4 tracks out to the left edge
+set outp_y [expr {$pair_y - 2 * $pitch}]
+set outn_y [expr {$pair_y - 3 * $pitch}]
+foreach side {P N} y [list $outp_y $outn_y] {
+    lassign [outbuf::spine $q($side) E] ex emitter_y
+    lassign [dict get $sink($side) output box] ox1 oy1 ox2 oy2
+    set rail_y [expr {($oy1 + $oy2) / 2.0}]
+    carquad::rect metal2 [expr {min($ox1, $ex - 0.15)}] $oy1 [expr {max($ox2, $ex + 0.15)}] $oy2
+    outbuf::vline metal3 $ex $rail_y $emitter_y
+    outbuf::via 2 $ex $rail_y
+    outbuf::via 3 $ex $y
+    outbuf::hline metal4 $y 0.15 $ex
+    carquad::pin OUT$side metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
+}
+
+# References: each diode's drain rail out to its own edge
+lassign [dict get $sink(P) reference box] - ry1 - ry2
+carquad::rect metal2 0 $ry1 $px1 $ry2
+carquad::pin IREFP metal2 0 $ry1 0.5 $ry2
+lassign [dict get $sink(N) reference box] - ry1 - ry2
+carquad::rect metal2 $nx2 $ry1 $edge $ry2
+carquad::pin IREFN metal2 [expr {$edge - 0.5}] $ry1 $edge $ry2
+
+# Gates: each cap's top on TopMetal1 to its sink's gate rail. P's top climbs straight to its
+# rail; N's leaves the right edge, climbs the right channel and comes back over its sink. The
+# channel keeps TM1.b (1.64) from the dummies' TopMetal1 stubs at the array's edge.
+lassign [dict get $sink(P) gate box] - gy1 - gy2
+set gate_y [expr {($gy1 + $gy2) / 2.0}]
+lassign $ck_end(P,top) - ty1 - -
+carquad::wire metal6 1.64 $gp_x $ty1 $gp_x $gate_y
+outbuf::gate_stack $gp_x $gate_y
+
+set gn_x [expr {$nx2 - 1.76}]
+set channel_x [expr {$cap_right + 1.7 + 0.82}]
+lassign $ck_end(N,top) tx1 ty1 - ty2
+carquad::rect metal6 $tx1 $ty1 [expr {$channel_x + 0.82}] $ty2
+carquad::wire metal6 1.64 $channel_x $ty1 $channel_x $gate_y
+carquad::wire metal6 1.64 $gn_x $gate_y $channel_x $gate_y
+outbuf::gate_stack $gn_x $gate_y
+
+# Collectors: N's inner strips joined on Metal2 over their bottom heads, P's outer strips on
+# Metal4 down to the CP track. CP runs out to the left channel, CN to the right one.
+lassign [dict get $rcstrip(1) bottom] b1x1 bottom_y1 - bottom_y2
+lassign [dict get $rcstrip(2) bottom] - - b2x2 -
+set head_y [expr {($bottom_y1 + $bottom_y2) / 2.0}]
+carquad::rect metal2 [expr {$b1x1 + 0.07}] [expr {$bottom_y1 - 0.04}] [expr {$b2x2 - 0.07}] [expr {$bottom_y2 + 0.04}]
+set xs {}
+foreach index {0 3} {
+    lassign [carquad::centre [dict get $rcstrip($index) bottom]] hx
+    carquad::post 2 4 $hx $head_y 0.4
+    outbuf::vline metal4 $hx $cp_y $head_y
+    lappend xs $hx
+}
+lassign [outbuf::spine $q(P) C] cpx - cp_top
+outbuf::vline metal3 $cpx $cp_top $cp_y
+outbuf::via 3 $cpx $cp_y
+outbuf::hline metal4 $cp_y $cp_x [tcl::mathfunc::max {*}$xs]
+outbuf::name CP metal4 [expr {$cpx - 1.0}] $cp_y
+
+lassign [outbuf::spine $q(N) C] cnx - cn_top
+outbuf::vline metal3 $cnx $cn_top $head_y
+outbuf::via 2 $cnx $head_y
+outbuf::via 3 $cnx $cn_y
+outbuf::hline metal4 $cn_y $cnx $cn_x
+outbuf::name CN metal4 [expr {$cnx + 1.0}] $cn_y
+
+# CP down the left channel to P's bottom terminal
+lassign $ck_end(P,bottom) - by1 bx2 by2
+set cpb_y [expr {($by1 + $by2) / 2.0}]
+set half [expr {$outbuf::cp_width / 2.0}]
+carquad::rect metal4 [expr {$cp_x - $half}] $by1 $bx2 $by2
+outbuf::via 3 $cp_x $cpb_y
+carquad::wire metal3 $outbuf::cp_width $cp_x $cpb_y $cp_x $cp_y
+outbuf::via 3 $cp_x $cp_y
+
+# CN down the right channel and under the caps to N's bottom terminal
+lassign $ck_end(N,bottom) bx1 by1 bx2 -
+set cnb_y [expr {$cap_y - 1.0}]
+carquad::rect metal4 $bx1 [expr {$cnb_y - 0.15}] $bx2 $by1
+outbuf::hline metal4 $cnb_y [expr {($bx1 + $bx2) / 2.0}] $cn_x
+outbuf::via 3 $cn_x $cnb_y
+outbuf::vline metal3 $cn_x $cnb_y $cn_y
+outbuf::via 3 $cn_x $cn_y
+
+# Supply: all four top heads on one Metal2 bar, up to the top edge on Metal3
+lassign [dict get $rcstrip(0) top] t0x1 top_y1 - top_y2
+lassign [dict get $rcstrip(3) top] - - t3x2 -
+carquad::rect metal2 [expr {$t0x1 + 0.07}] [expr {$top_y1 - 0.04}] [expr {$t3x2 - 0.07}] [expr {$top_y2 + 0.04}]
+set vdd_x [expr {($t0x1 + $t3x2) / 2.0}]
+set vdd_y [expr {($top_y1 + $top_y2) / 2.0}]
+set cell_top [expr {$rc_top + 1.5}]
+outbuf::via 2 $vdd_x $vdd_y
+outbuf::vline metal3 $vdd_x $vdd_y $cell_top
+carquad::pin VDD metal3 [expr {$vdd_x - 0.3}] [expr {$cell_top - 0.5}] [expr {$vdd_x + 0.3}] $cell_top
+
+# VSS: the sink current leaves on a wide Metal1 and Metal2 bus under both sinks and a 2 um
+# Metal3 and Metal4 strap down the right channel to the bottom edge. The strip and follower ties
+# and the caps' Metal5 rail join the same strap.
+set bus_y1 [expr {$mirror_y - 2.0}]
+carquad::rect metal1 $px1 $bus_y1 $vss_x2 $mirror_y
+carquad::vias 1 $px1 $bus_y1 $vss_x2 [expr {$mirror_y - 0.2}]
+carquad::stack 2 4 $vss_x1 $bus_y1 $vss_x2 [expr {$mirror_y - 0.2}]
+foreach tie [list [dict get $rc tie] [dict get $follower(P) tie] [dict get $follower(N) tie]] {
+    lassign $tie x1 y1 x2 y2
+    carquad::rect metal1 $x2 $y1 $vss_x2 $y2
+    carquad::stack 1 3 $vss_x1 $y1 $vss_x2 $y2
+}
+lassign [dict get $ck tie box] - ty1 tx2 ty2
+carquad::rect metal5 $tx2 $ty1 $vss_x2 $ty2
+carquad::stack 3 5 $vss_x1 $ty1 $vss_x2 $ty2
+carquad::rect metal3 $vss_x1 0 $vss_x2 [lindex [dict get $rc tie] 3]
+carquad::rect metal4 $vss_x1 0 $vss_x2 $mirror_y
+carquad::pin VSS metal3 $vss_x1 0 $vss_x2 0.5
