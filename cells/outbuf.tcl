@@ -69,8 +69,8 @@ foreach label {P N} {
 lassign $ck_end(P,top) tx1 - tx2 -
 set gp_x [expr {($tx1 + $tx2) / 2.0}]
 
-# Sinks, 1:4 with 6/0.45 um units, above the caps' top edge: P's gate rail over its cap's top
-# terminal, N to the right
+# Sinks, 1:4 with 6/0.45 um units, above the caps' top edge. P's gate rail ends just past its
+# cap's top terminal; N's output rail starts under N's emitter spine.
 set mirror_y [expr {$cap_top + 3.0}]
 set sink(P) [carquad::mos_mirror -type nmos -w 6 -l 0.45 -nf 2 -ratio {1 4} -dummies 1 \
     -origin [list [carquad::snap [expr {$gp_x - 8.35}]] $mirror_y] -prefix mp]
@@ -111,8 +111,9 @@ foreach strip [dict get $rc strips] {
 }
 lassign [dict get $rc bbox] - - - rc_top
 
-# Inputs: bases down to Metal2 tracks under the followers and out to the right edge. The two
-# tracks lie three tracks apart, with the outputs between them, as they run side by side.
+# Inputs: bases down to Metal2 tracks under the followers and out to the right edge. INP and
+# INN run side by side to the edge, so they sit three tracks apart; the output tracks, which
+# leave to the left, take the rows between them.
 set inp_y [expr {$pair_y - $pitch}]
 set inn_y [expr {$pair_y - 4 * $pitch}]
 foreach side {P N} y [list $inp_y $inn_y] {
