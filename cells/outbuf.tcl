@@ -8,7 +8,7 @@
 namespace eval outbuf {
     variable gap 1.0
     variable track 0.6
-    # Left channel for CP on Metal3
+    # Left channel for CP on Metal3, and the width of both collector channels
     variable cp_x 0.9
     variable cp_width 0.6
     # Follower arrays; the right channel (CN, then the VSS strap) starts past them
@@ -50,8 +50,8 @@ set gap $outbuf::gap
 set pitch $outbuf::track
 set cp_x $outbuf::cp_x
 set pair_x $outbuf::pair_x
-set cn_x [expr {$pair_x + 26.8 + 0.6}]
-set vss_x1 [expr {$cn_x + 0.6}]
+set cn_x [expr {$pair_x + 26.8 + 0.7}]
+set vss_x1 [expr {$cn_x + 0.7}]
 set vss_x2 [expr {$vss_x1 + 2.0}]
 set edge [expr {$vss_x2 + 0.5}]
 
@@ -205,7 +205,7 @@ set cnb_y [expr {$cap_y - 1.0}]
 carquad::rect metal4 $bx1 [expr {$cnb_y - 0.15}] $bx2 $by1
 outbuf::hline metal4 $cnb_y [expr {($bx1 + $bx2) / 2.0}] $cn_x
 outbuf::via 3 $cn_x $cnb_y
-outbuf::vline metal3 $cn_x $cnb_y $cn_y
+carquad::wire metal3 $outbuf::cp_width $cn_x $cnb_y $cn_x $cn_y
 outbuf::via 3 $cn_x $cn_y
 
 # Supply: all four top heads on one Metal2 bar, up to the top edge on Metal3
