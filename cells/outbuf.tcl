@@ -10,7 +10,7 @@ namespace eval outbuf {
     variable track 0.6
     # Left channel for CP on Metal3, and the width of both collector channels
     variable cp_x 0.9
-    variable cp_width 0.6
+    variable collector_width 0.6
     # Follower arrays; the right channel (CN, then the VSS strap) starts past them
     variable pair_x 28.0
 }
@@ -193,10 +193,10 @@ outbuf::name CN metal4 [expr {$cnx + 1.0}] $cn_y
 # CP down the left channel to P's bottom terminal
 lassign $ck_end(P,bottom) - by1 bx2 by2
 set cpb_y [expr {($by1 + $by2) / 2.0}]
-set half [expr {$outbuf::cp_width / 2.0}]
+set half [expr {$outbuf::collector_width / 2.0}]
 carquad::rect metal4 [expr {$cp_x - $half}] $by1 $bx2 $by2
 outbuf::via 3 $cp_x $cpb_y
-carquad::wire metal3 $outbuf::cp_width $cp_x $cpb_y $cp_x $cp_y
+carquad::wire metal3 $outbuf::collector_width $cp_x $cpb_y $cp_x $cp_y
 outbuf::via 3 $cp_x $cp_y
 
 # CN down the right channel and under the caps to N's bottom terminal
@@ -205,7 +205,7 @@ set cnb_y [expr {$cap_y - 1.0}]
 carquad::rect metal4 $bx1 [expr {$cnb_y - 0.15}] $bx2 $by1
 outbuf::hline metal4 $cnb_y [expr {($bx1 + $bx2) / 2.0}] $cn_x
 outbuf::via 3 $cn_x $cnb_y
-carquad::wire metal3 $outbuf::cp_width $cn_x $cnb_y $cn_x $cn_y
+carquad::wire metal3 $outbuf::collector_width $cn_x $cnb_y $cn_x $cn_y
 outbuf::via 3 $cn_x $cn_y
 
 # Supply: all four top heads on one Metal2 bar, up to the top edge on Metal3
