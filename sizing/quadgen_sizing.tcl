@@ -7,6 +7,7 @@ package require Tcl 8.6
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable blocks {::sizing::vga}
 }
 
 apply {{folder} {
@@ -25,11 +26,47 @@ proc sizing::attempt {script message_name} {
     return [expr {$code == 1}]
 }
 
+# Compares each figure of a block with its prediction; returns the failures and the absent figures
+proc sizing::check_block {block config report table corners} {
+    variable factor
+    set failures {}
+    set absent {}
+    foreach {quantity how} [set ${block}::figures] {
+        set row [row_for_figure $config $quantity ""]
+        set required [expr {$row ne ""}]
+        if {!$required} {
+            set row [dict get $how row]
+        }
+        set code [catch {
+            set found [read_report $report $row]
+            set values [read_values $table $row]
+            lassign [${block}::compare $corners $quantity $found $values] pairs held
+            ${block}::print_pairs $corners $quantity $pairs $found $row
+        } message options]
+        if {$code == 1 && [dict get $options -errorcode] eq {SIZING MISSING} && !$required} {
+            lappend absent $quantity
+            continue
+        }
+        if {$code == 1 && [lindex [dict get $options -errorcode] 0] ne "SIZING"} {
+            return -options $options $message
+        }
+        if {$code == 1} {
+            lappend failures $message
+            puts "sizing: FAIL: $message"
+        } elseif {!$held} {
+            lappend failures "a simulated [dict get $how label] differs from its prediction by more than a factor of [format %g $factor]"
+            puts "sizing: FAIL: [lindex $failures end]"
+        }
+    }
+    return [list $failures $absent]
+}
+
 proc sizing::main {argv} {
     variable root
     variable figure
     variable default_row
     variable factor
+    variable blocks
 
     if {[llength $argv] > 2} {
         puts stderr "usage: tclsh sizing/quadgen_sizing.tcl ?report.json? ?quadgen.toml?"
@@ -72,68 +109,41 @@ proc sizing::main {argv} {
     }
     puts ""
 
-    # VGA. A figure whose row the configuration lacks is absent, not failed, until the circuit
+    # Blocks. A figure whose row the configuration lacks is absent, not failed, until the circuit
     # designer adds the row; from then on a missing figure fails.
-    if {[attempt {
-        vga::print_model
-        vga::print_study
-        vga::print_predictions $corners
-    } message]} {
-        lappend failures $message
-        puts "sizing: FAIL: $message"
-    }
-    foreach {quantity how} $vga::figures {
-        set row [row_for_figure $config $quantity ""]
-        set required [expr {$row ne ""}]
-        if {!$required} {
-            set row [dict get $how row]
-        }
-        set code [catch {
-            set found [read_report $report $row]
-            set values [read_values $table $row]
-            lassign [vga::compare $corners $quantity $found $values] pairs held
-            vga::print_pairs $corners $quantity $pairs $found $row
-        } message options]
-        if {$code == 1 && [dict get $options -errorcode] eq {SIZING MISSING} && !$required} {
-            lappend absent $quantity
-            continue
-        }
-        if {$code == 1 && [lindex [dict get $options -errorcode] 0] ne "SIZING"} {
-            return -options $options $message
-        }
-        if {$code == 1} {
+    set unchecked {}
+    foreach block $blocks {
+        if {[attempt {${block}::print $corners} message]} {
             lappend failures $message
             puts "sizing: FAIL: $message"
-        } elseif {!$held} {
-            lappend failures "a simulated [dict get $how label] differs from its prediction by more than a factor of $bound"
-            puts "sizing: FAIL: [lindex $failures end]"
         }
+        lassign [check_block $block $config $report $table $corners] failed absent
+        lappend failures {*}$failed
+        set title [set ${block}::title]
+        if {[llength $absent] == [dict size [set ${block}::figures]]} {
+            puts "The report has no $title figures and $config has no row for them yet,"
+            puts "so the $title model above is not checked against any simulation."
+            lappend unchecked "the report has no $title figures, so the $title model is unchecked"
+        } elseif {[llength $absent]} {
+            puts "The report has no [join $absent {, }] and $config has no row for it yet,"
+            puts "so that part of the $title model is not checked."
+            lappend unchecked "the report has no [join $absent {, }], so that part is unchecked"
+        }
+        puts ""
     }
     set row [row_for_figure $config vga.phase_error_deg vga_phase_error]
     if {![catch {read_report $report $row} found]} {
         puts [format "VGA phase error, row %s: %g deg at %s (the hand model gives no prediction)" \
                   $row [dict get $found value] [dict get $found corner]]
+        puts ""
     }
-    set everything [expr {[llength $absent] == [dict size $vga::figures]}]
-    if {$everything} {
-        puts "The report has no VGA figures and $config has no row for them yet,"
-        puts "so the VGA model above is not checked against any simulation."
-    } elseif {[llength $absent]} {
-        puts "The report has no [join $absent {, }] and $config has no row for it yet,"
-        puts "so that part of the VGA model is not checked."
-    }
-    puts ""
 
     if {[llength $failures]} {
         puts "sizing: FAIL: [llength $failures] of the comparisons failed, first: [lindex $failures 0]"
         return 1
     }
-    if {$everything} {
-        puts "sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked"
-        return 0
-    }
-    if {[llength $absent]} {
-        puts "sizing: OPEN: nothing failed, but the report has no [join $absent {, }], so that part is unchecked"
+    if {[llength $unchecked]} {
+        puts "sizing: OPEN: nothing failed, but [join $unchecked {; }]"
         return 0
     }
     puts "sizing: PASS: every simulated figure is within a factor of $bound of its prediction"

@@ -258,3 +258,45 @@ proc sizing::compare_corners {corners found values predict {scale ratio} {pick f
     }
     return [list $pairs $held]
 }
+
+# Predicted against simulated for one figure of a block. The block's namespace gives its figures
+# (row, key in its predictions, label, unit, scale and pick of each) and predict, by corner.
+proc sizing::compare_figure {block corners figure found values} {
+    set how [dict get [set ${block}::figures] $figure]
+    return [compare_corners $corners $found $values [list ::sizing::predicted $block [dict get $how key]] \
+                [dict get $how scale] [dict get $how pick]]
+}
+
+proc sizing::predicted {block key corner} {
+    return [dict get [${block}::predict $corner] $key]
+}
+
+proc sizing::print_figure_pairs {block corners figure pairs found row} {
+    variable factor
+    set how [dict get [set ${block}::figures] $figure]
+    set scale [dict get $how scale]
+    set where [expr {[dict get $found schematic] ? "schematic, not extracted" : "extracted"}]
+    puts "[set ${block}::title] [dict get $how label] ([dict get $how unit]) predicted against simulated, row $row ($where)"
+    set measure [expr {$scale eq "db" ? "dB off" : "ratio"}]
+    puts [format "  %-13s %5s %4s %4s %5s %10s %10s %7s" corner vdd hbt res temp predicted simulated $measure]
+    set known {}
+    foreach corner $corners {
+        dict set known [dict get $corner name] $corner
+    }
+    foreach pair $pairs {
+        lassign $pair name predicted simulated
+        set corner [expr {[dict exists $known $name] ? [dict get $known $name] : {vdd "" hbt "" res "" temp ""}}]
+        set line [format "  %-13s %5s %4s %4s %5s %10.3f" $name [dict get $corner vdd] [dict get $corner hbt] \
+                      [dict get $corner res] [dict get $corner temp] $predicted]
+        if {$simulated eq ""} {
+            puts [format "%s %10s %7s" $line - -]
+            continue
+        }
+        set off [expr {$scale eq "db" ? $simulated - $predicted : $simulated / $predicted}]
+        set mark [expr {[held $simulated $predicted $scale] ? "" : "  outside the factor of [format %g $factor]"}]
+        if {$scale ne "db" && $simulated * $predicted <= 0.0} {
+            set mark "  opposite sign, outside the factor of [format %g $factor]"
+        }
+        puts [format "%s %10.3f %7.3f%s" $line $simulated $off $mark]
+    }
+}

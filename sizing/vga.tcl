@@ -9,6 +9,7 @@
 
 namespace eval sizing::vga {
     namespace path ::sizing
+    variable title VGA
 
     # Drawn design. Re is two rppd strips in parallel in each emitter, RL two in series a side, and
     # each neutralising cap a square cap_cmim.
@@ -495,44 +496,17 @@ proc sizing::vga::print_predictions {corners} {
     puts ""
 }
 
-# Predicted against simulated for one figure of the vga bench
-proc sizing::vga::compare {corners figure found values} {
-    variable figures
-    set how [dict get $figures $figure]
-    return [compare_corners $corners $found $values [list ::sizing::vga::corner_figure [dict get $how key]] \
-                [dict get $how scale] [dict get $how pick]]
+proc sizing::vga::print {corners} {
+    print_model
+    print_study
+    print_predictions $corners
 }
 
-proc sizing::vga::corner_figure {key corner} {
-    return [dict get [predict $corner] $key]
+# Predicted against simulated for one figure of the vga bench
+proc sizing::vga::compare {corners figure found values} {
+    return [::sizing::compare_figure [namespace current] $corners $figure $found $values]
 }
 
 proc sizing::vga::print_pairs {corners figure pairs found row} {
-    variable figures
-    set how [dict get $figures $figure]
-    set scale [dict get $how scale]
-    set where [expr {[dict get $found schematic] ? "schematic, not extracted" : "extracted"}]
-    puts "VGA [dict get $how label] ([dict get $how unit]) predicted against simulated, row $row ($where)"
-    set measure [expr {$scale eq "db" ? "dB off" : "ratio"}]
-    puts [format "  %-13s %5s %4s %4s %5s %10s %10s %7s" corner vdd hbt res temp predicted simulated $measure]
-    set known {}
-    foreach corner $corners {
-        dict set known [dict get $corner name] $corner
-    }
-    foreach pair $pairs {
-        lassign $pair name predicted simulated
-        set corner [expr {[dict exists $known $name] ? [dict get $known $name] : {vdd "" hbt "" res "" temp ""}}]
-        set line [format "  %-13s %5s %4s %4s %5s %10.3f" $name [dict get $corner vdd] [dict get $corner hbt] \
-                      [dict get $corner res] [dict get $corner temp] $predicted]
-        if {$simulated eq ""} {
-            puts [format "%s %10s %7s" $line - -]
-            continue
-        }
-        set off [expr {$scale eq "db" ? $simulated - $predicted : $simulated / $predicted}]
-        set mark [expr {[held $simulated $predicted $scale] ? "" : "  outside the factor of [format %g $::sizing::factor]"}]
-        if {$scale ne "db" && $simulated * $predicted <= 0.0} {
-            set mark "  opposite sign, outside the factor of [format %g $::sizing::factor]"
-        }
-        puts [format "%s %10.3f %7.3f%s" $line $simulated $off $mark]
-    }
+    ::sizing::print_figure_pairs [namespace current] $corners $figure $pairs $found $row
 }
