@@ -7,11 +7,11 @@ package require Tcl 8.6
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable blocks {::sizing::vga}
+    variable blocks {::sizing::vga ::sizing::outbuf}
 }
 
 apply {{folder} {
-    foreach part {kit report rccr vga} {
+    foreach part {kit report rccr vga outbuf} {
         uplevel #0 [list source [file join $folder $part.tcl]]
     }
 }} [file dirname [file normalize [info script]]]
@@ -113,6 +113,10 @@ proc sizing::main {argv} {
     # designer adds the row; from then on a missing figure fails.
     set unchecked {}
     foreach block $blocks {
+        if {[info commands ${block}::prepare] ne "" && [attempt {${block}::prepare $config $report $table} message]} {
+            lappend failures $message
+            puts "sizing: FAIL: $message"
+        }
         if {[attempt {${block}::print $corners} message]} {
             lappend failures $message
             puts "sizing: FAIL: $message"

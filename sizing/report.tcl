@@ -268,7 +268,11 @@ proc sizing::compare_figure {block corners figure found values} {
 }
 
 proc sizing::predicted {block key corner} {
-    return [dict get [${block}::predict $corner] $key]
+    set prediction [${block}::predict $corner]
+    if {![dict exists $prediction $key] || [dict get $prediction $key] eq ""} {
+        fail "[set ${block}::title]: no prediction of $key at [dict get $corner name]"
+    }
+    return [dict get $prediction $key]
 }
 
 proc sizing::print_figure_pairs {block corners figure pairs found row} {

@@ -610,19 +610,19 @@ test sizing-9.8 {a VGA figure at an unknown corner fails} -body {
 
 # The command with VGA figures
 
-test sizing-10.1 {a matching VGA report passes once its rows are in the configuration} -body {
+test sizing-10.1 {a matching VGA report, with its rows in the configuration, leaves only the buffer open} -body {
     set report [run_folder sizing_vga_run sizing_vga_match.json sizing_vga_match.csv]
     lassign [run_sizing $report $vga_config] code output
     list $code [last_line $output] [regexp {\n  tt\s+2\.5\s+typ\s+typ\s+27\s+5\.\d+\s+4\.\d+\s+-0\.150} $output] \
         [regexp {row vga_vce_max \(schematic, not extracted\)} $output]
 } -cleanup {
     removeDirectory sizing_vga_run
-} -result {0 {sizing: PASS: every simulated figure is within a factor of 2 of its prediction} 1 1}
+} -result {0 {sizing: OPEN: nothing failed, but the report has no Output buffer figures, so the Output buffer model is unchecked} 1 1}
 
 test sizing-10.2 {a report without VGA figures or rows is open, never a pass} {
     lassign [run_sizing [case match] $rccr_only] code output
     list $code [last_line $output] [regexp {no VGA figures} $output] [regexp {every simulated figure} $output]
-} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked} 1 0}
+} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked} 1 0}
 
 test sizing-10.3 {once its row is in the configuration, a missing VGA figure fails} {
     lassign [run_sizing [case match] $vga_config] none none_output
@@ -631,7 +631,7 @@ test sizing-10.3 {once its row is in the configuration, a missing VGA figure fai
     list $none [regexp {has no figure spec\.vga_gain} $none_output] \
         $one [regexp {has no figure spec\.vga_vce_max} $one_output] \
         $open [last_line $open_output]
-} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked}}
+} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked}}
 
 test sizing-10.4 {a slope of the wrong sign fails the command} -body {
     lassign [run_sizing [case vga_wrong_sign] $vga_config] alone alone_output
@@ -664,6 +664,89 @@ test sizing-10.7 {a missing configuration fails, and three arguments are a usage
     list [lindex [run_sizing [case match] [file join $cases absent.toml]] 0] \
         [lindex [run_sizing [case match] $rccr_only extra] 0]
 } {1 2}
+
+# Output buffer model
+
+test sizing-11.1 {the loop gain is gm Rc alpha from the device table, the drawn strips and caps} {
+    set here [sizing::outbuf::loop 27.0 typ typ]
+    lassign [sizing::outbuf::sink_at 27.0] standing gm gate
+    set gate [expr {$gate + $::sizing::outbuf::gate_wiring_ff}]
+    set rc [expr {[sizing::rppd_ohm 2.0 3.6 typ 27.0] / 2.0}]
+    set ck [expr {2 * [sizing::unit_ff 8.0 typ 27.0]}]
+    set corner [expr {$gm / 4e3 / (2 * acos(-1) * ($ck + $gate) * 1e-15)}]
+    set expected [expr {$gm * 1e-3 * $rc * $ck / ($ck + $gate) / hypot(1.0, $corner / 3e9)}]
+    list [near [dict get $here loop_gain] $expected 1e-9] [near [dict get $here corner_mhz] [expr {$corner / 1e6}] 1e-9]
+} {1 1}
+
+test sizing-11.2 {the least current is the standing current less C omega V over 1 + T} -setup {
+    set saved $::sizing::outbuf::swings
+    set ::sizing::outbuf::swings {tt 400.0}
+} -body {
+    set corner [lindex $corners 0]
+    set here [sizing::outbuf::loop 27.0 typ typ]
+    set load [expr {2 * acos(-1) * 3e9 * 575e-15 * 0.1 * 1e3}]
+    set expected [expr {[dict get $here standing_ma] - $load / (1 + [dict get $here loop_gain])}]
+    near [dict get [sizing::outbuf::predict $corner] min_current] $expected 1e-9
+} -cleanup {
+    set ::sizing::outbuf::swings $saved
+} -result 1
+
+test sizing-11.3 {C omega V of 250 mVpp into 575 fF at 3 GHz is 0.677 mA} {
+    format %.3f [sizing::outbuf::load_ma 250.0]
+} 0.677
+
+test sizing-11.4 {the supply current is four followers with their references} {
+    set here [sizing::outbuf::loop 27.0 typ typ]
+    near [dict get [sizing::outbuf::predict [lindex $corners 0]] idd] \
+        [expr {4 * ([dict get $here standing_ma] + $::sizing::outbuf::reference_ma)}] 1e-9
+} 1
+
+test sizing-11.5 {a corner without a 3 GHz swing has no least-current prediction, which fails as a sizing error} -setup {
+    set saved $::sizing::outbuf::swings
+    set ::sizing::outbuf::swings {}
+} -body {
+    list [catch {sizing::predicted ::sizing::outbuf min_current [lindex $corners 0]} message options] \
+        [lindex [dict get $options -errorcode] 0]
+} -cleanup {
+    set ::sizing::outbuf::swings $saved
+} -result {1 SIZING}
+
+proc swing_folder {name lines} {
+    set folder [makeDirectory $name]
+    file mkdir [file join $folder spec]
+    set channel [open [file join $folder spec values.csv] w]
+    puts $channel "row,where,value,unit,netlist"
+    foreach line $lines {
+        puts $channel $line
+    }
+    close $channel
+    set channel [open [file join $folder report.json] w]
+    puts $channel "{\"figures\": {\"spec.outbuf_swing_3ghz\": 300.0}, \"checks\": {\"spec\": {\"notes\": \[\"stretch row outbuf_swing_3ghz, measured: 300 mVpp (no limit) at tt; 2 values from 300 to 400\"\], \"items\": \[\]}}}"
+    close $channel
+    return $folder
+}
+
+test sizing-11.6 {the largest of a corner's swings is taken, in either order} -body {
+    set found {}
+    foreach {name first second} {swing_ab 300.0 400.0 swing_ba 400.0 300.0} {
+        set folder [swing_folder $name [list "outbuf_swing_3ghz,tt,$first,mVpp,layout" "outbuf_swing_3ghz,tt,$second,mVpp,layout"]]
+        sizing::outbuf::prepare [file join $folder none.toml] [file join $folder report.json] [file join $folder spec values.csv]
+        lappend found [dict get $::sizing::outbuf::swings tt]
+        removeDirectory $name
+    }
+    set found
+} -cleanup {
+    set ::sizing::outbuf::swings {}
+} -result {400.0 400.0}
+
+test sizing-11.7 {a garbled swing in the table fails} -body {
+    set folder [swing_folder swing_garbled [list "outbuf_swing_3ghz,tt,abc,mVpp,layout"]]
+    list [catch {sizing::outbuf::prepare [file join $folder none.toml] [file join $folder report.json] [file join $folder spec values.csv]} message] \
+        [string match "*is 'abc'*" $message]
+} -cleanup {
+    removeDirectory swing_garbled
+    set ::sizing::outbuf::swings {}
+} -result {1 1}
 
 removeFile sizing_rccr_only.toml
 
