@@ -6,14 +6,17 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 set deck [file join [file dirname $here] build benches detector_tb.spice]
 set pi [expr {acos(-1)}]
-set names {slope_mv_db offset_db ripple_mv idd_ma}
+set names {slope_mv_db offset_db ripple_mv idd_ma preamp_gain preamp_use_pct}
 
 # Stand-in: each output is gain x |V(P,N)| through 1 kohm into 5 pF, so the held value is
 # gain x 2/pi x the differential peak. Input is a filter on each input pair, from o_P to P.
+# The preamp's collectors carry -+preamp/2 x V(IP,IN) below VDD - 0.5 V, so I x RL reads 1 V.
 proc detector {args} {
-    set options [dict merge {gi 1 gq 1 law "abs(V(%P,%N))" input "" body ""} $args]
-    set lines {}
-    foreach {out p n gain} [list DETI IP IN [dict get $options gi] DETQ QP QN [dict get $options gq]] {
+    set options [dict merge {gi 1 gq 1 law "abs(V(%P,%N))" input "" body "" preamp 0.5 swap 0} $args]
+    set preamp [dict get $options preamp]
+    set lines [list "BCIP CIP VSS V = V(VDD) - 0.5 - $preamp / 2 * V(IP,IN)" "BCIN CIN VSS V = V(VDD) - 0.5 + $preamp / 2 * V(IP,IN)"]
+    set inputs [expr {[dict get $options swap] ? {QP QN IP IN} : {IP IN QP QN}}]
+    foreach {out p n gain} [list DETI {*}[lrange $inputs 0 1] [dict get $options gi] DETQ {*}[lrange $inputs 2 3] [dict get $options gq]] {
         set p_node $p
         set n_node $n
         if {[dict get $options input] ne ""} {
@@ -60,13 +63,13 @@ test detector-bench-linear {a linear detector reads 0.115 x its held peak per dB
     list [bench::near [bench::figure $output slope_mv_db] [slope 0.25] 0.01] \
         [bench::near [bench::figure $output offset_db] 0 1e-3] \
         [llength [case_slopes $output]] \
-        [bench::near [lindex [case_slopes $output] 2] [slope 1.2] 0.05]
+        [bench::near [lindex [case_slopes $output] 2] [slope 1.1] 0.05]
 } -result {1 1 4 1}
 
 test detector-bench-swapped {I and Q swapped inside the detector read negative slopes, the steepest at the largest level} -body {
-    set output [run_bench swapped [string map {IP QP IN QN QP IP QN IN} [detector]]]
+    set output [run_bench swapped [detector swap 1]]
     list [bench::near [lindex [case_slopes $output] 0] [expr {-[slope 0.25]}] 0.01] \
-        [bench::near [bench::figure $output slope_mv_db] [expr {-[slope 1.2]}] 0.05]
+        [bench::near [bench::figure $output slope_mv_db] [expr {-[slope 1.1]}] 0.05]
 } -result {1 1}
 
 test detector-bench-offset-i {an I detector 2 % above Q balances at -20 log10(1.02) dB, read as 0.172 dB} -body {
@@ -115,6 +118,20 @@ test detector-bench-mc-only {with full = 0 only the 3 GHz small-level case runs}
         ".subckt detector IP IN QP QN IREFI IREFQ DETI DETQ VDD VSS\n$cell\n.ends"]
     set output [bench::run mc-only $text]
     list [llength [case_slopes $output]] [bench::near [bench::figure $output offset_db] [expr {20 * log10(1.02)}] 0.002]
+} -result {1 1}
+
+test detector-bench-preamp {a preamp of gain 0.5 reads its gain at 3 GHz and its share of I x RL at the largest level, 1 GHz} -body {
+    set output [run_bench preamp [detector preamp 0.5]]
+    set use [expr {100 * 0.5 * 1.1 * pow(10, 0.5 / 40) / 2 / 1.0}]
+    list [bench::near [bench::figure $output preamp_gain] 0.5 0.005] \
+        [bench::near [bench::figure $output preamp_use_pct] $use 0.3]
+} -result {1 1}
+
+test detector-bench-preamp-order {a larger preamp gain on the stand-in reads larger, so gain and share are not swapped} -body {
+    set output [run_bench preamp-large [detector preamp 0.8]]
+    set use [expr {100 * 0.8 * 1.1 * pow(10, 0.5 / 40) / 2 / 1.0}]
+    list [bench::near [bench::figure $output preamp_gain] 0.8 0.008] \
+        [bench::near [bench::figure $output preamp_use_pct] $use 0.5]
 } -result {1 1}
 
 test detector-bench-dead {a detector with no output gives no figure} -body {

@@ -47,9 +47,10 @@ C {devices/lab_pin.sym} 100 230 0 0 {name=l28 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -700 400 0 0 {name=MEASURE only_toplevel=true
 value="* Pin level: the followers' emitters sit about 1.02 V below VDD
 .param vcm=\{vdd - 1.02\}
-* Smallest and largest differential output levels, Vpp
+* Smallest and largest differential output levels, Vpp: the outbuf bench's largest swing is
+* 1.04 Vpp (fast_cold), and 1.1 Vpp keeps a margin
 .param small=0.25
-.param large=1.2
+.param large=1.1
 * Every level and frequency (1), or the 3 GHz small-level pair only, for the Monte Carlo row (0)
 .param full=1
 .csparam full=\{full\}
@@ -72,9 +73,14 @@ let plus = 0
 let minus = 0
 let here = 0
 let cases = 0
+let full_scale = 0
+let preamp_gain = 0
+let preamp_use_pct = 0
 
+* I x RL of the preamp: the two loads' drops at the operating point
 op
 let idd_ma = -1e3 * i(vdd)
+let full_scale = 2 * v(vdd) - v(xd.cip) - v(xd.cin)
 
 * DETI - DETQ at I/Q ratios of +-0.5 dB around balance, averaged over the last 10 ns of a 60 ns run;
 * case 1 is 3 GHz at the smallest level, then 1 GHz small, 3 GHz large, 1 GHz large
@@ -96,9 +102,15 @@ foreach case 1 2 3 4
       meas tran average avg difference from=50n to=60n
       if $sign gt 0
         let plus = average
+        let collector = v(xd.cip) - v(xd.cin)
+        meas tran collector_pp pp collector from=50n to=60n
         if $case eq 1
           meas tran swing pp difference from=50n to=60n
           let ripple_mv = 1e3 * swing
+          let preamp_gain = collector_pp / (level * 10 ^ (0.5 / 40))
+        end
+        if $case eq 4
+          let preamp_use_pct = 100 * collector_pp / 2 / full_scale
         end
       else
         let minus = average
@@ -120,5 +132,9 @@ echo slope_mv_db = $&slope_mv_db
 echo offset_db = $&offset_db
 echo ripple_mv = $&ripple_mv
 echo idd_ma = $&idd_ma
+echo preamp_gain = $&preamp_gain
+if full gt 0.5
+  echo preamp_use_pct = $&preamp_use_pct
+end
 rusage all
 .endc"}
