@@ -7,11 +7,11 @@ package require Tcl 8.6
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable blocks {::sizing::vga ::sizing::outbuf}
+    variable blocks {::sizing::vga ::sizing::outbuf ::sizing::detector}
 }
 
 apply {{folder} {
-    foreach part {kit report rccr vga outbuf} {
+    foreach part {kit report rccr vga outbuf detector} {
         uplevel #0 [list source [file join $folder $part.tcl]]
     }
 }} [file dirname [file normalize [info script]]]

@@ -610,19 +610,19 @@ test sizing-9.8 {a VGA figure at an unknown corner fails} -body {
 
 # The command with VGA figures
 
-test sizing-10.1 {a matching VGA report, with its rows in the configuration, leaves only the buffer open} -body {
+test sizing-10.1 {a matching VGA report, with its rows in the configuration, leaves only the buffer and the detector open} -body {
     set report [run_folder sizing_vga_run sizing_vga_match.json sizing_vga_match.csv]
     lassign [run_sizing $report $vga_config] code output
     list $code [last_line $output] [regexp {\n  tt\s+2\.5\s+typ\s+typ\s+27\s+5\.\d+\s+4\.\d+\s+-0\.150} $output] \
         [regexp {row vga_vce_max \(schematic, not extracted\)} $output]
 } -cleanup {
     removeDirectory sizing_vga_run
-} -result {0 {sizing: OPEN: nothing failed, but the report has no Output buffer figures, so the Output buffer model is unchecked} 1 1}
+} -result {0 {sizing: OPEN: nothing failed, but the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked} 1 1}
 
 test sizing-10.2 {a report without VGA figures or rows is open, never a pass} {
     lassign [run_sizing [case match] $rccr_only] code output
     list $code [last_line $output] [regexp {no VGA figures} $output] [regexp {every simulated figure} $output]
-} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked} 1 0}
+} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked} 1 0}
 
 test sizing-10.3 {once its row is in the configuration, a missing VGA figure fails} {
     lassign [run_sizing [case match] $vga_config] none none_output
@@ -631,7 +631,7 @@ test sizing-10.3 {once its row is in the configuration, a missing VGA figure fai
     list $none [regexp {has no figure spec\.vga_gain} $none_output] \
         $one [regexp {has no figure spec\.vga_vce_max} $one_output] \
         $open [last_line $open_output]
-} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked}}
+} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked}}
 
 test sizing-10.4 {a slope of the wrong sign fails the command} -body {
     lassign [run_sizing [case vga_wrong_sign] $vga_config] alone alone_output
@@ -747,6 +747,39 @@ test sizing-11.7 {a garbled swing in the table fails} -body {
     removeDirectory swing_garbled
     set ::sizing::outbuf::swings {}
 } -result {1 1}
+
+# Detector model
+
+test sizing-12.1 {at low frequency the preamp gain is RL over re + Re, from the drawn strips} {
+    set here [sizing::detector::preamp 0.001 27.0 typ typ typ 2.5]
+    set rl [expr {[sizing::rppd_ohm 1.0 17.53 typ 27.0] / 2}]
+    set re [expr {[sizing::rppd_ohm 2.0 10.53 typ 27.0] / 2}]
+    set pair [expr {[sizing::emitter_ohm [expr {0.45 / 4}] 27.0 typ] / 2}]
+    list [near [dict get $here gain] [expr {$rl / ($re + $pair)}] 1e-4] [near [dict get $here full_scale] [expr {0.45e-3 * $rl}] 1e-9]
+} {1 1}
+
+test sizing-12.2 {the slope is 0.115 x half the preamp's differential swing at the smallest level, the lower of 1 and 3 GHz} {
+    set corner [lindex $corners 0]
+    set low [dict get [sizing::detector::preamp 1.0 27.0 typ typ typ 2.5] gain]
+    set high [dict get [sizing::detector::preamp 3.0 27.0 typ typ typ 2.5] gain]
+    set expected [expr {1e3 * log(10) / 20 * min($low, $high) * 0.25 / 2}]
+    list [near [dict get [sizing::detector::predict $corner] slope] $expected 1e-9] [expr {$high < $low}]
+} {1 1}
+
+test sizing-12.3 {CE across the emitters lifts the 3 GHz gain above that of the load pole alone} {
+    set with [dict get [sizing::detector::preamp 3.0 27.0 typ typ typ 2.5] gain]
+    set saved $::sizing::detector::peaking_side
+    set ::sizing::detector::peaking_side 0.0
+    set without [dict get [sizing::detector::preamp 3.0 27.0 typ typ typ 2.5] gain]
+    set ::sizing::detector::peaking_side $saved
+    expr {$with > $without}
+} 1
+
+test sizing-12.4 {the share of I x RL at the largest level is the 1 GHz differential peak over I x RL} {
+    set low [sizing::detector::preamp 1.0 27.0 typ typ typ 2.5]
+    set expected [expr {100 * [dict get $low gain] * 1.1 / 2 / [dict get $low full_scale]}]
+    near [dict get [sizing::detector::predict [lindex $corners 0]] use] $expected 1e-9
+} 1
 
 removeFile sizing_rccr_only.toml
 
