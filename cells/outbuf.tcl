@@ -2,8 +2,8 @@
 #
 # Each follower's collector current runs through its own rppd strips RC, and the signal there
 # reaches its sink's gates through the MIM cap CK, so the sink pulls harder as the follower's
-# current falls. The cap array fills the lower left, the sinks sit on its top edge, the followers
-# above them and the collector strips on top. Run by cells/make_cell.tcl.
+# current falls. Each cap sits under its own sink row, the followers above the sinks and the
+# collector strips on top. Run by cells/make_cell.tcl.
 
 namespace eval outbuf {
     variable gap 1.0
@@ -11,8 +11,13 @@ namespace eval outbuf {
     # Left channel for CP on Metal3, and the width of both collector channels
     variable cp_x 0.9
     variable collector_width 0.6
+    # Sink units, coupling caps and collector strips
+    variable sink_w 12
+    variable sink_nf 4
+    variable cap_size 10.5
+    variable rc_l 6.0
     # Follower arrays; the right channel (CN, then the VSS strap) starts past them
-    variable pair_x 28.0
+    variable pair_x 21.0
 }
 
 # Via from Metal(level) to Metal(level + 1) on a 0.3 um spine or track
@@ -55,29 +60,17 @@ set vss_x1 [expr {$cn_x + 0.7}]
 set vss_x2 [expr {$vss_x1 + 2.0}]
 set edge [expr {$vss_x2 + 0.5}]
 
-# Coupling caps: P is the label at the top left, so its top leaves at the top edge and its
-# bottom at the left edge; N's leave at the right and bottom edges
-set cap_x 1.6
+# Sinks, 1:4, over the caps. N's output rail starts under N's emitter spine; P's row, drawn the
+# same, ends just short of P's emitter spine.
 set cap_y 2.0
-set ck [carquad::cap_array -size 8 -grid {{P N} {N P}} -space 3.6 -ring 1 -origin [list $cap_x $cap_y] -prefix ck -route cross]
-lassign [dict get $ck bbox] - - cap_right cap_top
-foreach label {P N} {
-    foreach plate {top bottom} {
-        set ck_end($label,$plate) [dict get $ck terminals $label $plate box]
-    }
-}
-lassign $ck_end(P,top) tx1 - tx2 -
-set gp_x [expr {($tx1 + $tx2) / 2.0}]
-
-# Sinks, 1:4 with 6/0.45 um units, above the caps' top edge. P's gate rail ends just past its
-# cap's top terminal; N's output rail starts under N's emitter spine.
-set mirror_y [expr {$cap_top + 3.0}]
-set sink(P) [carquad::mos_mirror -type nmos -w 6 -l 0.45 -nf 2 -ratio {1 4} -dummies 1 \
-    -origin [list [carquad::snap [expr {$gp_x - 8.35}]] $mirror_y] -prefix mp]
-lassign [dict get $sink(P) bbox] px1 - px2 mirror_top
-set sink(N) [carquad::mos_mirror -type nmos -w 6 -l 0.45 -nf 2 -ratio {1 4} -dummies 1 \
-    -origin [list [expr {$pair_x + 3.2}] $mirror_y] -prefix mn]
+set plate [expr {$outbuf::cap_size + 1.2}]
+set mirror_y [expr {$cap_y + $plate + 3.0}]
+set sink_options [list -type nmos -w $outbuf::sink_w -l 0.45 -nf $outbuf::sink_nf -ratio {1 4} -dummies 1]
+set sink(N) [carquad::mos_mirror {*}$sink_options -origin [list [expr {$pair_x + 3.2}] $mirror_y] -prefix mn]
 lassign [dict get $sink(N) bbox] nx1 - nx2 -
+set sink(P) [carquad::mos_mirror {*}$sink_options \
+    -origin [list [carquad::snap [expr {$pair_x + 0.26 - ($nx2 - $nx1)}]] $mirror_y] -prefix mp]
+lassign [dict get $sink(P) bbox] px1 - px2 mirror_top
 foreach side {P N} {
     lassign [dict get $sink($side) source box] sx1 sy1 sx2 sy2
     lassign [dict get $sink($side) bulk box] - by1 - by2
@@ -86,6 +79,17 @@ foreach side {P N} {
 lassign [dict get $sink(P) bulk box] - bulk_y1 - bulk_y2
 lassign [dict get $sink(P) source box] - source_y1 - source_y2
 carquad::rect metal1 $px2 $bulk_y1 $nx1 $source_y2
+
+# Coupling caps: one bare cap_cmim per side, centred under its sink row. They need no matching,
+# and the bottom-plate lanes of a matched array put some 35 fF more on each collector, where RC
+# makes every fF count.
+foreach side {P N} {
+    lassign [dict get $sink($side) bbox] x1 - x2 -
+    set ck_x($side) [carquad::snap [expr {($x1 + $x2) / 2.0}]]
+    carquad::place sg13g2::cap_cmim CK$side [expr {$ck_x($side) - $plate / 2.0}] $cap_y \
+        [list w $outbuf::cap_size l $outbuf::cap_size nx 1 ny 1 m 1 dummy 0 square 0 guard 0]
+}
+set ck_y [expr {$cap_y + $plate / 2.0}]
 
 # Followers, one single-label array each, N below and P above. Two labels in one array would put
 # their base buses side by side along both rows, about 19 fF from INP to INN. P sits four tracks
@@ -101,11 +105,11 @@ foreach side {P N} {
 }
 lassign [dict get $follower(P) bbox] - - - pair_top
 
-# Collector strips RC, two 2 x 3.6 um strips in parallel per side: P outer, N inner
+# Collector strips RC, two 2 um wide strips in parallel per side: P outer, N inner
 set cn_y [expr {$pair_top + $pitch}]
 set cp_y [expr {$pair_top + 2 * $pitch}]
 set rc_y [carquad::snap [expr {$cp_y + $pitch}]]
-set rc [carquad::res_array -w 2 -l 3.6 -order {P N N P} -dummies 1 -origin [list [expr {$pair_x - 4.0}] $rc_y] -prefix rc]
+set rc [carquad::res_array -w 2 -l $outbuf::rc_l -order {P N N P} -dummies 1 -origin [list [expr {$pair_x - 4.0}] $rc_y] -prefix rc]
 foreach strip [dict get $rc strips] {
     set rcstrip([dict get $strip index]) $strip
 }
@@ -147,22 +151,13 @@ lassign [dict get $sink(N) reference box] - ry1 - ry2
 carquad::rect metal2 $nx2 $ry1 $edge $ry2
 carquad::pin IREFN metal2 [expr {$edge - 0.5}] $ry1 $edge $ry2
 
-# Gates: each cap's top on TopMetal1 to its sink's gate rail. P's top climbs straight to its
-# rail; N's leaves the right edge, climbs the right channel and comes back over its sink. The
-# channel keeps TM1.b (1.64) from the dummies' TopMetal1 stubs at the array's edge.
-lassign [dict get $sink(P) gate box] - gy1 - gy2
-set gate_y [expr {($gy1 + $gy2) / 2.0}]
-lassign $ck_end(P,top) - ty1 - -
-carquad::wire metal6 1.64 $gp_x $ty1 $gp_x $gate_y
-outbuf::gate_stack $gp_x $gate_y
-
-set gn_x [expr {$nx2 - 1.76}]
-set channel_x [expr {$cap_right + 1.7 + 0.82}]
-lassign $ck_end(N,top) tx1 ty1 - ty2
-carquad::rect metal6 $tx1 $ty1 [expr {$channel_x + 0.82}] $ty2
-carquad::wire metal6 1.64 $channel_x $ty1 $channel_x $gate_y
-carquad::wire metal6 1.64 $gn_x $gate_y $channel_x $gate_y
-outbuf::gate_stack $gn_x $gate_y
+# Gates: each cap's top climbs on TopMetal1 over its row to the gate rail
+foreach side {P N} {
+    lassign [dict get $sink($side) gate box] - gy1 - gy2
+    set gate_y [expr {($gy1 + $gy2) / 2.0}]
+    carquad::wire metal6 1.64 $ck_x($side) $ck_y $ck_x($side) $gate_y
+    outbuf::gate_stack $ck_x($side) $gate_y
+}
 
 # Collectors: N's inner strips joined on Metal2 over their bottom heads, P's outer strips on
 # Metal4 down to the CP track. CP runs out to the left channel, CN to the right one.
@@ -190,23 +185,17 @@ outbuf::via 3 $cnx $cn_y
 outbuf::hline metal4 $cn_y $cnx $cn_x
 outbuf::name CN metal4 [expr {$cnx + 1.0}] $cn_y
 
-# CP down the left channel to P's bottom terminal
-lassign $ck_end(P,bottom) - by1 bx2 by2
-set cpb_y [expr {($by1 + $by2) / 2.0}]
+# Bottom plates: a Metal5 tab from each plate out to its collector channel, where the channel
+# comes down on Metal3
 set half [expr {$outbuf::collector_width / 2.0}]
-carquad::rect metal4 [expr {$cp_x - $half}] $by1 $bx2 $by2
-outbuf::via 3 $cp_x $cpb_y
-carquad::wire metal3 $outbuf::collector_width $cp_x $cpb_y $cp_x $cp_y
-outbuf::via 3 $cp_x $cp_y
-
-# CN down the right channel and under the caps to N's bottom terminal
-lassign $ck_end(N,bottom) bx1 by1 bx2 -
-set cnb_y [expr {$cap_y - 1.0}]
-carquad::rect metal4 $bx1 [expr {$cnb_y - 0.15}] $bx2 $by1
-outbuf::hline metal4 $cnb_y [expr {($bx1 + $bx2) / 2.0}] $cn_x
-outbuf::via 3 $cn_x $cnb_y
-carquad::wire metal3 $outbuf::collector_width $cn_x $cnb_y $cn_x $cn_y
-outbuf::via 3 $cn_x $cn_y
+foreach side {P N} x [list $cp_x $cn_x] top_y [list $cp_y $cn_y] {
+    set plate_x [expr {$side eq "P" ? $ck_x(P) - $plate / 2.0 : $ck_x(N) + $plate / 2.0}]
+    carquad::rect metal5 [expr {min($plate_x, $x - $half)}] [expr {$ck_y - 0.5}] \
+        [expr {max($plate_x, $x + $half)}] [expr {$ck_y + 0.5}]
+    carquad::stack 3 5 [expr {$x - $half}] [expr {$ck_y - 0.5}] [expr {$x + $half}] [expr {$ck_y + 0.5}]
+    carquad::wire metal3 $outbuf::collector_width $x $ck_y $x $top_y
+    outbuf::via 3 $x $top_y
+}
 
 # Supply: all four top heads on one Metal2 bar, up to the top edge on Metal3
 lassign [dict get $rcstrip(0) top] t0x1 top_y1 - top_y2
@@ -221,7 +210,7 @@ carquad::pin VDD metal3 [expr {$vdd_x - 0.3}] [expr {$cell_top - 0.5}] [expr {$v
 
 # VSS: the sink current leaves on a wide Metal1 and Metal2 bus under both sinks and a 2 um
 # Metal3 and Metal4 strap down the right channel to the bottom edge. The strip and follower ties
-# and the caps' Metal5 rail join the same strap.
+# join the same strap.
 set bus_y1 [expr {$mirror_y - 2.0}]
 carquad::rect metal1 $px1 $bus_y1 $vss_x2 $mirror_y
 carquad::vias 1 $px1 $bus_y1 $vss_x2 [expr {$mirror_y - 0.2}]
@@ -231,9 +220,6 @@ foreach tie [list [dict get $rc tie] [dict get $follower(P) tie] [dict get $foll
     carquad::rect metal1 $x2 $y1 $vss_x2 $y2
     carquad::stack 1 3 $vss_x1 $y1 $vss_x2 $y2
 }
-lassign [dict get $ck tie box] - ty1 tx2 ty2
-carquad::rect metal5 $tx2 $ty1 $vss_x2 $ty2
-carquad::stack 3 5 $vss_x1 $ty1 $vss_x2 $ty2
 carquad::rect metal3 $vss_x1 0 $vss_x2 [lindex [dict get $rc tie] 3]
 carquad::rect metal4 $vss_x1 0 $vss_x2 $mirror_y
 carquad::pin VSS metal3 $vss_x1 0 $vss_x2 0.5

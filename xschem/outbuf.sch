@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output followers: each side is two npn13G2 (Nx = 1) from IN to OUT, a 1:4 sg13_hv_nmos sink (6/0.45 um units) fed at its diode by IREF, and RC (two 2 x 3.6 um rppd strips in parallel, 250 ohm) in its own collector, whose signal reaches the sink gates through CK (two 8 x 8 um cap_cmim units, 0.19 pF). The diode drain and the sink gates are the IREF net itself.} -520 -720 0 0 0.3 0.3 {}
+T {Output followers: each side is two npn13G2 (Nx = 1) from IN to OUT, a 1:4 sg13_hv_nmos sink (12/0.45 um units in four fingers) fed at its diode by IREF, and RC (two 2 x 6 um rppd strips in parallel, 405 ohm) in its own collector, whose signal reaches the sink gates through CK (one 10.5 x 10.5 um cap_cmim, 0.17 pF). The diode drain and the sink gates are the IREF net itself.} -520 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 -520 0 0 {name=QP1
 model=npn13G2
 spiceprefix=X
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -270 -490 0 1 {name=l7 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -270 -520 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -160 -520 0 0 {name=RCP1
 w=2e-6
-l=3.6e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -160 -550 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -160 -490 0 0 {name=l10 sig_type=std_logic lab=CP}
 C {sg13g2_pr/rppd.sym} -80 -520 0 0 {name=RCP2
 w=2e-6
-l=3.6e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -46,26 +46,18 @@ m=1
 }
 C {devices/lab_pin.sym} -80 -550 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 -490 0 0 {name=l12 sig_type=std_logic lab=CP}
-C {sg13g2_pr/cap_cmim.sym} 0 -520 0 0 {name=CKP1
+C {sg13g2_pr/cap_cmim.sym} 0 -520 0 0 {name=CKP
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=10.5e-6
+l=10.5e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -550 0 0 {name=l13 sig_type=std_logic lab=IREFP}
 C {devices/lab_pin.sym} 0 -490 0 0 {name=l14 sig_type=std_logic lab=CP}
-C {sg13g2_pr/cap_cmim.sym} 80 -520 0 0 {name=CKP2
-model=cap_cmim
-w=8e-6
-l=8e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 80 -550 0 0 {name=l15 sig_type=std_logic lab=IREFP}
-C {devices/lab_pin.sym} 80 -490 0 0 {name=l16 sig_type=std_logic lab=CP}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -360 0 0 {name=MDP
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -76,8 +68,8 @@ C {devices/lab_pin.sym} -380 -330 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -380 -360 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -290 -360 0 0 {name=MSP1
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -88,8 +80,8 @@ C {devices/lab_pin.sym} -270 -330 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -270 -360 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -180 -360 0 0 {name=MSP2
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -100,8 +92,8 @@ C {devices/lab_pin.sym} -160 -330 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -160 -360 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -70 -360 0 0 {name=MSP3
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -112,8 +104,8 @@ C {devices/lab_pin.sym} -50 -330 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -50 -360 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -360 0 0 {name=MSP4
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -142,7 +134,7 @@ C {devices/lab_pin.sym} -270 -150 0 1 {name=l43 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -270 -180 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -160 -180 0 0 {name=RCN1
 w=2e-6
-l=3.6e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -153,7 +145,7 @@ C {devices/lab_pin.sym} -160 -210 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -160 -150 0 0 {name=l46 sig_type=std_logic lab=CN}
 C {sg13g2_pr/rppd.sym} -80 -180 0 0 {name=RCN2
 w=2e-6
-l=3.6e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -162,26 +154,18 @@ m=1
 }
 C {devices/lab_pin.sym} -80 -210 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l48 sig_type=std_logic lab=CN}
-C {sg13g2_pr/cap_cmim.sym} 0 -180 0 0 {name=CKN1
+C {sg13g2_pr/cap_cmim.sym} 0 -180 0 0 {name=CKN
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=10.5e-6
+l=10.5e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -210 0 0 {name=l49 sig_type=std_logic lab=IREFN}
 C {devices/lab_pin.sym} 0 -150 0 0 {name=l50 sig_type=std_logic lab=CN}
-C {sg13g2_pr/cap_cmim.sym} 80 -180 0 0 {name=CKN2
-model=cap_cmim
-w=8e-6
-l=8e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 80 -210 0 0 {name=l51 sig_type=std_logic lab=IREFN}
-C {devices/lab_pin.sym} 80 -150 0 0 {name=l52 sig_type=std_logic lab=CN}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -20 0 0 {name=MDN
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -192,8 +176,8 @@ C {devices/lab_pin.sym} -380 10 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -380 -20 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -290 -20 0 0 {name=MSN1
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -204,8 +188,8 @@ C {devices/lab_pin.sym} -270 10 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -270 -20 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -180 -20 0 0 {name=MSN2
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -216,8 +200,8 @@ C {devices/lab_pin.sym} -160 10 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -160 -20 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -70 -20 0 0 {name=MSN3
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -228,8 +212,8 @@ C {devices/lab_pin.sym} -50 10 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -50 -20 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -20 0 0 {name=MSN4
 l=0.45u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
