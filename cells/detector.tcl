@@ -2,21 +2,20 @@
 #
 # Each channel is a degenerated npn13G2 pair whose collectors are AC coupled to two clamp and
 # follower pairs: the clamp holds a node's valleys at VBD less a VBE and the follower reads its
-# peaks, so the hold node follows the collectors' peak-to-peak swing. Every terminal of a
-# primitive reaches a Metal4 track in the channel next to it on a Metal3 stub, and the channels
-# are joined by Metal3 trunks at the left edge and between the two upper quads. From the bottom:
-# the tail mirrors, the degeneration strips, the preamp quad, the loads and coupling caps, the
-# clamp and follower quads side by side, and the sinks. Run by cells/make_cell.tcl.
+# peaks, so the hold node follows the collectors' peak-to-peak swing. Each of the four sides (IP,
+# IN, QP, QN) is one column of its own arrays and the others are copies of it moved right, so that
+# every collector and detector node sees the same wiring; arrays of one label keep the nodes off
+# each other's buses. Every terminal reaches a Metal4 track in the channel next to it on a Metal3
+# stub. Run by cells/make_cell.tcl.
 
 namespace eval detector {
-    variable x0 8.0
-    variable gap 1.6
-    variable track 0.6
+    variable side 33.0
+    variable half 66.0
     variable cc_size 12.0
     variable ce_size 4.5
     variable ch_size 20.0
     variable cbd_size 14.0
-    variable cc_gap 6.8
+    variable pitch 1.0
 }
 
 proc detector::via {level x y} {
@@ -37,7 +36,7 @@ proc detector::drop {x y track_y} {
     via 3 $x $track_y
 }
 
-# Via2 onto a resistor head pad, and a Metal3 stub from it to a Metal4 track
+# Via2 onto a resistor head pad and a Metal3 stub from it to a Metal4 track; returns the stub's x
 proc detector::head {pad track_y} {
     lassign [carquad::centre $pad] x y
     via 2 $x $y
@@ -52,16 +51,15 @@ proc detector::spine {device terminal} {
 
 # Track heights of a channel whose lowest track sits at y, in the order given
 proc detector::channel {y nets} {
-    variable track
+    variable pitch
     set tracks [dict create]
     foreach net $nets {
         dict set tracks $net $y
-        set y [expr {$y + $track}]
+        set y [expr {$y + $pitch}]
     }
     return $tracks
 }
 
-# Label for a probe or the shared bias, on existing paint
 proc detector::name {net layer x y} {
     box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
     label $net c $layer
@@ -73,270 +71,33 @@ proc detector::cap {name x y size} {
     return [list $x $y [expr {$x + $size + 1.2}] [expr {$y + $size + 1.2}]]
 }
 
-# Metal5 tab on a plate's top or bottom edge with a Via4 array 0.81 um off the MIM, at x1..x2;
-# returns the height of the tab's outer edge
-proc detector::tab {plate side x1 x2} {
-    lassign $plate - py1 - py2
-    if {$side eq "up"} {
-        carquad::rect metal5 $x1 $py2 $x2 [expr {$py2 + 1.33}]
-        carquad::vias 4 $x1 [expr {$py2 + 0.21}] $x2 [expr {$py2 + 1.33}]
-        return [expr {$py2 + 1.33}]
-    }
-    carquad::rect metal5 $x1 [expr {$py1 - 1.33}] $x2 $py1
-    carquad::vias 4 $x1 [expr {$py1 - 1.33}] $x2 [expr {$py1 - 0.21}]
-    return [expr {$py1 - 1.33}]
-}
-
-# Top plate down to a Metal4 track: a TopMetal1 wire from the plate's centre to (x, track_y),
-# where a TopVia1 pad and a Via4 land on the track
-proc detector::top {plate x track_y {via_y ""}} {
+# Top plate to a Metal4 track: TopMetal1 from the plate's centre to (x, y), a TopVia1 pad there
+# and a Via4 onto the track
+proc detector::top {plate x y} {
     lassign [carquad::centre $plate] cx cy
-    if {$via_y eq ""} {
-        set via_y $track_y
-    }
-    carquad::wire metal6 1.64 $cx $cy $cx $via_y
-    carquad::wire metal6 1.64 $cx $via_y $x $via_y
-    carquad::vias 5 [expr {$x - 0.82}] [expr {$via_y - 0.82}] [expr {$x + 0.82}] [expr {$via_y + 0.82}]
-    if {abs($via_y - $track_y) > 1e-6} {
-        carquad::rect metal5 [expr {$x - 0.15}] [expr {min($via_y, $track_y) - 0.15}] \
-            [expr {$x + 0.15}] [expr {max($via_y, $track_y) + 0.15}]
-    }
-    via 4 $x $track_y
+    carquad::wire metal6 1.64 $cx $cy $cx $y
+    carquad::wire metal6 1.64 $cx $y $x $y
+    carquad::vias 5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    via 4 $x $y
 }
 
-set x0 $detector::x0
-set gap $detector::gap
-set pitch $detector::track
-
-# Tail mirrors, I at the bottom and Q above, 2:9 from IREFI and IREFQ
-set mirror_i [carquad::mos_mirror -type nmos -w 20 -l 1 -nf 2 -ratio {2 9} -dummies 1 -origin [list $x0 0] -prefix mi]
-lassign [dict get $mirror_i bbox] - - mirror_right mirror_i_top
-set mirror_q [carquad::mos_mirror -type nmos -w 20 -l 1 -nf 2 -ratio {2 9} -dummies 1 -origin [list $x0 [expr {$mirror_i_top + $gap}]] -prefix mq]
-lassign [dict get $mirror_q bbox] - - - mirror_top
-foreach mirror [list $mirror_i $mirror_q] {
-    lassign [dict get $mirror source box] sx1 sy1 sx2 sy2
-    lassign [dict get $mirror bulk box] - - - by2
-    carquad::rect metal1 $sx1 $by2 $sx2 $sy1
-}
-
-# Degeneration strips, two in parallel from each emitter to its tail: A = EIP, B = EIN, C = EQP, D = EQN
-set tail_tracks [detector::channel [expr {$mirror_top + 1.0}] {TI TQ}]
-set re_x [expr {$x0 + 9.0}]
-set re_y [carquad::snap [expr {[dict get $tail_tracks TQ] + 1.0}]]
-set re [carquad::res_array -w 2 -l 10.53 -order {A B C D D C B A} -dummies 1 -origin [list $re_x $re_y] -prefix re]
-lassign [dict get $re bbox] - - re_right re_top
-set emitter_net {A EIP B EIN C EQP D EQN}
-set tail_net {A TI B TI C TQ D TQ}
-
-# Lower channel: emitters nearest the strips, then the inputs
-set lower [detector::channel [carquad::snap [expr {$re_top + 1.0}]] {EIP EQP EIN EQN IP QP IN QN}]
-foreach strip [dict get $re strips] {
-    set label [dict get $strip label]
-    set x [detector::head [dict get $strip top] [dict get $lower [dict get $emitter_net $label]]]
-    lappend emitter_x([dict get $emitter_net $label]) $x
-    set x [detector::head [dict get $strip bottom] [dict get $tail_tracks [dict get $tail_net $label]]]
-    lappend tail_x([dict get $tail_net $label]) $x
-}
-
-# Tails down to the mirrors' output rails, at the left of the strips; TI crosses the Q mirror on Metal3
-foreach {net mirror x} [list TI $mirror_i [expr {$x0 + 1.0}] TQ $mirror_q [expr {$x0 + 2.0}]] {
-    lassign [dict get $mirror output box] - oy1 - oy2
-    set y [dict get $tail_tracks $net]
-    detector::via 2 $x [expr {($oy1 + $oy2) / 2.0}]
-    detector::drop $x [expr {($oy1 + $oy2) / 2.0}] $y
-    detector::hline metal4 $y $x [tcl::mathfunc::max {*}$tail_x($net)]
-}
-
-# References in from the left edge, and up the left edge as trunks to the sinks
-set trunk_x {IREFI 1.0 IREFQ 2.0}
-foreach {name mirror} [list IREFI $mirror_i IREFQ $mirror_q] {
-    lassign [dict get $mirror reference box] rx1 ry1 rx2 ry2
-    carquad::rect metal2 0 $ry1 $rx1 $ry2
-    carquad::pin $name metal2 0 $ry1 0.5 $ry2
-    set ref_y($name) [expr {($ry1 + $ry2) / 2.0}]
-    detector::via 2 [dict get $trunk_x $name] $ref_y($name)
-}
-
-# Preamp quad: A = IP, B = IN, C = QP, D = QN
-set pre_y [carquad::snap [expr {[dict get $lower QN] + 1.0}]]
-set pre [carquad::hbt_pair -grid {{A B C D} {D C B A}} -nx 1 -dummies 1 -origin [list $x0 $pre_y] -prefix qp]
-lassign [dict get $pre bbox] - - quad_right pre_top
-set quad_net {A IP B IN C QP D QN}
-foreach {label net} $quad_net {
-    set device [dict get [dict get $pre devices] $label]
-    lassign [detector::spine $device B] bx by1
-    detector::drop $bx $by1 [dict get $lower $net]
-    lappend input_x($net) $bx
-    lassign [detector::spine $device E] ex ey1
-    detector::drop $ex $ey1 [dict get $lower E$net]
-    lappend emitter_x(E$net) $ex
-    lassign [detector::spine $device C] cx - cy2
-    set collector_x(C$net) $cx
-    set collector_top(C$net) $cy2
-}
-
-# Peaking caps across the emitters, right of the strips: top plate on the P emitter, bottom on N
-set ce_plate [expr {$detector::ce_size + 1.2}]
-set ce_y [carquad::snap [expr {[dict get $lower EIP] - 3.2 - $ce_plate}]]
-foreach {channel x} [list I [expr {$re_right + 3.0}] Q [expr {$re_right + 3.0 + $ce_plate + 4.0}]] {
-    set ce_box [detector::cap CE$channel $x $ce_y $detector::ce_size]
-    lassign $ce_box px1 - px2 py2
-    set mid [expr {($px1 + $px2) / 2.0}]
-    set top_x [expr {$px2 + 1.4}]
-    detector::top $ce_box $top_x [dict get $lower E${channel}P] [expr {$py2 + 2.0}]
-    lappend emitter_x(E${channel}P) $top_x
-    detector::tab $ce_box down [expr {$mid - 1.0}] [expr {$mid + 1.0}]
-    set drop_y [expr {[lindex $ce_box 1] - 0.9}]
-    detector::via 3 $mid $drop_y
-    detector::drop $mid $drop_y [dict get $lower E${channel}N]
-    lappend emitter_x(E${channel}N) $mid
-}
-
-foreach net {EIP EIN EQP EQN} {
-    detector::hline metal4 [dict get $lower $net] [tcl::mathfunc::min {*}$emitter_x($net)] [tcl::mathfunc::max {*}$emitter_x($net)]
-}
-foreach net {IP IN QP QN} {
-    set y [dict get $lower $net]
-    detector::hline metal4 $y 0 [lindex $input_x($net) 0]
-    carquad::pin $net metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
-}
-
-# Upper channel: the collectors between two VDD shields, all four tracks of one length
-set upper [detector::channel [carquad::snap [expr {$pre_top + 1.0}]] {VDDL CIP CQP CIN CQN VDDH}]
-foreach net {CIP CIN CQP CQN} {
-    detector::drop $collector_x($net) $collector_top($net) [dict get $upper $net]
-}
-
-# Loads above the channel, two strips in parallel to VDD: A = CIP, B = CIN, C = CQP, D = CQN
-set row_y [carquad::snap [expr {[dict get $upper VDDH] + 2.2}]]
-set rl_x [expr {$x0 + 8.0}]
-set rl [carquad::res_array -w 1 -l 17.53 -order {A B C D D C B A} -dummies 1 -origin [list $rl_x $row_y] -prefix rl]
-lassign [dict get $rl bbox] - - rl_right rl_top
-set load_net {A CIP B CIN C CQP D CQN}
-set first [lindex [dict get $rl strips] 0]
-set last [lindex [dict get $rl strips] end]
-foreach strip [dict get $rl strips] {
-    detector::head [dict get $strip bottom] [dict get $upper [dict get $load_net [dict get $strip label]]]
-}
-lassign [dict get $first top] vx1 vy1 - vy2
-lassign [dict get $last top] - - vx2 -
-carquad::rect metal2 [expr {$vx1 + 0.07}] [expr {$vy1 - 0.04}] [expr {$vx2 - 0.07}] [expr {$vy2 + 0.04}]
-
-# Coupling caps, two rows of two about the gap between the clamp and follower quads: P below,
-# N above, I left, Q right. The N tops come down the middle column between the P caps.
-set cc_plate [expr {$detector::cc_size + 1.2}]
-set upper_quad_gap 5.0
-set centre [expr {$x0 + 40.2 + $upper_quad_gap / 2.0}]
-set cc_left [expr {$centre - $detector::cc_gap / 2.0 - $cc_plate}]
-set cc_right [expr {$centre + $detector::cc_gap / 2.0}]
-set cc_row2 [expr {$row_y + $cc_plate + 2.4}]
-set plate(IP) [detector::cap CCIP $cc_left $row_y $detector::cc_size]
-set plate(QP) [detector::cap CCQP $cc_right $row_y $detector::cc_size]
-set plate(IN) [detector::cap CCIN $cc_left $cc_row2 $detector::cc_size]
-set plate(QN) [detector::cap CCQN $cc_right $cc_row2 $detector::cc_size]
-set via_y [expr {[dict get $upper VDDH] + 0.3}]
-foreach {net x} [list IP [lindex [carquad::centre $plate(IP)] 0] QP [lindex [carquad::centre $plate(QP)] 0] \
-                     IN [expr {$centre - 1.64}] QN [expr {$centre + 1.64}]] {
-    if {$net in {IN QN}} {
-        # Across to the middle column at the cap's centre, then down it
-        lassign [carquad::centre $plate($net)] cx cy
-        carquad::wire metal6 1.64 $cx $cy $x $cy
-        carquad::wire metal6 1.64 $x $cy $x $via_y
-        carquad::vias 5 [expr {$x - 0.82}] [expr {$via_y - 0.82}] [expr {$x + 0.82}] [expr {$via_y + 0.82}]
-        carquad::rect metal5 [expr {$x - 0.15}] [expr {[dict get $upper C$net] - 0.15}] [expr {$x + 0.15}] $via_y
-        detector::via 4 $x [dict get $upper C$net]
+# Metal5 tab on a plate's right or bottom edge with a Via4 array kept 0.81 um off the MIM (MIM.i),
+# and a Via3 under it; returns the point of the Via3
+proc detector::tab {plate edge} {
+    lassign $plate px1 py1 px2 py2
+    if {$edge eq "right"} {
+        set mid [expr {($py1 + $py2) / 2.0}]
+        carquad::rect metal5 $px2 [expr {$mid - 0.5}] [expr {$px2 + 1.33}] [expr {$mid + 0.5}]
+        carquad::vias 4 [expr {$px2 + 0.21}] [expr {$mid - 0.5}] [expr {$px2 + 1.33}] [expr {$mid + 0.5}]
+        set point [list [expr {$px2 + 0.77}] $mid]
     } else {
-        detector::top $plate($net) $x [dict get $upper C$net] $via_y
+        set mid [expr {($px1 + $px2) / 2.0}]
+        carquad::rect metal5 [expr {$mid - 0.5}] [expr {$py1 - 1.33}] [expr {$mid + 0.5}] $py1
+        carquad::vias 4 [expr {$mid - 0.5}] [expr {$py1 - 1.33}] [expr {$mid + 0.5}] [expr {$py1 - 0.21}]
+        set point [list $mid [expr {$py1 - 0.77}]]
     }
-    set stack_x(C$net) $x
-}
-set collector_end [expr {max($stack_x(CQP), $stack_x(CQN)) + 0.5}]
-set collector_start [expr {$x0 + 0.2}]
-foreach net {CIP CIN CQP CQN} {
-    detector::hline metal4 [dict get $upper $net] $collector_start $collector_end
-}
-
-# Bottom plates up the middle column on Metal3 to the sink channel; each tab sits at the cap's
-# inner top corner
-set d_x {IP -2.1 IN -1.5 QP 1.5 QN 2.1}
-foreach net {IP IN QP QN} {
-    set x [expr {$centre + [dict get $d_x $net]}]
-    lassign $plate($net) px1 - px2 py2
-    if {$net in {IP IN}} {
-        set tx2 $px2
-        set tx1 [expr {$px2 - 1.2}]
-    } else {
-        set tx1 $px1
-        set tx2 [expr {$px1 + 1.2}]
-    }
-    set tab_top [detector::tab $plate($net) up $tx1 $tx2]
-    set y [expr {$tab_top - 0.6}]
-    carquad::rect metal4 [expr {min($x, $tx1) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $tx2) + 0.15}] [expr {$y + 0.15}]
-    detector::via 3 $x $y
-    set d_start(D$net) [list $x $y]
-}
-
-# Channel under the upper quads: VDD, VBD and the hold nodes
-set mid_y [carquad::snap [expr {max($rl_top, [lindex $plate(QN) 3] + 1.33) + 1.0}]]
-set middle [detector::channel $mid_y {VSS VDD VBD DETI DETQ}]
-set quad_y [carquad::snap [expr {[dict get $middle DETQ] + 1.0}]]
-lassign [carquad::centre [dict get $first top]] vdd_x vdd_y
-detector::via 2 $vdd_x $vdd_y
-detector::drop $vdd_x $vdd_y [dict get $middle VDD]
-set vdd_x_list [list $vdd_x]
-
-# Clamp quad: bases on VBD, collectors on VDD, emitters up to the D tracks.
-# Follower quad: bases down from the D tracks, collectors on VDD, emitters on DETI (A, B) and DETQ (C, D).
-set clamp [carquad::hbt_pair -grid {{A B C D} {D C B A}} -nx 1 -dummies 1 -origin [list $x0 $quad_y] -prefix qk]
-set follower_x [expr {$x0 + 40.2 + $upper_quad_gap}]
-set follower [carquad::hbt_pair -grid {{A B C D} {D C B A}} -nx 1 -dummies 1 -origin [list $follower_x $quad_y] -prefix qf]
-lassign [dict get $follower bbox] - - follower_right quad_top
-set d_channel [detector::channel [carquad::snap [expr {$quad_top + 1.0}]] {DIP DQP DIN DQN}]
-set node_net {A IP B IN C QP D QN}
-foreach {label net} $node_net {
-    set device [dict get [dict get $clamp devices] $label]
-    lassign [detector::spine $device B] x y1
-    detector::drop $x $y1 [dict get $middle VBD]
-    lappend vbd_x $x
-    lassign [detector::spine $device C] x y1
-    detector::drop $x $y1 [dict get $middle VDD]
-    lappend vdd_x_list $x
-    lassign [detector::spine $device E] x - y2
-    detector::drop $x $y2 [dict get $d_channel D$net]
-    lappend node_x(D$net) $x
-
-    set device [dict get [dict get $follower devices] $label]
-    lassign [detector::spine $device B] x - y2
-    detector::drop $x $y2 [dict get $d_channel D$net]
-    lappend node_x(D$net) $x
-    lassign [detector::spine $device C] x y1
-    detector::drop $x $y1 [dict get $middle VDD]
-    lappend vdd_x_list $x
-    lassign [detector::spine $device E] x y1
-    set hold [expr {$label in {A B} ? "DETI" : "DETQ"}]
-    detector::drop $x $y1 [dict get $middle $hold]
-    lappend hold_x($hold) $x
-}
-foreach net {DIP DIN DQP DQN} {
-    lassign $d_start($net) x y
-    detector::vline metal3 $x $y [dict get $d_channel $net]
-    detector::via 3 $x [dict get $d_channel $net]
-    lappend node_x($net) $x
-}
-
-# Hold strips and bias divider right of the coupling caps, every terminal on a top head:
-# hold strips A = DETI and B = DETQ, two 10 kohm strips in series each; divider, one strip from
-# VDD to VBD and eight from VBD to VSS
-set rh_x [carquad::snap [expr {[lindex $plate(QP) 2] + 2.0}]]
-set rh [carquad::res_array -w 0.5 -l 19.19 -order {A B B A} -dummies 1 -origin [list $rh_x $row_y] -prefix rh]
-lassign [dict get $rh bbox] - - rh_right rh_top
-set rbd [carquad::res_array -w 0.5 -l 19.19 -order {A A A A A A A A A A} -dummies 1 -origin [list [expr {$rh_right + 1.5}] $row_y] -prefix rb]
-lassign [dict get $rbd bbox] - - rbd_right rbd_top
-foreach strip [dict get $rh strips] {
-    set rs([dict get $strip index]) $strip
-}
-foreach strip [dict get $rbd strips] {
-    set bs([dict get $strip index]) $strip
+    via 3 {*}$point
+    return $point
 }
 
 # Metal2 link between the pads of two neighbouring strips
@@ -346,11 +107,11 @@ proc detector::link {left right} {
     carquad::rect metal2 [expr {$x1 + 0.07}] [expr {$y1 - 0.04}] [expr {$x2 - 0.07}] [expr {$y2 + 0.04}]
 }
 
-# Metal3 link between two bottom pads, drawn depth um under them
-proc detector::under {left right depth} {
+# Metal3 link between two top pads, drawn height um over them
+proc detector::over {left right height} {
     lassign [carquad::centre $left] xa ya
     lassign [carquad::centre $right] xb
-    set y [expr {$ya - $depth}]
+    set y [expr {$ya + $height}]
     foreach x [list $xa $xb] {
         via 2 $x $ya
         vline metal3 $x $ya $y
@@ -358,143 +119,278 @@ proc detector::under {left right depth} {
     hline metal3 $y $xa $xb
 }
 
-detector::under [dict get $rs(0) bottom] [dict get $rs(3) bottom] 0.8
-detector::link [dict get $rs(1) bottom] [dict get $rs(2) bottom]
-detector::link [dict get $bs(0) bottom] [dict get $bs(1) bottom]
-detector::link [dict get $bs(1) top] [dict get $bs(2) top]
-foreach {a b end} {2 3 bottom 3 4 top 4 5 bottom 5 6 top 6 7 bottom 7 8 top 8 9 bottom} {
-    detector::link [dict get $bs($a) $end] [dict get $bs($b) $end]
-}
+# One side at x: preamp transistor, load strips, coupling cap with the clamp sink over it, clamp
+# and follower. Returns the points that the channels join.
+proc detector::side {name x heights} {
+    variable cc_size
+    dict with heights {}
+    set result [dict create]
+    set ties {}
+    foreach {role y} [list pre $pre_y clamp $clamp_y follower $follower_y] {
+        set pair [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 -origin [list [expr {$x + 1.5}] $y] -prefix q$role$name]
+        set device($role) [dict get [dict get $pair devices] A]
+        lappend ties [dict get $pair tie]
+    }
 
+    # Preamp: base and emitter handed down, collector up to its track
+    lassign [spine $device(pre) B] bx by1
+    dict set result base [list $bx $by1]
+    lassign [spine $device(pre) E] ex ey1
+    dict set result emitter [list $ex $ey1]
+    lassign [spine $device(pre) C] cx - cy2
+    drop $cx $cy2 $collector_y
 
-# Hold and divider terminals up to the channel under the upper quads
-foreach {index net} {0 DETI 1 DETQ 2 VSS 3 VSS} {
-    set x [detector::head [dict get $rs($index) top] [dict get $middle $net]]
-    lappend track_x($net) $x
-}
-foreach {index net} {0 VDD 1 VBD 9 VSS} {
-    set x [detector::head [dict get $bs($index) top] [dict get $middle $net]]
-    lappend track_x($net) $x
-}
+    # Loads: two strips in parallel from the collector track up to VDD
+    set rl [carquad::res_array -w 1 -l 17.53 -order {A A} -dummies 1 -origin [list [expr {$x + 7.0}] $row_y] -prefix rl$name]
+    set xs [list $cx]
+    foreach strip [dict get $rl strips] {
+        lappend xs [head [dict get $strip bottom] $collector_y]
+        lappend vdd_x [head [dict get $strip top] [dict get $lk VDD]]
+    }
+    lappend ties [dict get $rl tie]
 
-# Sinks above the D channel, gates on the reference trunks, sources on a tapped VSS rail under them
-set sink_rail_y [carquad::snap [expr {[dict get $d_channel DQN] + 0.8}]]
-set sink_y [expr {$sink_rail_y + 1.5}]
-set top_channel [detector::channel [carquad::snap [expr {$sink_y + 4.74 + 1.0}]] {IREFI IREFQ}]
-carquad::rect metal1 $x0 $sink_rail_y [expr {$x0 + 41.0}] [expr {$sink_rail_y + 0.5}]
-carquad::rect psd [expr {$x0 + 0.1}] [expr {$sink_rail_y + 0.05}] [expr {$x0 + 40.9}] [expr {$sink_rail_y + 0.45}]
-carquad::rect psc [expr {$x0 + 0.2}] [expr {$sink_rail_y + 0.15}] [expr {$x0 + 40.8}] [expr {$sink_rail_y + 0.35}]
-set k 0
-foreach {net gate} {DIP IREFI DIN IREFI DQP IREFQ DQN IREFQ} {
-    set x [expr {$x0 + 1.0 + $k * 10.0}]
-    carquad::place sg13g2::sg13_hv_nmos MS$net $x $sink_y \
+    # Coupling cap, top plate on the collector; its bottom plate reaches the node trunk from a
+    # tab on the right
+    set plate [cap CC$name [expr {$x + 13.0}] $row_y $cc_size]
+    set stack_x [expr {($x + 13.0) + ($cc_size + 1.2) / 2.0}]
+    top $plate $stack_x $collector_y
+    lappend xs $stack_x
+    hline metal4 $collector_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    lassign $plate - py1 px2 py2
+    set mid [expr {($py1 + $py2) / 2.0}]
+    set trunk_x [expr {$x + 29.3}]
+    carquad::rect metal5 $px2 [expr {$mid - 0.5}] [expr {$px2 + 1.33}] [expr {$mid + 0.5}]
+    carquad::vias 4 [expr {$px2 + 0.21}] [expr {$mid - 0.5}] [expr {$px2 + 1.33}] [expr {$mid + 0.5}]
+    carquad::rect metal4 [expr {$px2 + 1.33}] [expr {$mid - 0.15}] [expr {$trunk_x + 0.15}] [expr {$mid + 0.15}]
+    via 3 $trunk_x $mid
+
+    # Sink over the cap: drain across to the trunk on Metal2, gate up to the reference track,
+    # source down to the load strips' tie rail
+    set sx [expr {$x + 14.0}]
+    set sy [expr {$py2 + 1.0}]
+    carquad::place sg13g2::sg13_hv_nmos MS$name $sx $sy \
         {w 4 l 8 nf 1 m 1 guard 0 topc 1 botc 1 conn_gates 0 doports 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-    # Source column out to the left and down to the rail on Metal1, clear of the gate contact
-    carquad::rect metal1 [expr {$x - 1.0}] [expr {$sink_y + 0.6}] [expr {$x + 0.3}] [expr {$sink_y + 1.1}]
-    carquad::rect metal1 [expr {$x - 1.0}] $sink_rail_y [expr {$x - 0.7}] [expr {$sink_y + 1.1}]
-    # Drain column down to its D track
-    set dx [expr {$x + 8.53}]
-    carquad::rect metal2 [expr {$dx - 0.15}] [expr {$sink_y + 2.22}] [expr {$dx + 0.15}] [expr {$sink_y + 2.52}]
-    detector::via 2 $dx [expr {$sink_y + 2.37}]
-    detector::drop $dx [expr {$sink_y + 2.37}] [dict get $d_channel $net]
-    lappend node_x($net) $dx
-    # Gate bar up to its reference track
-    set gx [expr {$x + 4.34}]
-    detector::via 2 $gx [expr {$sink_y + 4.59}]
-    detector::drop $gx [expr {$sink_y + 4.59}] [dict get $top_channel $gate]
-    lappend gate_x($gate) $gx
-    incr k
-}
-foreach net {DIP DIN DQP DQN} {
-    detector::hline metal4 [dict get $d_channel $net] [tcl::mathfunc::min {*}$node_x($net)] [tcl::mathfunc::max {*}$node_x($net)]
+    carquad::rect metal2 [expr {$sx + 8.38}] [expr {$sy + 2.22}] [expr {$trunk_x + 0.15}] [expr {$sy + 2.52}]
+    via 2 $trunk_x [expr {$sy + 2.37}]
+    set gate_x [expr {$sx + 4.34}]
+    via 2 $gate_x [expr {$sy + 4.59}]
+    drop $gate_x [expr {$sy + 4.59}] $gate_y
+    lassign [dict get $rl tie] - ty1 tx2 ty2
+    set rail_x [expr {$x + 12.7}]
+    carquad::rect metal1 $tx2 $ty1 [expr {$rail_x + 0.3}] $ty2
+    carquad::rect metal1 $rail_x $ty1 [expr {$rail_x + 0.3}] [expr {$sy + 1.1}]
+    carquad::rect metal1 $rail_x [expr {$sy + 0.6}] [expr {$sx + 0.3}] [expr {$sy + 1.1}]
+
+    # Clamp: collector on VDD, base on VBD, emitter up to the node track; follower: base down
+    # to the node track, collector on VDD, emitter up to the hold track
+    lassign [spine $device(clamp) C] x1 y1
+    drop $x1 $y1 [dict get $lk VDD]
+    lappend vdd_x $x1
+    lassign [spine $device(clamp) B] x1 y1
+    drop $x1 $y1 [dict get $lk VBD]
+    dict set result vbd $x1
+    lassign [spine $device(clamp) E] x1 - y2
+    drop $x1 $y2 $node_y
+    lassign [spine $device(follower) B] x2 y1
+    drop $x2 $y1 $node_y
+    vline metal3 $trunk_x $mid $node_y
+    via 3 $trunk_x $node_y
+    hline metal4 $node_y $x1 $trunk_x
+    lassign [spine $device(follower) C] x1 - y2
+    drop $x1 $y2 [dict get $ft VDD]
+    dict set result top_vdd $x1
+    lassign [spine $device(follower) E] x1 - y2
+    drop $x1 $y2 [dict get $ft DET]
+    dict set result hold $x1
+
+    dict set result ties $ties
+    dict set result gate $gate_x
+    dict set result vdd $vdd_x
+    return $result
 }
 
-# Reference trunks up the left edge to the gate tracks
-foreach net {IREFI IREFQ} {
-    set x [dict get $trunk_x $net]
-    set y [dict get $top_channel $net]
-    detector::vline metal3 $x $ref_y($net) $y
-    detector::via 3 $x $y
-    detector::hline metal4 $y $x [tcl::mathfunc::max {*}$gate_x($net)]
+# One channel at x: its tail mirror, degeneration strips and peaking cap, its two sides, and its
+# hold strips and cap
+proc detector::half {channel x heights} {
+    variable side
+    variable ce_size
+    variable ch_size
+    dict with heights {}
+    set result [dict create]
+
+    # Tail mirror, 2:9 from the reference
+    set mirror [carquad::mos_mirror -type nmos -w 20 -l 1 -nf 2 -ratio {2 9} -dummies 1 -origin [list [expr {$x + 1.5}] 0] -prefix m$channel]
+    lassign [dict get $mirror source box] sx1 sy1 sx2 sy2
+    lassign [dict get $mirror bulk box] - - - by2
+    carquad::rect metal1 $sx1 $by2 $sx2 $sy1
+    dict set result ties [list [dict get $mirror bulk box] [dict get $mirror source box]]
+
+    # Reference: pin at the bottom edge and a trunk up to the gate track
+    lassign [dict get $mirror reference box] rx1 ry1 - ry2
+    set trunk_x [expr {$x + 0.6}]
+    carquad::rect metal2 [expr {$trunk_x - 0.15}] $ry1 $rx1 $ry2
+    via 2 $trunk_x [expr {($ry1 + $ry2) / 2.0}]
+    vline metal3 $trunk_x 0 $gate_y
+    via 3 $trunk_x $gate_y
+    carquad::pin IREF$channel metal3 [expr {$trunk_x - 0.15}] 0 [expr {$trunk_x + 0.15}] 0.5
+    set gate_x [list $trunk_x]
+
+    # Degeneration strips, two in parallel a side: A = P, B = N; all bottoms on the tail
+    set re [carquad::res_array -w 2 -l 10.53 -order {A B B A} -dummies 1 -origin [list [expr {$x + 8.0}] $re_y] -prefix re$channel]
+    foreach strip [dict get $re strips] {
+        set s([dict get $strip index]) $strip
+    }
+    lassign [dict get $s(0) bottom] bx1 by1 - by2
+    lassign [dict get $s(3) bottom] - - bx2 -
+    carquad::rect metal2 [expr {$bx1 + 0.07}] [expr {$by1 - 0.04}] [expr {$bx2 - 0.07}] [expr {$by2 + 0.04}]
+    lassign [dict get $mirror output box] - oy1 - oy2
+    set tail_x [expr {($bx1 + $bx2) / 2.0}]
+    set tail_y [expr {($by1 + $by2) / 2.0}]
+    via 2 $tail_x $tail_y
+    vline metal3 $tail_x [expr {($oy1 + $oy2) / 2.0}] $tail_y
+    via 2 $tail_x [expr {($oy1 + $oy2) / 2.0}]
+    foreach index {0 1 2 3} net {P N N P} {
+        lappend emitter_x($net) [head [dict get $s($index) top] [dict get $lower_y $net]]
+    }
+    dict lappend result ties [dict get $re tie]
+
+    # Peaking cap across the emitters: top plate on P, bottom plate on N
+    set plate [cap CE$channel [expr {$x + 24.5}] [expr {$re_y + 3.0}] $ce_size]
+    set top_x [expr {[lindex $plate 2] + 1.6}]
+    top $plate $top_x [dict get $lower_y P]
+    lappend emitter_x(P) $top_x
+    lassign [tab $plate bottom] tx ty
+    drop $tx $ty [dict get $lower_y N]
+    lappend emitter_x(N) $tx
+
+    # The two sides; each base runs straight down to its pin at the bottom edge
+    set vdd_x {}
+    set hold_x {}
+    foreach net {P N} offset [list 0 $side] {
+        set one [side $channel$net [expr {$x + $offset}] [dict merge $heights [list node_y [dict get $node_y $net]]]]
+        lassign [dict get $one base] bx by
+        vline metal3 $bx 0 $by
+        carquad::pin $channel$net metal3 [expr {$bx - 0.15}] 0 [expr {$bx + 0.15}] 0.5
+        lassign [dict get $one emitter] ex ey
+        drop $ex $ey [dict get $lower_y $net]
+        lappend emitter_x($net) $ex
+        lappend gate_x [dict get $one gate]
+        lappend vdd_x {*}[dict get $one vdd]
+        lappend hold_x [dict get $one hold]
+        dict lappend result ties {*}[dict get $one ties]
+        dict lappend result vbd [dict get $one vbd]
+        dict lappend result top_vdd [dict get $one top_vdd]
+    }
+    foreach net {P N} {
+        hline metal4 [dict get $lower_y $net] [tcl::mathfunc::min {*}$emitter_x($net)] [tcl::mathfunc::max {*}$emitter_x($net)]
+    }
+    hline metal4 $gate_y [tcl::mathfunc::min {*}$gate_x] [tcl::mathfunc::max {*}$gate_x]
+    dict set result vdd $vdd_x
+
+    # Hold: two 10 kohm strips in series from the hold node to VSS, both ends on bottom heads,
+    # and the hold cap beside them
+    set rh [carquad::res_array -w 0.5 -l 19.19 -order {A A} -dummies 1 -origin [list [expr {$x + 9.0}] $top_y] -prefix rh$channel]
+    set strips [dict get $rh strips]
+    link [dict get [lindex $strips 0] top] [dict get [lindex $strips 1] top]
+    lappend hold_x [head [dict get [lindex $strips 0] bottom] [dict get $ft DET]]
+    dict lappend result vss [head [dict get [lindex $strips 1] bottom] [dict get $ft VSS]]
+    dict lappend result ties [dict get $rh tie]
+    set plate [cap CH$channel [expr {$x + 14.0}] $top_y $ch_size]
+    lassign [carquad::centre $plate] cx
+    top $plate $cx [dict get $ft DET]
+    lappend hold_x $cx
+    lassign [tab $plate right] tx ty
+    drop $tx $ty [dict get $ft VSS]
+    dict lappend result vss $tx
+    dict set result hold $hold_x
+    return $result
 }
 
-# Hold caps below the channel under the upper quads and the bias cap above it, in a column right
-# of the follower quad. Each top plate reaches its track on TopMetal1, the lower cap on the column
-# farther from the caps so that no two wires cross.
-set column_x [carquad::snap [expr {$follower_right + 10.0}]]
-set ch_plate [expr {$detector::ch_size + 1.2}]
-set cbd_plate [expr {$detector::cbd_size + 1.2}]
-set chq_y [carquad::snap [expr {[dict get $middle VSS] - 2.5 - $ch_plate}]]
-set hold_plate(DETQ) [detector::cap CHQ $column_x $chq_y $detector::ch_size]
-set hold_plate(DETI) [detector::cap CHI $column_x [expr {$chq_y - 2.0 - $ch_plate}] $detector::ch_size]
-set hold_plate(VBD) [detector::cap CBD $column_x [carquad::snap [expr {[dict get $middle DETQ] + 2.5}]] $detector::cbd_size]
-foreach {net x} [list VBD [expr {$follower_right + 1.5}] DETI [expr {$follower_right + 4.8}] DETQ [expr {$follower_right + 8.1}]] {
-    lassign [carquad::centre $hold_plate($net)] cx cy
-    set y [dict get $middle $net]
-    carquad::wire metal6 1.64 $cx $cy $x $cy
-    carquad::wire metal6 1.64 $x $cy $x $y
-    carquad::vias 5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-    detector::via 4 $x $y
-    lappend track_x($net) $x
+# Heights, from the bottom: mirrors, degeneration strips, emitter tracks, preamps, collector
+# track, loads and coupling caps with the sinks over them, the clamp channel, clamps, node track,
+# followers, the hold channel and the hold and bias row
+set re_y 15.5
+set re_top [expr {$re_y + 13.09}]
+set lower_y [detector::channel [expr {$re_top + 1.0}] {P N}]
+set pre_y [expr {[dict get $lower_y N] + 1.0}]
+set collector_y [expr {$pre_y + 7.11 + 1.0}]
+set row_y [expr {$collector_y + 1.5}]
+set lk [detector::channel [expr {$row_y + 20.3}] {VDD VBD IREFI IREFQ}]
+set clamp_y [expr {[dict get $lk IREFQ] + 1.0}]
+set node_track [expr {$clamp_y + 7.11 + 1.0}]
+set follower_y [expr {$node_track + 1.0}]
+set ft [detector::channel [expr {$follower_y + 7.11 + 1.0}] {VSS VDD VBD DET}]
+set top_y [expr {[dict get $ft DET] + 1.5}]
+set heights [dict create re_y $re_y lower_y $lower_y pre_y $pre_y collector_y $collector_y row_y $row_y \
+                 lk $lk clamp_y $clamp_y follower_y $follower_y ft $ft top_y $top_y \
+                 node_y [list P $node_track N $node_track]]
+
+foreach channel {I Q} x [list 0.0 $detector::half] {
+    set h($channel) [detector::half $channel $x [dict merge $heights [list gate_y [dict get $lk IREF$channel]]]]
 }
 
-# Cell edge, supply straps and the hold outputs
-set edge [carquad::snap [expr {$column_x + $ch_plate + 4.0}]]
+# Cell edge and supply straps
+set edge [expr {2 * $detector::half + 6.0}]
 set vdd_x [expr {$edge - 2.5}]
 set vss_x [expr {$edge - 1.0}]
-set bottom_y 0.0
-set top_y [carquad::snap [expr {max([dict get $top_channel IREFQ] + 0.5, [lindex $hold_plate(VBD) 3] + 0.5)}]]
-foreach {net plate_net} {DETI DETI DETQ DETQ VBD VBD} {
-    lassign $hold_plate($plate_net) px1 py1 px2 py2
-    set mid [expr {($py1 + $py2) / 2.0}]
-    # Metal5 from the plate to the strap, so that nothing on Metal4 crosses the VDD strap here
-    carquad::rect metal5 $px2 [expr {$mid - 0.5}] [expr {$vss_x + 0.3}] [expr {$mid + 0.5}]
-    carquad::stack 3 5 [expr {$vss_x - 0.3}] [expr {$mid - 0.5}] [expr {$vss_x + 0.3}] [expr {$mid + 0.5}]
-}
-foreach net {DETI DETQ VBD VDD VSS} {
-    set y [dict get $middle $net]
-    set x1 [tcl::mathfunc::min {*}[concat $track_x($net) [expr {$net eq "VDD" ? [tcl::mathfunc::min {*}$vdd_x_list] : 1e9}]]]
-    if {$net eq "VBD"} {
-        set x1 [tcl::mathfunc::min $x1 {*}$vbd_x]
-    }
-    if {$net in {DETI DETQ}} {
-        set x1 [tcl::mathfunc::min $x1 {*}$hold_x($net)]
-    }
-    set x2 [tcl::mathfunc::max {*}$track_x($net)]
-    if {$net in {DETI DETQ VDD VSS}} {
-        set x2 $edge
-    }
-    detector::hline metal4 $y $x1 $x2
-}
-detector::via 3 $vdd_x [dict get $middle VDD]
-detector::via 3 $vss_x [dict get $middle VSS]
-foreach net {DETI DETQ} {
-    set y [dict get $middle $net]
-    carquad::pin $net metal4 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
-}
-detector::name VBD metal4 [lindex $vbd_x 0] [dict get $middle VBD]
 
-# Collector shields on VDD
-foreach net {VDDL VDDH} {
-    set y [dict get $upper $net]
-    detector::hline metal4 $y $collector_start $vdd_x
-    detector::via 3 $vdd_x $y
+# Divider, two strips from VDD to VBD and eight from VBD to VSS with every terminal on a bottom
+# head, and the bias cap, in the Q half's top row. VBD comes down to the clamp channel between
+# the halves.
+set rbd [carquad::res_array -w 0.5 -l 19.19 -order {A A A A A A A A A A} -dummies 1 -origin [list [expr {$detector::half + 40.0}] $top_y] -prefix rb]
+foreach strip [dict get $rbd strips] {
+    set bs([dict get $strip index]) $strip
 }
+foreach {a b end} {0 1 top 1 2 bottom 2 3 top 3 4 bottom 4 5 top 5 6 bottom 6 7 top 7 8 bottom 8 9 top} {
+    detector::link [dict get $bs($a) $end] [dict get $bs($b) $end]
+}
+set top_vdd [list [detector::head [dict get $bs(0) bottom] [dict get $ft VDD]]]
+set vbd_x [list [detector::head [dict get $bs(1) bottom] [dict get $ft VBD]]]
+set top_vss [list [detector::head [dict get $bs(9) bottom] [dict get $ft VSS]]]
+lassign [dict get $rbd bbox] - - rbd_right rbd_top
+set plate [detector::cap CBD [expr {$rbd_right + 1.5}] $top_y $detector::cbd_size]
+lassign [carquad::centre $plate] cx
+detector::top $plate $cx [dict get $ft VBD]
+lappend vbd_x $cx
+lassign [detector::tab $plate right] tx ty
+detector::drop $tx $ty [dict get $ft VSS]
+lappend top_vss $tx
+set vbd_trunk [expr {$detector::half - 1.5}]
+detector::via 3 $vbd_trunk [dict get $ft VBD]
+detector::vline metal3 $vbd_trunk [dict get $lk VBD] [dict get $ft VBD]
+detector::via 3 $vbd_trunk [dict get $lk VBD]
+lappend vbd_x $vbd_trunk
+detector::hline metal4 [dict get $ft VBD] [tcl::mathfunc::min {*}$vbd_x] [tcl::mathfunc::max {*}$vbd_x]
+set lk_vbd [concat [dict get $h(I) vbd] [dict get $h(Q) vbd] $vbd_trunk]
+detector::hline metal4 [dict get $lk VBD] [tcl::mathfunc::min {*}$lk_vbd] [tcl::mathfunc::max {*}$lk_vbd]
+detector::name VBD metal4 $vbd_trunk [dict get $lk VBD]
+
+# Supplies and hold outputs: DETI leaves at the left edge, DETQ at the right
+set lk_vdd [concat [dict get $h(I) vdd] [dict get $h(Q) vdd]]
+detector::hline metal4 [dict get $lk VDD] [tcl::mathfunc::min {*}$lk_vdd] $edge
+detector::via 3 $vdd_x [dict get $lk VDD]
+set ft_vdd [concat [dict get $h(I) top_vdd] [dict get $h(Q) top_vdd] $top_vdd]
+detector::hline metal4 [dict get $ft VDD] [tcl::mathfunc::min {*}$ft_vdd] $edge
+detector::via 3 $vdd_x [dict get $ft VDD]
+set ft_vss [concat [dict get $h(I) vss] [dict get $h(Q) vss] $top_vss]
+detector::hline metal4 [dict get $ft VSS] [tcl::mathfunc::min {*}$ft_vss] $edge
+detector::via 3 $vss_x [dict get $ft VSS]
+set y [dict get $ft DET]
+detector::hline metal4 $y 0 [tcl::mathfunc::max {*}[dict get $h(I) hold]]
+carquad::pin DETI metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
+detector::hline metal4 $y [tcl::mathfunc::min {*}[dict get $h(Q) hold]] $edge
+carquad::pin DETQ metal4 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
 
 # VSS: every tie rail out to the strap on Metal1
-set ties [list [dict get $mirror_i bulk box] [dict get $mirror_q bulk box] [dict get $re tie] [dict get $pre tie] \
-              [dict get $rl tie] [dict get $rh tie] [dict get $rbd tie] [dict get $follower tie] \
-              [list $x0 $sink_rail_y [expr {$x0 + 41.0}] [expr {$sink_rail_y + 0.5}]]]
+set ties [concat [dict get $h(I) ties] [dict get $h(Q) ties] [list [dict get $rbd tie]]]
 foreach tie $ties {
     lassign $tie x1 y1 x2 y2
     carquad::rect metal1 $x2 $y1 [expr {$vss_x + 0.3}] $y2
     carquad::stack 1 3 [expr {$vss_x - 0.3}] $y1 [expr {$vss_x + 0.3}] $y2
 }
-lassign [dict get $clamp tie] - cy1 cx2 cy2
-lassign [dict get $follower tie] fx1
-carquad::rect metal1 $cx2 $cy1 $fx1 $cy2
-foreach {x net} [list $vdd_x VDD $vss_x VSS] {
-    carquad::rect metal3 [expr {$x - 0.3}] $bottom_y [expr {$x + 0.3}] $top_y
+set cell_top [expr {max([lindex $plate 3], $rbd_top) + 0.5}]
+foreach x [list $vdd_x $vss_x] {
+    carquad::rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $cell_top
 }
-carquad::pin VDD metal3 [expr {$vdd_x - 0.3}] [expr {$top_y - 0.5}] [expr {$vdd_x + 0.3}] $top_y
-carquad::pin VSS metal3 [expr {$vss_x - 0.3}] $bottom_y [expr {$vss_x + 0.3}] [expr {$bottom_y + 0.5}]
+carquad::pin VDD metal3 [expr {$vdd_x - 0.3}] [expr {$cell_top - 0.5}] [expr {$vdd_x + 0.3}] $cell_top
+carquad::pin VSS metal3 [expr {$vss_x - 0.3}] 0 [expr {$vss_x + 0.3}] 0.5
