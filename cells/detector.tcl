@@ -140,8 +140,8 @@ proc detector::side {name x heights} {
     lassign [spine $device(pre) C] cx - cy2
     drop $cx $cy2 $collector_y
 
-    # Loads: two strips in parallel from the collector track up to VDD
-    set rl [carquad::res_array -w 1 -l 17.53 -order {A A} -dummies 1 -origin [list [expr {$x + 7.0}] $row_y] -prefix rl$name]
+    # Loads beside the spine column: two strips in parallel from the collector track up to VDD
+    set rl [carquad::res_array -w 1 -l 17.53 -order {A A} -dummies 1 -origin [list [expr {$x + 1.6}] $row_y] -prefix rl$name]
     set xs [list $cx]
     foreach strip [dict get $rl strips] {
         lappend xs [head [dict get $strip bottom] $collector_y]
@@ -149,37 +149,39 @@ proc detector::side {name x heights} {
     }
     lappend ties [dict get $rl tie]
 
-    # Coupling cap, top plate on the collector; its bottom plate reaches the node trunk from a
-    # tab on the right
-    set plate [cap CC$name [expr {$x + 13.0}] $row_y $cc_size]
-    set stack_x [expr {($x + 13.0) + ($cc_size + 1.2) / 2.0}]
-    top $plate $stack_x $collector_y
+    # Coupling cap right of the loads, top plate on the collector from its left end; the bottom
+    # plate reaches the node trunk in the left lane from a tab on its left edge, over the loads
+    set cap_x [expr {$x + 8.5}]
+    set plate [cap CC$name $cap_x $row_y $cc_size]
+    lassign $plate - py1 px2 py2
+    set stack_x [expr {$cap_x + 1.7}]
+    carquad::wire metal6 1.64 $stack_x [expr {($py1 + $py2) / 2.0}] $stack_x $collector_y
+    carquad::vias 5 [expr {$stack_x - 0.82}] [expr {$collector_y - 0.82}] [expr {$stack_x + 0.82}] [expr {$collector_y + 0.82}]
+    via 4 $stack_x $collector_y
     lappend xs $stack_x
     hline metal4 $collector_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    lassign $plate - py1 px2 py2
-    set mid [expr {($py1 + $py2) / 2.0}]
-    set trunk_x [expr {$x + 29.3}]
-    carquad::rect metal5 $px2 [expr {$mid - 0.5}] [expr {$px2 + 1.33}] [expr {$mid + 0.5}]
-    carquad::vias 4 [expr {$px2 + 0.21}] [expr {$mid - 0.5}] [expr {$px2 + 1.33}] [expr {$mid + 0.5}]
-    carquad::rect metal4 [expr {$px2 + 1.33}] [expr {$mid - 0.15}] [expr {$trunk_x + 0.15}] [expr {$mid + 0.15}]
-    via 3 $trunk_x $mid
+    set trunk_x [expr {$x + 1.3}]
+    set tab_y [expr {$py2 - 1.5}]
+    carquad::rect metal5 [expr {$cap_x - 1.33}] [expr {$tab_y - 0.5}] $cap_x [expr {$tab_y + 0.5}]
+    carquad::vias 4 [expr {$cap_x - 1.33}] [expr {$tab_y - 0.5}] [expr {$cap_x - 0.21}] [expr {$tab_y + 0.5}]
+    carquad::rect metal4 [expr {$trunk_x - 0.15}] [expr {$tab_y - 0.15}] [expr {$cap_x - 1.33}] [expr {$tab_y + 0.15}]
+    via 3 $trunk_x $tab_y
 
-    # Sink over the cap: drain across to the trunk on Metal2, gate up to the reference track,
-    # source down to the load strips' tie rail
-    set sx [expr {$x + 14.0}]
+    # Sink over the cap: drain (left column) across to the trunk on Metal2, gate up to the
+    # reference track, source down to a VSS rail of its own
+    set sx [expr {$cap_x + 1.0}]
     set sy [expr {$py2 + 1.0}]
     carquad::place sg13g2::sg13_hv_nmos MS$name $sx $sy \
         {w 4 l 8 nf 1 m 1 guard 0 topc 1 botc 1 conn_gates 0 doports 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-    carquad::rect metal2 [expr {$sx + 8.38}] [expr {$sy + 2.22}] [expr {$trunk_x + 0.15}] [expr {$sy + 2.52}]
+    carquad::rect metal2 [expr {$trunk_x - 0.15}] [expr {$sy + 2.22}] [expr {$sx + 0.3}] [expr {$sy + 2.52}]
     via 2 $trunk_x [expr {$sy + 2.37}]
     set gate_x [expr {$sx + 4.34}]
     via 2 $gate_x [expr {$sy + 4.59}]
     drop $gate_x [expr {$sy + 4.59}] $gate_y
-    lassign [dict get $rl tie] - ty1 tx2 ty2
-    set rail_x [expr {$x + 12.7}]
-    carquad::rect metal1 $tx2 $ty1 [expr {$rail_x + 0.3}] $ty2
-    carquad::rect metal1 $rail_x $ty1 [expr {$rail_x + 0.3}] [expr {$sy + 1.1}]
-    carquad::rect metal1 $rail_x [expr {$sy + 0.6}] [expr {$sx + 0.3}] [expr {$sy + 1.1}]
+    set rail_x [expr {$sx + 9.1}]
+    carquad::rect metal1 $rail_x $row_y [expr {$rail_x + 0.3}] [expr {$sy + 1.1}]
+    carquad::rect metal1 [expr {$sx + 8.38}] [expr {$sy + 0.6}] [expr {$rail_x + 0.3}] [expr {$sy + 1.1}]
+    lappend ties [list $rail_x $row_y [expr {$rail_x + 0.3}] [expr {$row_y + 0.5}]]
 
     # Clamp: collector on VDD, base on VBD, emitter up to the node track; follower: base down
     # to the node track, collector on VDD, emitter up to the hold track
@@ -193,9 +195,9 @@ proc detector::side {name x heights} {
     drop $x1 $y2 $node_y
     lassign [spine $device(follower) B] x2 y1
     drop $x2 $y1 $node_y
-    vline metal3 $trunk_x $mid $node_y
+    vline metal3 $trunk_x $tab_y $node_y
     via 3 $trunk_x $node_y
-    hline metal4 $node_y $x1 $trunk_x
+    hline metal4 $node_y $trunk_x $x2
     lassign [spine $device(follower) C] x1 - y2
     drop $x1 $y2 [dict get $ft VDD]
     dict set result top_vdd $x1
