@@ -12,7 +12,8 @@ namespace eval detector {
     variable side 33.0
     variable half 66.0
     variable cc_size 12.0
-    variable ce_size 4.5
+    variable ce_size 5.0
+    variable re_l 12.075
     variable ch_size 20.0
     variable cbd_size 14.0
     variable pitch 1.0
@@ -217,6 +218,7 @@ proc detector::half {channel x heights} {
     variable side
     variable ce_size
     variable ch_size
+    variable re_l
     dict with heights {}
     set result [dict create]
 
@@ -238,7 +240,7 @@ proc detector::half {channel x heights} {
     set gate_x [list $trunk_x]
 
     # Degeneration strips, two in parallel a side: A = P, B = N; all bottoms on the tail
-    set re [carquad::res_array -w 2 -l 10.53 -order {A B B A} -dummies 1 -origin [list [expr {$x + 8.0}] $re_y] -prefix re$channel]
+    set re [carquad::res_array -w 2 -l $re_l -order {A B B A} -dummies 1 -origin [list [expr {$x + 8.0}] $re_y] -prefix re$channel]
     foreach strip [dict get $re strips] {
         set s([dict get $strip index]) $strip
     }
@@ -312,7 +314,7 @@ proc detector::half {channel x heights} {
 # track, loads and coupling caps with the sinks over them, the clamp channel, clamps, node track,
 # followers, the hold channel and the hold and bias row
 set re_y 15.5
-set re_top [expr {$re_y + 13.09}]
+set re_top [expr {$re_y + 1.615 + $detector::re_l + 0.95}]
 set lower_y [detector::channel [expr {$re_top + 1.0}] {P N}]
 set pre_y [expr {[dict get $lower_y N] + 1.0}]
 set collector_y [expr {$pre_y + 7.11 + 1.0}]

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Amplitude detector, one channel each for I and Q: npn13G2 preamp with rppd degeneration (two strips in parallel a side, 700 ohm) to a common tail, cap_cmim across the emitters for peaking, rppd loads (two strips in parallel, 2.3 kohm), 2:9 tail mirror. Each collector is AC coupled to a node whose valleys an npn13G2 clamp holds at VBD less a VBE, so the follower on that node reads the collector's peak-to-peak. The two followers of a channel share its hold node (cap_cmim and four rppd strips in series).} -400 -1000 0 0 0.3 0.3 {}
+T {Amplitude detector, one channel each for I and Q: npn13G2 preamp with rppd degeneration (two strips in parallel a side, 800 ohm) to a common tail, cap_cmim across the emitters for peaking, rppd loads (two strips in parallel, 2.3 kohm), 2:9 tail mirror. Each collector is AC coupled to a node whose valleys an npn13G2 clamp holds at VBD less a VBE, so the follower on that node reads the collector's peak-to-peak. The two followers of a channel share its hold node (cap_cmim and four rppd strips in series).} -400 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 -700 0 0 {name=QPIP1
 model=npn13G2
 spiceprefix=X
@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 160 -190 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 160 -130 0 0 {name=l112 sig_type=std_logic lab=CQN}
 C {sg13g2_pr/rppd.sym} -400 -40 0 0 {name=REIP1
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -323,7 +323,7 @@ C {devices/lab_pin.sym} -400 -70 0 0 {name=l113 sig_type=std_logic lab=EIP}
 C {devices/lab_pin.sym} -400 -10 0 0 {name=l114 sig_type=std_logic lab=TI}
 C {sg13g2_pr/rppd.sym} -320 -40 0 0 {name=REIP2
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} -320 -70 0 0 {name=l115 sig_type=std_logic lab=EIP}
 C {devices/lab_pin.sym} -320 -10 0 0 {name=l116 sig_type=std_logic lab=TI}
 C {sg13g2_pr/rppd.sym} -240 -40 0 0 {name=REIN1
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} -240 -70 0 0 {name=l117 sig_type=std_logic lab=EIN}
 C {devices/lab_pin.sym} -240 -10 0 0 {name=l118 sig_type=std_logic lab=TI}
 C {sg13g2_pr/rppd.sym} -160 -40 0 0 {name=REIN2
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -356,8 +356,8 @@ C {devices/lab_pin.sym} -160 -70 0 0 {name=l119 sig_type=std_logic lab=EIN}
 C {devices/lab_pin.sym} -160 -10 0 0 {name=l120 sig_type=std_logic lab=TI}
 C {sg13g2_pr/cap_cmim.sym} -80 -40 0 0 {name=CEI
 model=cap_cmim
-w=4.5e-6
-l=4.5e-6
+w=5.0e-6
+l=5.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=l121 sig_type=std_logic lab=EIP}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 80 -70 0 0 {name=l125 sig_type=std_logic lab=CIN}
 C {devices/lab_pin.sym} 80 -10 0 0 {name=l126 sig_type=std_logic lab=DIN}
 C {sg13g2_pr/rppd.sym} 160 -40 0 0 {name=REQP1
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 160 -70 0 0 {name=l127 sig_type=std_logic lab=EQP}
 C {devices/lab_pin.sym} 160 -10 0 0 {name=l128 sig_type=std_logic lab=TQ}
 C {sg13g2_pr/rppd.sym} 240 -40 0 0 {name=REQP2
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 240 -70 0 0 {name=l129 sig_type=std_logic lab=EQP}
 C {devices/lab_pin.sym} 240 -10 0 0 {name=l130 sig_type=std_logic lab=TQ}
 C {sg13g2_pr/rppd.sym} 320 -40 0 0 {name=REQN1
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 320 -70 0 0 {name=l131 sig_type=std_logic lab=EQN}
 C {devices/lab_pin.sym} 320 -10 0 0 {name=l132 sig_type=std_logic lab=TQ}
 C {sg13g2_pr/rppd.sym} 400 -40 0 0 {name=REQN2
 w=2e-6
-l=10.530e-6
+l=12.075e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -424,8 +424,8 @@ C {devices/lab_pin.sym} 400 -70 0 0 {name=l133 sig_type=std_logic lab=EQN}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=l134 sig_type=std_logic lab=TQ}
 C {sg13g2_pr/cap_cmim.sym} 480 -40 0 0 {name=CEQ
 model=cap_cmim
-w=4.5e-6
-l=4.5e-6
+w=5.0e-6
+l=5.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -70 0 0 {name=l135 sig_type=std_logic lab=EQP}
