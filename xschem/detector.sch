@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Amplitude detector, one channel each for I and Q: npn13G2 preamp with rppd degeneration (two strips in parallel a side, 800 ohm) to a common tail, cap_cmim across the emitters for peaking, rppd loads (two strips in parallel, 2.3 kohm), 2:9 tail mirror. Each collector is AC coupled to a node whose valleys an npn13G2 clamp holds at VBD less a VBE, so the follower on that node reads the collector's peak-to-peak. The two followers of a channel share its hold node (cap_cmim and four rppd strips in series).} -400 -1000 0 0 0.3 0.3 {}
+T {Amplitude detectors for I and Q. Each preamp is an npn13G2 pair with rppd degeneration to a common tail (two strips in parallel a side, 800 ohm), a cap_cmim across the emitters for peaking, rppd loads (two strips in parallel, 2.3 kohm) and a 2:9 tail mirror. Each collector is AC coupled to a node whose valleys an npn13G2 clamp holds at VBD less a VBE, so the follower on that node reads the collector peak to peak. The two followers of a channel share its hold node (cap_cmim and two rppd strips in series to VSS).} -400 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 -700 0 0 {name=QPIP1
 model=npn13G2
 spiceprefix=X
