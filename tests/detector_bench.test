@@ -8,7 +8,7 @@ set deck [file join [file dirname $here] build benches detector_tb.spice]
 set pi [expr {acos(-1)}]
 set names {slope_mv_db offset_db ripple_mv idd_ma preamp_gain preamp_use_pct}
 
-# Stand-in: each output is gain x |V(P,N)| through 1 kohm into 5 pF, so the held value is
+# Stand-in: each output is gain x |V(P,N)| through 1 kohm into 2.5 pF, so the held value is
 # gain x 2/pi x the differential peak. Input is a filter on each input pair, from o_P to P.
 # The preamp's collectors carry -+preamp/2 x V(IP,IN) below VDD - 0.5 V, so I x RL reads 1 V.
 proc detector {args} {
@@ -27,7 +27,7 @@ proc detector {args} {
             set n_node f$n
         }
         set law [string map [list %P $p_node %N $n_node] [dict get $options law]]
-        lappend lines "B$out r$out VSS V = $gain * $law" "R$out r$out $out 1k" "C$out $out VSS 5p"
+        lappend lines "B$out r$out VSS V = $gain * $law" "R$out r$out $out 1k" "C$out $out VSS 2.5p"
     }
     lappend lines "RRI IREFI VSS 10k" "RRQ IREFQ VSS 10k" [dict get $options body]
     return [join $lines \n]
@@ -108,8 +108,11 @@ test detector-bench-ripple {the 2 f ripple of DETI - DETQ matches the rectifier'
     set output [run_bench ripple [detector]]
     set up [expr {pow(10, 0.5 / 40)}]
     set amplitude [expr {4 / (3 * $pi) * 0.125 * ($up + 1 / $up)}]
-    set attenuation [expr {1 / sqrt(1 + (2 * $pi * 6e9 * 5.02e-9) ** 2)}]
-    bench::near [bench::figure $output ripple_mv] [expr {2e3 * $amplitude * $attenuation}] 0.05
+    set attenuation [expr {1 / sqrt(1 + (2 * $pi * 6e9 * 2.52e-9) ** 2)}]
+    # The 6 f term (1/35 of the rectifier's, a third as much through the RC) and the sampling of
+    # the peaks at 16 points a ripple period leave a few percent
+    set expected [expr {2e3 * $amplitude * $attenuation}]
+    bench::near [bench::figure $output ripple_mv] $expected [expr {0.05 * $expected}]
 } -result 1
 
 test detector-bench-mc-only {with full = 0 only the 3 GHz small-level case runs} -body {

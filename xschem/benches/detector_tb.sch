@@ -82,7 +82,7 @@ op
 let idd_ma = -1e3 * i(vdd)
 let full_scale = 2 * v(vdd) - v(xd.cip) - v(xd.cin)
 
-* DETI - DETQ at I/Q ratios of +-0.5 dB around balance, averaged over the last 10 ns of a 60 ns run;
+* DETI - DETQ at I/Q ratios of +-0.5 dB around balance, averaged over the last 8 ns of a 40 ns run;
 * case 1 is 3 GHz at the smallest level, then 1 GHz small, 3 GHz large, 1 GHz large
 foreach case 1 2 3 4
   if $case eq 1 | full gt 0.5
@@ -97,15 +97,15 @@ foreach case 1 2 3 4
       alter @vin[sin] = [ $&vcm -$&ai $&freq 0 0 0 ]
       alter @vqp[sin] = [ $&vcm $&aq $&freq 0 0 90 ]
       alter @vqn[sin] = [ $&vcm -$&aq $&freq 0 0 90 ]
-      tran $&tstep 60n 0 $&tstep
+      tran $&tstep 40n 0 $&tstep
       let difference = v(deti) - v(detq)
-      meas tran average avg difference from=50n to=60n
+      meas tran average avg difference from=32n to=40n
       if $sign gt 0
         let plus = average
         let collector = v(xd.cip) - v(xd.cin)
-        meas tran collector_pp pp collector from=50n to=60n
+        meas tran collector_pp pp collector from=32n to=40n
         if $case eq 1
-          meas tran swing pp difference from=50n to=60n
+          meas tran swing pp difference from=32n to=40n
           let ripple_mv = 1e3 * swing
           let preamp_gain = collector_pp / (level * 10 ^ (0.5 / 40))
         end
