@@ -15,27 +15,28 @@ namespace eval sizing::outbuf {
     variable ratio 4
     variable follower_instances 2
     variable collector_width 2.0
-    variable collector_length 3.6
+    variable collector_length 6.0
     variable collector_strips 2
-    variable coupling_side 8.0
-    variable coupling_units 2
+    variable coupling_side 10.5
+    variable coupling_units 1
 
-    # Pin load: the bench's 0.5 pF and 50 fF, the extracted OUTP wiring and the detector's input
+    # Pin load: the bench's 0.5 pF and 50 fF, the wiring of OUTP and OUTN in the sign-off extraction
+    # of outbuf (24.7 and 23.0 fF, every C on their pieces) and the detector's input
     variable load_ff 550.0
-    variable wiring_ff 10.0
+    variable wiring_ff 24.0
     variable detector_ff 15.0
-    # Extracted wiring on the gate net (IREFP, IREFN)
-    variable gate_wiring_ff 23.0
+    # Wiring of the gate nets IREFP and IREFN in the same extraction (17.4 and 18.1 fF)
+    variable gate_wiring_ff 17.8
     variable frequency_ghz 3.0
     variable target_mvpp 250.0
     variable margin 1.5
 
-    # The sinks of one side from sizing/outbuf_devices.sp (mos_tt): standing current (mA),
-    # transconductance (mS) and the capacitance of the gate net at 3 GHz (fF), by temperature
+    # The four sinks of one side (sg13_hv_nmos 12/0.45 um in 4 fingers) from sizing/outbuf_devices.sp,
+    # mos_tt: standing current (mA), transconductance (mS) and their gate capacitance at 3 GHz (fF)
     variable sink {
-        -40 {0.740159 3.66743 24.2215}
-        27 {0.732416 3.12094 21.1732}
-        125 {0.725248 2.51455 17.5923}
+        -40 {0.772328 5.62086 37.3788}
+        27 {0.75905 4.63961 31.7859}
+        125 {0.747793 3.64502 26.0671}
     }
 
     # Largest differential swing at 3 GHz by corner (mVpp), from the report's outbuf_swing_3ghz row

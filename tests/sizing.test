@@ -671,8 +671,8 @@ test sizing-11.1 {the loop gain is gm Rc alpha from the device table, the drawn 
     set here [sizing::outbuf::loop 27.0 typ typ]
     lassign [sizing::outbuf::sink_at 27.0] standing gm gate
     set gate [expr {$gate + $::sizing::outbuf::gate_wiring_ff}]
-    set rc [expr {[sizing::rppd_ohm 2.0 3.6 typ 27.0] / 2.0}]
-    set ck [expr {2 * [sizing::unit_ff 8.0 typ 27.0]}]
+    set rc [expr {[sizing::rppd_ohm 2.0 6.0 typ 27.0] / 2.0}]
+    set ck [sizing::unit_ff 10.5 typ 27.0]
     set corner [expr {$gm / 4e3 / (2 * acos(-1) * ($ck + $gate) * 1e-15)}]
     set expected [expr {$gm * 1e-3 * $rc * $ck / ($ck + $gate) / hypot(1.0, $corner / 3e9)}]
     list [near [dict get $here loop_gain] $expected 1e-9] [near [dict get $here corner_mhz] [expr {$corner / 1e6}] 1e-9]
@@ -684,16 +684,16 @@ test sizing-11.2 {the least current is the standing current less C omega V over 
 } -body {
     set corner [lindex $corners 0]
     set here [sizing::outbuf::loop 27.0 typ typ]
-    set load [expr {2 * acos(-1) * 3e9 * 575e-15 * 0.1 * 1e3}]
+    set load [expr {2 * acos(-1) * 3e9 * 589e-15 * 0.1 * 1e3}]
     set expected [expr {[dict get $here standing_ma] - $load / (1 + [dict get $here loop_gain])}]
     near [dict get [sizing::outbuf::predict $corner] min_current] $expected 1e-9
 } -cleanup {
     set ::sizing::outbuf::swings $saved
 } -result 1
 
-test sizing-11.3 {C omega V of 250 mVpp into 575 fF at 3 GHz is 0.677 mA} {
+test sizing-11.3 {C omega V of 250 mVpp into 589 fF at 3 GHz is 0.694 mA} {
     format %.3f [sizing::outbuf::load_ma 250.0]
-} 0.677
+} 0.694
 
 test sizing-11.4 {the supply current is four followers with their references} {
     set here [sizing::outbuf::loop 27.0 typ typ]
