@@ -45,7 +45,12 @@ C {devices/capa.sym} 100 200 0 0 {name=CDQ value=20f footprint=1206 device=capac
 C {devices/lab_pin.sym} 100 170 0 0 {name=l27 sig_type=std_logic lab=DETQ}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l28 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -700 400 0 0 {name=MEASURE only_toplevel=true
-value="* Pin level: the followers' emitters sit about 1.02 V below VDD
+value="* The detector's extracted dummies leave its operating point without a start near these
+.nodeset v(idi)=0.85 v(idq)=0.85 v(xd.ti)=0.4 v(xd.tq)=0.4 v(xd.vbd)=2.0 v(deti)=0.62 v(detq)=0.62
+.nodeset v(xd.eip)=0.56 v(xd.ein)=0.56 v(xd.eqp)=0.56 v(xd.eqn)=0.56
+.nodeset v(xd.cip)=2.01 v(xd.cin)=2.01 v(xd.cqp)=2.01 v(xd.cqn)=2.01
+.nodeset v(xd.dip)=1.34 v(xd.din)=1.34 v(xd.dqp)=1.34 v(xd.dqn)=1.34
+* Pin level: the followers' emitters sit about 1.02 V below VDD
 .param vcm=\{vdd - 1.02\}
 * Smallest and largest differential output levels, Vpp: the outbuf bench's largest swing is
 * 1.04 Vpp (fast_cold), and 1.1 Vpp keeps a margin

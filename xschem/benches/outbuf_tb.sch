@@ -153,6 +153,11 @@ value="* Starting guesses near the operating point, so that no junction starts a
 .nodeset v(xvi.ca)=1.2 v(xvi.cb)=1.2 v(xvq.ca)=1.2 v(xvq.cb)=1.2
 .nodeset v(xvi.ea)=0.55 v(xvi.eb)=0.55 v(xvq.ea)=0.55 v(xvq.eb)=0.55
 .nodeset v(xvi.tail)=0.5 v(xvq.tail)=0.5 v(iref_i)=1.0 v(iref_q)=1.0
+* The detector's extracted dummies leave its operating point without a start near these
+.nodeset v(idi)=0.85 v(idq)=0.85 v(xd.ti)=0.4 v(xd.tq)=0.4 v(xd.vbd)=2.0 v(deti)=0.62 v(detq)=0.62
+.nodeset v(xd.eip)=0.56 v(xd.ein)=0.56 v(xd.eqp)=0.56 v(xd.eqn)=0.56
+.nodeset v(xd.cip)=2.01 v(xd.cin)=2.01 v(xd.cqp)=2.01 v(xd.cqn)=2.01
+.nodeset v(xd.dip)=1.34 v(xd.din)=1.34 v(xd.dqp)=1.34 v(xd.dqn)=1.34
 * Sink reference current of each follower
 .param ibuf=0.175m
 * Transients on (1) or AC and operating points only (0), for the Monte Carlo rows
