@@ -1,4 +1,5 @@
-# Smallest emitter current of each output follower, from the device currents that the outbuf
+# Smallest emitter current of each output follower, and how far it falls below its mean (the share
+# of the load current that the follower carries), from the device currents that the outbuf
 # bench writes (ngspice ASCII raw files follower_*) in its run folder. The follower devices are
 # the npn13G2 instances of cell outbuf whose emitter is on OUTP or OUTN, found in the run's
 # netlists, so the same script serves the schematic and the extracted cell.
@@ -178,9 +179,27 @@ if {[file exists [file join $folder cells.spice]]} {
 }
 set devices [followers $cells]
 
+# Time-weighted mean of a waveform
+proc mean {times values} {
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {!($span > 0.0)} {
+        fail "the run's time does not advance"
+    }
+    return [expr {$area / $span}]
+}
+
 set smallest ""
+set swing ""
 foreach path $files {
     set data [raw $path]
+    if {![dict exists $data time]} {
+        fail "[file tail $path] has no time"
+    }
+    set times [dict get $data time]
     foreach name $names {
         foreach port {OUTP OUTN} {
             set total {}
@@ -203,12 +222,17 @@ foreach path $files {
                 }
             }
             set least [tcl::mathfunc::min {*}$total]
-            puts [format "follower %s %s: smallest emitter current %.4f mA in %s" \
-                $name $port [expr {$least * 1e3}] [file tail $path]]
+            set below [expr {[mean $times $total] - $least}]
+            puts [format "follower %s %s: smallest emitter current %.4f mA, %.4f mA below its mean, in %s" \
+                $name $port [expr {$least * 1e3}] [expr {$below * 1e3}] [file tail $path]]
             if {$smallest eq "" || $least < $smallest} {
                 set smallest $least
+            }
+            if {$swing eq "" || $below > $swing} {
+                set swing $below
             }
         }
     }
 }
 puts [format "min_current_ma = %.5g" [expr {$smallest * 1e3}]]
+puts [format "follower_swing_ma = %.5g" [expr {$swing * 1e3}]]

@@ -4,7 +4,8 @@
 # The follower's collector current flows through Rc, and Ck couples that node onto the sink gates,
 # so a rise of the follower current turns the sink down. The loop gain T = gm_sink Rc alpha divides
 # the load's C omega V current that the follower must carry, and the smallest follower current over
-# a cycle is the standing current less that share.
+# a cycle is the standing current less that share. The share is compared with the bench, the least
+# current only printed: as a small difference of two larger currents it can't hold a factor of 2.
 
 namespace eval sizing::outbuf {
     namespace path ::sizing
@@ -43,7 +44,7 @@ namespace eval sizing::outbuf {
     variable swings {}
 
     variable figures {
-        outbuf.min_current_ma {row outbuf_min_current key min_current label "smallest follower current" unit mA scale ratio pick farthest}
+        outbuf.follower_swing_ma {row outbuf_follower_swing key carried label "follower's share of the load current" unit mA scale ratio pick farthest}
         outbuf.idd_ma {row outbuf_idd key idd label "supply current" unit mA scale ratio pick farthest}
         outbuf.vce_max_v {row outbuf_vce_max key vce_max label "largest follower VCE" unit V scale ratio pick largest}
     }
@@ -118,12 +119,13 @@ proc sizing::outbuf::predict {corner} {
         set largest [expr {max($largest, $vce)}]
     }
 
+    set carried ""
     set least ""
     if {[dict exists $swings $name]} {
         set carried [expr {[load_ma [dict get $swings $name]] / (1.0 + [dict get $here loop_gain])}]
         set least [expr {$standing - $carried}]
     }
-    return [dict create min_current $least idd [expr {4.0 * [dict get $here supply_ma]}] vce_max $largest]
+    return [dict create carried $carried min_current $least idd [expr {4.0 * [dict get $here supply_ma]}] vce_max $largest]
 }
 
 # Largest 3 GHz swings of the report, which set the load current at each corner

@@ -113,6 +113,26 @@ test follower-current-cut-off {a follower that reverses prints a negative curren
     figure [run $path]
 } -result -0.05
 
+proc swing {result} {
+    lassign $result status output
+    if {$status || ![regexp -line {^follower_swing_ma = (\S+)$} $output -> value]} {
+        error "no figure: $output"
+    }
+    return $value
+}
+
+# Sums 1, 0.475, 0.775, 1 mA at equal steps have a trapezoid mean of 0.75 mA, 0.275 mA above
+# the least; sums 1, 0.65, 0.85, 1 mA a mean of 0.8333 mA, 0.1833 mA above theirs
+test follower-current-swing-i {the largest fall below the mean is read when it is the I buffer's} -body {
+    set path [folder swing-i run_2.log [list [buffers [minima 0.25e-3 1e-3 1e-3 0.5e-3]] [buffers [minima 1e-3 1e-3 1e-3 1e-3]]]]
+    swing [run $path]
+} -result 0.275
+
+test follower-current-swing-q {the largest fall below the mean is read when it is the Q buffer's} -body {
+    set path [folder swing-q run_2.log [list [buffers [minima 0.5e-3 1e-3 1e-3 0.25e-3]] [buffers [minima 1e-3 1e-3 1e-3 1e-3]]]]
+    swing [run $path]
+} -result 0.275
+
 test follower-current-none {a run without transients says so and prints no figure} -body {
     lassign [run [folder none run_0.log {}]] status output
     list $status [regexp {min_current_ma} $output]

@@ -678,7 +678,7 @@ test sizing-11.1 {the loop gain is gm Rc alpha from the device table, the drawn 
     list [near [dict get $here loop_gain] $expected 1e-9] [near [dict get $here corner_mhz] [expr {$corner / 1e6}] 1e-9]
 } {1 1}
 
-test sizing-11.2 {the least current is the standing current less C omega V over 1 + T} -setup {
+test sizing-11.2 {the follower carries C omega V over 1 + T, and its least current is the standing current less that} -setup {
     set saved $::sizing::outbuf::swings
     set ::sizing::outbuf::swings {tt 400.0}
 } -body {
@@ -686,10 +686,12 @@ test sizing-11.2 {the least current is the standing current less C omega V over 
     set here [sizing::outbuf::loop 27.0 typ typ]
     set load [expr {2 * acos(-1) * 3e9 * 589e-15 * 0.1 * 1e3}]
     set expected [expr {[dict get $here standing_ma] - $load / (1 + [dict get $here loop_gain])}]
-    near [dict get [sizing::outbuf::predict $corner] min_current] $expected 1e-9
+    set predicted [sizing::outbuf::predict $corner]
+    list [near [dict get $predicted min_current] $expected 1e-9] \
+        [near [dict get $predicted carried] [expr {$load / (1 + [dict get $here loop_gain])}] 1e-9]
 } -cleanup {
     set ::sizing::outbuf::swings $saved
-} -result 1
+} -result {1 1}
 
 test sizing-11.3 {C omega V of 250 mVpp into 589 fF at 3 GHz is 0.694 mA} {
     format %.3f [sizing::outbuf::load_ma 250.0]
@@ -705,7 +707,7 @@ test sizing-11.5 {a corner without a 3 GHz swing has no least-current prediction
     set saved $::sizing::outbuf::swings
     set ::sizing::outbuf::swings {}
 } -body {
-    list [catch {sizing::predicted ::sizing::outbuf min_current [lindex $corners 0]} message options] \
+    list [catch {sizing::predicted ::sizing::outbuf carried [lindex $corners 0]} message options] \
         [lindex [dict get $options -errorcode] 0]
 } -cleanup {
     set ::sizing::outbuf::swings $saved
