@@ -18,13 +18,16 @@ namespace eval sizing::detector {
     variable load_length 17.53
     variable load_strips 2
     variable degeneration_width 2.0
-    variable degeneration_length 10.53
+    variable degeneration_length 12.075
     variable degeneration_strips 2
-    variable peaking_side 4.5
+    variable peaking_side 5.0
     variable coupling_side 12.0
-    # Collector node apart from the pair's junctions: the load strips' heads, the coupling cap's
-    # bottom plate and, in series through it, the clamp and follower (fF)
-    variable node_ff 30.0
+    # Collector node apart from the pair's junctions (fF): its extracted wiring (8.6), the clamp node
+    # in series through the coupling cap (25), the load strips' heads and the cap's bottom plate (7)
+    variable node_ff 41.0
+    # The clamp node behind the coupling cap: its extracted wiring (18.5 fF) and the bases and
+    # emitters on it (about 10 fF), which divide the collector's swing with the coupling cap
+    variable clamp_node_ff 28.5
 
     variable small_vpp 0.25
     variable large_vpp 1.1
@@ -72,6 +75,14 @@ proc sizing::detector::preamp {ghz temp hbt res cap vdd} {
                 gain_lf [expr {$rl / ($pair + $re)}] full_scale [expr {$tail * 1e-3 * $rl}]]
 }
 
+# Share of the collector's swing that reaches the clamp node
+proc sizing::detector::divider {cap temp} {
+    variable coupling_side
+    variable clamp_node_ff
+    set coupling [unit_ff $coupling_side $cap $temp]
+    return [expr {$coupling / ($coupling + $clamp_node_ff)}]
+}
+
 proc sizing::detector::predict {corner} {
     variable frequencies
     variable small_vpp
@@ -82,7 +93,8 @@ proc sizing::detector::predict {corner} {
     set slope Inf
     foreach ghz $frequencies {
         set here [preamp $ghz {*}$args]
-        set slope [expr {min($slope, 1e3 * log(10.0) / 20.0 * [dict get $here gain] * $small_vpp / 2.0)}]
+        set detected [expr {[dict get $here gain] * $small_vpp / 2.0 * [divider [dict get $corner cap] $temp]}]
+        set slope [expr {min($slope, 1e3 * log(10.0) / 20.0 * $detected)}]
     }
     set high [preamp 3.0 {*}$args]
     set low [preamp 1.0 {*}$args]
@@ -109,7 +121,7 @@ proc sizing::detector::print {corners} {
         puts [format "  %-13s %8.2f %8.2f %8.2f %12.0f %12.1f" [dict get $corner name] [dict get $low full_scale] \
                   [dict get $low gain] [dict get $high gain] [dict get $predicted use] [dict get $predicted slope]]
     }
-    puts [format "  The slope is 0.115 x the detected swing (half the differential peak-to-peak) per dB at %g Vpp;" $small_vpp]
+    puts [format "  The slope is 0.115 x the detected swing (half the differential peak-to-peak, through the coupling\n  divider of %.2f) per dB at %g Vpp;" [divider typ 27.0] $small_vpp]
     puts [format "  the share is the 1 GHz differential peak at %g Vpp over I x RL, which the plan keeps under 60 %%." $large_vpp]
     puts ""
 }

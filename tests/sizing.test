@@ -755,16 +755,17 @@ test sizing-11.7 {a garbled swing in the table fails} -body {
 test sizing-12.1 {at low frequency the preamp gain is RL over re + Re, from the drawn strips} {
     set here [sizing::detector::preamp 0.001 27.0 typ typ typ 2.5]
     set rl [expr {[sizing::rppd_ohm 1.0 17.53 typ 27.0] / 2}]
-    set re [expr {[sizing::rppd_ohm 2.0 10.53 typ 27.0] / 2}]
+    set re [expr {[sizing::rppd_ohm 2.0 12.075 typ 27.0] / 2}]
     set pair [expr {[sizing::emitter_ohm [expr {0.45 / 4}] 27.0 typ] / 2}]
     list [near [dict get $here gain] [expr {$rl / ($re + $pair)}] 1e-4] [near [dict get $here full_scale] [expr {0.45e-3 * $rl}] 1e-9]
 } {1 1}
 
-test sizing-12.2 {the slope is 0.115 x half the preamp's differential swing at the smallest level, the lower of 1 and 3 GHz} {
+test sizing-12.2 {the slope is 0.115 x half the preamp's differential swing through the coupling divider, the lower of 1 and 3 GHz} {
     set corner [lindex $corners 0]
     set low [dict get [sizing::detector::preamp 1.0 27.0 typ typ typ 2.5] gain]
     set high [dict get [sizing::detector::preamp 3.0 27.0 typ typ typ 2.5] gain]
-    set expected [expr {1e3 * log(10) / 20 * min($low, $high) * 0.25 / 2}]
+    set coupling [sizing::unit_ff 12.0 typ 27.0]
+    set expected [expr {1e3 * log(10) / 20 * min($low, $high) * 0.25 / 2 * $coupling / ($coupling + 28.5)}]
     list [near [dict get [sizing::detector::predict $corner] slope] $expected 1e-9] [expr {$high < $low}]
 } {1 1}
 
