@@ -2,14 +2,17 @@ Design review findings
 ======================
 
 The table lists the findings R1 to R9 of "Design review of the quadrature generator
-plan" and cases 1 to 3 of "Cases from a second review of the plan", kept here as S1 to
-S3. All of them stand, and each is listed with its fix and the test or run that
-covers it. The second document gave no severities, so those of S1 to S3 are our own.
+plan", cases 1 to 3 of "Cases from a second review of the plan", kept here as S1 to
+S3, and the findings T1 to T3 of the first document's section "Third review: the cell
+targets". All of them
+stand, and each is listed with its fix and the test or run that covers it. The second
+document gave no severities, so those of S1 to S3 are our own.
 
 So far the project has the rppd, cap_cmim, npn13G2 pair and sg13_hv mirror primitives,
-the ``rccr`` and ``vga`` cells with their benches, and the RC-CR and VGA parts of the
-sizing script. Most of the tests and runs named below are therefore not written yet, and
-the table says so.
+the ``rccr``, ``vga``, ``outbuf`` and ``detector`` cells with their benches, and the
+RC-CR, VGA, buffer and detector parts of the sizing script. The loop, the bias cell and
+the block are not built, so several of the tests and runs named below are not written
+yet, and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +69,12 @@ the table says so.
      - The preamp runs at about 0.4 mA with I x R_L of at least 0.71 V. The
        detector bases are AC coupled from one shared bias, so the preamps' level
        mismatch does not reach the detectors.
-     - The ``detector`` sub-block bench (slope in mV per dB at 3 GHz, slow_hot) and
-       the ``amplitude_imbalance_mc`` row. Not written yet.
+     - The ``detector`` bench and its rows ``detector_slope`` (at 1 and 3 GHz, at the
+       smallest and largest level, every corner) and ``detector_offset_mc``, with
+       ``detector_preamp_gain`` and ``detector_preamp_use`` printed beside them. The
+       drawn preamp runs at 0.45 mA with I x RL of about 1.0 V and the clamps' bases on
+       one shared VBD. The slope row is not met (see T1), and the block's
+       ``amplitude_imbalance_mc`` row is not written yet.
    * - R5
      - Discharging 0.55 pF at 3 GHz and 62.5 mV peak needs 0.65 mA, and a 0.7 mA
        sink gives only 0.61 mA at slow_hot with res wcs, so each follower cut off on
@@ -78,8 +85,11 @@ the table says so.
        slow_hot with the extracted load and a margin of 1.5, and the current summed
        again at fast_cold with res bcs. S1 shows that the planned cross-drive of the
        pull-down does not work, and replaces it.
-     - The ``outbuf`` bench at slow_hot into 0.55 pF, and the ``output_swing`` and
-       ``supply_current`` rows. Not written yet.
+     - The ``outbuf`` bench at every corner into 0.55 pF, with the rows
+       ``outbuf_min_current`` and ``outbuf_idd``, and the buffer part of the sizing
+       script, which prints C omega V at every corner against the standing current and
+       the loop gain of the pull-down. The block's ``output_swing`` and
+       ``supply_current`` rows are not written yet.
    * - R6
      - The I/Q gain ratio is exp(Vc/VT), so a fixed clamp gave plus or minus 9 dB at
        27 C but 6.8 dB at 125 C. At fast and hot with fast passives f0 is 2.42 GHz,
@@ -141,13 +151,14 @@ the table says so.
        follower needs 0.66 mA and cuts off. The 1.5 margin as standing current
        instead adds about 1.1 mA and breaks the 8 mA row.
      - serious
-     - Not built yet. In ``outbuf`` each sink's gate is driven, AC coupled, from a
-       small resistor in its own follower's collector, so that the sink current rises
-       as the follower current falls, and the minimum follower current at slow_hot is
-       checked. Another fix that meets the case will do.
-     - The ``outbuf`` bench at slow_hot into 0.55 pF with the minimum follower
-       current printed, and the ``output_swing`` and ``supply_current`` rows. Not
-       written yet.
+     - In ``outbuf`` each sink's gate is driven, AC coupled through a cap_cmim, from
+       a small rppd resistor in its own follower's collector, so that the sink current
+       rises as the follower current falls.
+     - The ``outbuf`` bench's row ``outbuf_min_current``: the smallest emitter current
+       of any follower over the 3 GHz runs at every corner, read from the device
+       currents by ``benches/follower_current.tcl``. In a one-cell study at slow_hot
+       into 0.55 pF, the smallest follower current was 0.31 mA with the own-collector
+       drive, 0.27 mA with none and 0.21 mA with the opposite-phase drive.
    * - S2
      - The VGA dumps its unused current to VDD, so the load's DC drop follows the
        steering fraction. The ``dc`` bench solves one operating point with no LO,
@@ -171,6 +182,41 @@ the table says so.
        limits, besides each sub-block's shortest bench.
      - The corner crossings study. Not run yet.
 
+   * - T1
+     - The detector preamp was sized exactly at its clipping limit. A pair with
+       I x R_L = 0.71 V and its load pole at 3 GHz delivers at most 0.50 V peak there,
+       the target, and 0.46 V at slow_hot, and a clipped peak has almost no slope.
+     - serious
+     - Preamps at the pins with a gain of about 2, within about 60 percent of their
+       tail at the largest level; slope rows at the smallest and largest levels.
+     - The ``detector`` bench: ``detector_slope`` at 1 and 3 GHz at 250 mVpp and
+       1.1 Vpp, every corner, and ``detector_preamp_use``. The row is not met. The
+       plan's 30 mV per dB counted the preamp's whole differential peak, which a
+       follower detector halves; the drawn clamp detector reads the collector's
+       peak-to-peak instead, but no recorded attempt reaches 25 mV per dB at both
+       levels, and the drawn preamp uses all of its tail at 1.1 Vpp.
+   * - T2
+     - Mismatch after the network moved phase and no row held it. A single-instance
+       follower gives about 1 degree of I/Q phase sigma at 3 GHz into 0.55 pF.
+     - serious
+     - A 0.5 degree budget line for the followers and the VGA-node loads, followers
+       of several instances, preamps off the VGA node, and a 40-sample phase row
+       through network, VGAs and buffers.
+     - The row ``outbuf_phase_error_mc``. The followers are two Nx = 1 instances a
+       side: a one-cell study found larger instances worse, because the kit scales
+       the junction capacitances with the area too, and the sinks' ratio mismatch
+       gave most of the cell's phase sigma.
+   * - T3
+     - The S1 pull-down carried supply ripple onto the sink gates, and with a low
+       high-pass corner 10 mV at 10 MHz modulated the sink by about 5 percent at
+       slow_hot.
+     - serious
+     - The gate's high-pass corner at 300 MHz or more, and a buffer row for 10 MHz
+       ripple.
+     - The row ``outbuf_psrr_10mhz`` (at least 36 dB) at every corner, and the gate
+       corner in the sizing script's buffer table. A first-order 300 MHz corner gives
+       only 30 dB at 10 MHz at the gate itself.
+
 Budget lines
 ------------
 
@@ -193,3 +239,10 @@ so far are listed here.
        (rc_low_slow), and by 0.90 degrees between plus and minus 8 dB. The row reads
        0.49 degrees at the worst corner and 1.42 degrees worst of 40 samples, where
        capacitance mismatch on the VGA nodes dominates.
+   * - Output followers and VGA-node loads, worst of 40 samples
+     - 0.5 degrees
+     - The row ``outbuf_phase_error_mc`` holds network, VGAs and followers together to
+       2.0 degrees over 40 samples. With the first drawn buffer (``signoff run`` at
+       3012279) it read 1.75 degrees worst, against 1.42 degrees for network and VGAs
+       alone in the ``vga`` bench. The redrawn buffer's row had not finished when this
+       was written.

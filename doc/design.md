@@ -172,11 +172,152 @@ The largest VCE is the dump device's, 0.45 V plus its own VBE, so it does not fo
 
 The study deck `sizing/vga_study.sp` simulates one VGA at tt with the kit's devices, the bench's follower and the same wiring lumps. Its operating point agrees with the model within 1 mV at every supply and at the centre and +-43.7 mV, its gain within 0.11 dB and its ratio slope within 0.001 dB/mV. Against the sign-off run at 78141aa the model reads 0.08 to 0.78 dB above the extracted gain at 3 GHz (the coupling between CA and CB and between EA and EB is not in it), the ratio slope within 2 percent and the largest VCE within 0.1 percent at every corner.
 
+## Output buffer (`outbuf`)
+
+Each VGA output drives its pin through an npn13G2 emitter follower, and one `outbuf` cell holds the two followers of a differential pair, so the block uses two cells, one for I and one for Q. A follower can pull its pin down only with its sink current, and at 3 GHz the 0.55 pF of pin load needs about 0.7 mA of peak current at 250 mVppd, as much as the standing current. The sink is therefore pulled by the follower's own collector current: a small rppd resistor Rc sits in each follower's collector, and a cap_cmim Ck couples that node onto the gates of the follower's sink mirror. When the follower charges the pin its collector current rises, the collector node falls, and the sink turns down; when the pin must be discharged, the sink turns up. The follower's AC current is the load current divided by 1 + T, with the loop gain T = gm Rc alpha (alpha is the share of the collector signal that reaches the gates). The sink gates are the reference net IREFP (or IREFN) itself, so the gate's AC impedance is 1/gm of the diode, and Ck with the gate capacitance sets a high-pass corner that must stay at 300 MHz or more, because the collector node carries the supply ripple (T3). Driving the sink from the opposite output instead peaks a quarter cycle late and makes the follower cut off sooner (S1).
+
+### Values
+
+| Part | Drawn as | Value at tt |
+|---|---|---|
+| Followers | one single-label `hbt_pair` `{{A A}}` per side, two npn13G2 (Nx = 1) | 0.76 mA standing |
+| Rc | `res_array` `{P N N P}`, two 2 x 6 um strips in parallel per side | 405 ohm |
+| Ck | one cap_cmim 10.5 x 10.5 um per side, top plate on the gates | 0.17 pF |
+| Sink | `mos_mirror` nmos 1:4 per side, 12/0.45 um units in four fingers | 4 x 175 uA into IREFP and IREFN |
+
+The cell draws 1.8 mA with its two references. The followers are built from Nx = 1 instances, against the plan's call for larger ones (T2). In a study of one cell at tt driven through 600 ohm into 0.55 pF, 40 samples of HBT mismatch gave a phase sigma at 3 GHz of 0.09 deg with two Nx = 1 instances a side, 0.36 deg with two Nx = 2, 0.30 deg with four Nx = 1 and 1.22 deg with two Nx = 4: the kit scales the junction capacitances with the area as well as the resistances, and from a 600 ohm source the capacitances dominate. In the same study the sinks' ratio mismatch gave most of the cell's phase sigma (0.26 of 0.28 deg on the schematic). The two sides are separate arrays, because with one `{{A B} {B A}}` array the two labels' buses ran side by side and put 19 fF between INP and INN, which moved the cell's 3 GHz phase (output against source) from -37 to -61 degrees at tt.
+
+The first drawn cell had a 250 ohm Rc, two 8 x 8 um caps and 6/0.45 um sinks (T about 0.7), and its smallest follower current in the bench was 0.052 mA at fast_cold (`signoff run` at 3012279). The redrawn cell has a loop gain near 1.4 at the same standing current (see the hand model below).
+
+### Layout
+
+| Pin | Layer | Edge | Description |
+|---|---|---|---|
+| INP, INN | Metal2 | right | from the VGA outputs |
+| OUTP, OUTN | Metal4 | left | to the pins |
+| IREFP | Metal2 | left | reference of the P sink, also its gate net |
+| IREFN | Metal2 | right | reference of the N sink |
+| VDD | Metal3 | top | supply |
+| VSS | Metal3 | bottom | substrate, ties and dummies |
+
+CP and CN, the collector nodes, are labelled for the benches. The cell is 2,785 um2.
+
+### Bench
+
+`xschem/benches/outbuf_tb.sch` is the signal path without the loop: `rccr` driven by the specification's LO (0.4 Vppd from 50 ohm per side), two `vga` cells whose controls are ideal sources from VDD as in the VGA bench, the two `outbuf` cells and the `detector`, whose inputs sit on the pins. Each pin carries 0.5 pF and 50 fF. VB and every reference current are ideal sources standing in for the bias cell (0.18 mA into each VGA, `ibuf` into each buffer reference, 0.1 mA into each detector reference), and the buffers take VDD through a 0 V source so that their current can be read. VDD carries a 10 MHz sine whose amplitude is zero until the PSRR run.
+
+The control script first finds the control settings by Newton steps on the ratio slope of the whole chain at 2 GHz: the centre, +-8 dB and +-12 dB of I/Q gain ratio, and, at each of 1, 2 and 3 GHz, the balance where I and Q are equal at the pins (what the loop would set). It then prints:
+
+| Figure | What it is |
+|---|---|
+| `phase_error_deg` | worst departure from 90 degrees of the I/Q phase at the pins, Q leading, at 1, 2 and 3 GHz, at the centre and at +-8 dB (AC) |
+| `vce_max_v` | largest follower VCE (collector node less pin) at the centre and at +-12 dB (operating points) |
+| `idd_ma` | current of the two buffers with their four references, at the centre |
+| `swing_mvpp` | smaller differential peak-to-peak of I and Q, over two LO periods after 4 ns, worst of 1, 2 and 3 GHz at the centre and +-8 dB |
+| `swing_balanced_mvpp` | the same at each frequency's balance |
+| `swing_max_mvpp` | larger of I and Q at 1 GHz and +-12 dB, the detector bench's largest level |
+| `swing_3ghz_mvpp` | largest swing of either output at 3 GHz, which sets the followers' load current |
+| `min_current_ma` | smallest emitter current of any follower over the 3 GHz runs (centre, +-8 dB, balance), by `benches/follower_current.tcl` from the device currents that those runs write |
+| `psrr_10mhz_db` | 10 mV at 10 MHz on VDD with a 3 GHz LO at its balance, over one ripple period after 30 ns, against the largest of the baseband and the two LO sidebands of either differential output |
+
+The post script finds the follower devices in the run's own netlists (every npn13G2 of `outbuf` whose emitter is on OUTP or OUTN, or a piece of them), so the same script serves the schematic and the extracted cell. With `large_signal = 0` the bench runs only the AC analyses and operating points, which is what the 40-sample phase row needs.
+
+### Results
+
+The full sign-off run of the redrawn cell had not finished when this was written, so the table gives the runs that did finish. The first drawn cell has all six corners and the 40 samples from `signoff run signoff/quadgen.toml` at 3012279, with an empty detector cell on the pins. The redrawn cell has tt in full and the follower currents of three corners from `signoff sim signoff/quadgen.toml outbuf` at 0dec96b, with the extracted detector on the pins (the other corners' runs were stopped before their end).
+
+| Figure | First cell, 6 corners (3012279) | Redrawn cell, tt (0dec96b) | Limit |
+|---|---|---|---|
+| `swing_mvpp` | 75 (slow_hot) to 156 mVpp | 121 mVpp | at least 250 |
+| `swing_balanced_mvpp` | 163 to 294 mVpp | 246 mVpp | stretch |
+| `swing_3ghz_mvpp` | 316 to 450 mVpp | 430 mVpp | stretch |
+| `swing_max_mvpp` | 851 to 1,038 mVpp | | stretch |
+| `min_current_ma` | 0.052 (fast_cold) to 0.151 mA, 3 corners below 0.1 | 0.103 mA; 0.100 at fast_cold, 0.130 at rc_low_slow | at least 0.1 |
+| `follower_swing_ma` | | 0.642 mA; 0.680 at fast_cold, 0.595 at rc_low_slow | stretch |
+| `vce_max_v` | 1.023 V (fast_cold) | 0.879 V | at most 1.5 |
+| `phase_error_deg` | 0.60 deg (fast_hot_low) | 0.59 deg | at most 2.0 |
+| `phase_error_deg`, 40 samples | 1.75 deg worst (tt) | | at most 2.0 |
+| `psrr_10mhz_db` | 42.0 dB (rc_high_fast) to 45.7 dB | 44.2 dB | at least 36 |
+| `idd_ma` | 3.54 to 3.75 mA | 3.74 mA | stretch |
+
+In the redrawn cell's bench the 3 GHz run at -8 dB at rc_high_fast was heading below 0.1 mA when it was stopped (0.25 mA in the centre run, against 0.26 mA at tt, where the -8 dB run then gave 0.103 mA), so the row stays open. Of the redrawn cell's 40-sample phase row only the first samples ran (1.30 and 1.70 deg), and the larger sinks may have raised it. The extracted dummies of the redrawn cell leave a singular base node (ngspice warns at q.xbq.x54), so every operating point steps gmin, and one Monte Carlo sample of the bench costs minutes rather than the first cell's 20 s.
+
+The swing rows fail because the VGA has too little gain at 3 GHz after extraction (2.6 dB at slow_hot): at -8 dB the weak I arm of the network (0.55 of the LO at 3 GHz) is turned down further. Three attempts were recorded on the extracted cells, with the first drawn buffer and a capacitive stand-in for the detector, at slow_hot (scratch runs of the bench deck at 3012279):
+
+| Attempt | `swing_mvpp` | `swing_balanced_mvpp` | Phase error | Smallest follower current |
+|---|---|---|---|---|
+| 1, as drawn | 74.2 mVpp | 161 mVpp | 0.32 deg | 0.136 mA |
+| 2, a common offset of 38 mV between the quads' bases, so that 75 percent of the signal reaches the loads at the centre | 95.1 mVpp | 214 mVpp | 1.42 deg | 0.057 mA |
+| 3, attempt 2 with the VGA tails at 0.96 mA | 107.4 mVpp | 242 mVpp | 1.93 deg | 0.028 mA |
+
+The balanced swing, which is what the loop will set, is also below the block's 200 mVppd `output_swing` row at the worst corner as first drawn (163 mVpp, `signoff run` at 3012279), and attempt 2 shows that the loop's control stage can recover about 3 dB with such an offset, at the cost of twice the control range and more VGA phase change. Larger swings load the followers harder, so the two rows pull against each other.
+
+For `outbuf_min_current` the worst case is always the buffer whose arm is turned up at 3 GHz and -8 dB (the Q pins at up to 478 mVpp). With the first drawn cell, raising the reference from 175 uA to 200 uA gave 0.087 mA at fast_cold, and 225 uA gave 0.144 mA but 1 mA more supply current, which the block's 8 mA can't carry. The redrawn cell instead nearly doubles the loop gain at the same current (from about 0.7 to about 1.4 in the hand model), with a 405 ohm Rc, 12/0.45 um sinks and a 0.17 pF Ck.
+
+## Detector (`detector`)
+
+The loop compares the I and Q output amplitudes, so the detector takes its inputs at the pins (the followers' gain mismatch is then inside the loop) and gives one DC level per channel, DETI and DETQ. Each channel is an npn13G2 preamp and a peak detector. The preamp is a pair with rppd degeneration, a cap_cmim across the two emitters that lifts the gain near 3 GHz, and rppd loads. Each collector is AC coupled to a node whose valleys an npn13G2 clamp holds at VBD less a VBE, so the node swings upward from a fixed floor by the collector's whole peak-to-peak, and an npn13G2 follower on that node charges the channel's hold node to its peak. The two followers of a channel (one on each collector) share the hold node, a cap_cmim with an rppd discharge to VSS. All four clamps take their bases from one VBD, an rppd divider at 0.8 VDD with its own cap, so the preamps' DC levels never reach the detectors. DETI - DETQ changes by 0.115 of the detected swing per dB of I/Q ratio.
+
+The clamp is the third of the recorded attempts below. A plain full-wave follower detector reads only half the preamp's differential peak, so the plan's gain of 2 gives about 14 mV/dB at 250 mVpp, not 30 mV/dB as the plan counted. The clamp reads the collector's peak-to-peak instead, twice as much.
+
+### Values
+
+| Part | Drawn as | Value at tt |
+|---|---|---|
+| Preamp pair | single-label `hbt_pair` arrays, two npn13G2 (Nx = 1) a side | common tail of 0.45 mA per channel |
+| Degeneration | two rppd strips in parallel a side, cap_cmim 5 x 5 um across the emitters | 800 ohm |
+| Loads | two rppd strips in parallel a side | 2.3 kohm, I x RL about 1.0 V |
+| Tail | `mos_mirror` nmos 2:9 from IREFI (IREFQ), 20/1 um units | 0.45 mA from 0.1 mA |
+| Coupling | cap_cmim 12 x 12 um per collector | |
+| Clamp and follower | two npn13G2 each per node, node sink sg13_hv_nmos 4/8 um | about 2.7 uA per node |
+| Hold | cap_cmim 20 x 20 um, two rppd strips in series to VSS | 20 kohm |
+| VBD | rppd divider (100 kohm), cap_cmim 14 x 14 um | 0.8 VDD |
+
+Every device of one side (IP, IN, QP or QN) is one column of single-label arrays, and the other three columns are moved copies of it. The first layout used the 4-label quads of `hbt_pair` for the preamps and the detectors, but the extraction put 20 to 45 fF between neighbouring labels' Metal4 buses (31 fF from the I collector CIN to the Q collector CQP), and on the resistive collectors that coupling read as an I/Q error of 0.4 to 0.9 dB. With moved copies the I/Q match rests on identical layout, and a gradient is not cancelled (Monte Carlo does not see gradients).
+
+### Attempts at the slope
+
+From the sizing study on kit devices with ideal tones at 1.35 V, in mV/dB (tt / slow_hot), the last row with the extracted wiring lumped in:
+
+| Attempt | 1 GHz, 250 mVpp | 3 GHz, 250 mVpp | 1 GHz, 1.1 Vpp | 3 GHz, 1.1 Vpp |
+|---|---|---|---|---|
+| 1a, the plan: follower detector, 0.4 mA, RL 2 kohm, Re 4.3 kohm (gain 0.87, 68 percent of the tail at the largest level) | 3.4 / 2.6 | 3.4 / 2.5 | 22.0 / 20.4 | 20.7 / 19.0 |
+| 1b, the same at a gain of 2 (Re 1.74 kohm, 105 percent) | 9.3 / 8.0 | 7.4 / 5.7 | 7.0 / 16.5 | 10.4 / 16.4 |
+| 2, follower detector, 0.5 mA, RL 2.3 kohm, best Re (1.25 kohm) | 15.1 / 13.3 | 9.7 / 7.2 | 7.7 / 18.7 | 13.5 / 18.7 |
+| 3, clamp, 0.45 mA, emitter peaking (drawn) | 22.0 / 19.3 | 16.7 / 14.0 | 27.3 / 41.1 | 14.6 / 14.7 |
+
+No attempt reaches 25 mV/dB at both levels. The preamp's largest output at 3 GHz is its tail current times the load impedance there, and at the smallest level a 25 mV/dB slope needs about 220 mV of detected swing, a gain above 1.7 at 3 GHz, which at 1.1 Vpp asks for more than the tail can give. The 60 percent rule of the plan (T1) and the slope row cannot both hold with a linear preamp, and the drawn design uses all of its tail at the largest level.
+
+### Bench
+
+`xschem/benches/detector_tb.sch` feeds the detector at the pin level (VDD - 1.02 V) with I and Q tones in quadrature whose amplitude ratio it sets, and loads each output with 20 fF for the comparator. At 3 GHz and 1 GHz, at the smallest level (250 mVpp) and at the largest (1.1 Vpp, above the outbuf bench's largest swing), it runs 60 ns at +0.5 dB and at -0.5 dB and averages DETI - DETQ over the last 10 ns. It prints:
+
+| Figure | What it is |
+|---|---|
+| `slope_mv_db` | change of DETI - DETQ per dB of I/Q ratio, signed, the least of the four cases |
+| `offset_db` | ratio at which DETI equals DETQ, interpolated between the two runs at 3 GHz and the smallest level |
+| `ripple_mv` | peak-to-peak of DETI - DETQ over the last 10 ns at 3 GHz and the smallest level |
+| `preamp_gain` | differential gain from the inputs to the preamp collectors at 3 GHz, smallest level |
+| `preamp_use_pct` | differential peak at the preamp collectors at 1 GHz and the largest level, over I x RL (the two loads' drops at the operating point) |
+| `idd_ma` | the cell's current with its references |
+
+With `full = 0` only the 3 GHz smallest-level pair runs, for the 40-sample offset row.
+
+### Results
+
+From `signoff sim signoff/quadgen.toml detector` at b6bdafd (60 ns runs, before the bench moved to 40 ns): at tt the slope is 15.6 mV/dB (3 GHz, 250 mVpp, the least of the four cases), the offset 0.029 dB, the ripple 9.8 mVpp, the preamp gain 1.72 at 3 GHz, its share of I x RL at 1.1 Vpp and 1 GHz 88 percent, and the cell's current 1.16 mA; at slow_hot the 3 GHz small-level slope is 14.1 mV/dB. `detector_slope` is therefore not met. In 10 Monte Carlo samples of the extracted cell (scratch runs at 3 GHz, 250 mVpp, tt) the offset had a mean of -0.073 dB, a sigma of 0.068 dB and a worst of 0.183 dB, over the 0.15 dB of `detector_offset_mc`; the 40-sample row had not run when this was written.
+
+The followers' collectors are on VDD and their emitters on the hold node, which sits between 0.58 V and 1.6 V over corners and levels, so they see 1.58 V to 2.06 V from collector to emitter, over the plan's 1.5 V rule, and at fast_cold the preamp reaches 1.75 V with a 1.3 V input level. No row measures it yet (it is listed in `signoff/pending`). The detector's extracted netlist has 24 npn13G2 dummies with every terminal on VSS, and both benches need `.nodeset` guesses on the detector's nodes to find an operating point. The hold node settles with a time constant of 1.6 ns to 3.6 ns, but at 3 GHz, 1.1 Vpp and slow_hot a slower component drifts by 8.6 mV beyond 40 ns.
+
+## Buffer and detector hand models
+
+`sizing/outbuf.tcl` takes the sinks' transconductance and gate capacitance from `sizing/outbuf_devices.sp` (one side's diode and four sinks, 27 C: 4.64 mS and 31.8 fF at 0.76 mA), Rc and Ck from the drawn strips and cap, and the extracted wiring on the outputs (24 fF) and on the gate nets (18 fF). It gives the gate's high-pass corner gm_diode / (2 pi (Ck + Cgate)), the loop gain T = gm_sink Rc Ck / (Ck + Cgate) at 3 GHz, and C omega V, the peak load current at 250 mVppd into 0.59 pF, which is 0.69 mA. With T near 1.4 at tt the follower carries about 0.29 mA of it, and 1.5 times that share (0.44 mA) fits in the 0.76 mA standing current. The smallest follower current is predicted as the standing current less C omega V at the bench's largest 3 GHz swing over 1 + T, and compared with `outbuf_min_current`, together with the supply current and the largest VCE (the VGA's load drop plus VBE less the drop across Rc).
+
+`sizing/detector.tcl` gives the preamp's gain from RL over re + Re, with the peaking cap across the emitters and the collector node's capacitance (the pair's junctions and 30 fF for the strip heads, the coupling cap's plate and the clamp node), its share of I x RL at 1.1 Vpp and 1 GHz, and the slope 0.115 x the detected swing per dB at 250 mVpp, the lower of 1 and 3 GHz. The slope is signed, so a detector that read I and Q swapped would fail it as well as the bench's row.
+
 ## Rules for blocks not built yet
 
-Cases S1 to S3 of "Design review findings" set rules for blocks and benches that are not built yet. Each rule stands until its block exists and a run shows that it handles the case.
-
-The output buffer drives each sink's gate, AC coupled, from a small resistor in its own follower's collector, so that the sink current rises as the follower current falls, and the minimum follower current is checked at slow_hot. Driving the sink from the opposite output phase peaks a quarter cycle late and makes the follower cut off sooner, and any other fix must meet that case.
+Cases S2 and S3 of "Design review findings" set rules for benches that are not built yet (S1 is built into the output buffer above). Each rule stands until its block exists and a run shows that it handles the case.
 
 Besides the plain operating point, the `dc` bench solves the operating point with `vint` forced to each clamp, because the load drop and so the follower VCE follow the control. It prints the largest VCE of all the solutions as `vce_max_v`.
 
