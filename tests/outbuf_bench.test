@@ -90,11 +90,11 @@ test outbuf-bench-written {the 3 GHz transients leave four device-current files 
         [llength [glob -nocomplain -directory [bench::folder outbuf-written] follower_*]]
 } -result {1 4}
 
-test outbuf-bench-small-signal {with large_signal = 0 no transient runs, and no swing or PSRR is printed} -body {
+test outbuf-bench-small-signal {with large_signal = 0 no transient runs, and no swing, PSRR or VCE is printed} -body {
     set output [run_bench small params ".param large_signal=0"]
     list [regexp {follower currents written: 0 files} $output] \
         [lsort [bench::accepted $output $names]]
-} -result {1 {idd_ma phase_error_deg vce_max_v}}
+} -result {1 {idd_ma phase_error_deg}}
 
 test outbuf-bench-lag {a 0.6 degree lag at 3 GHz on the Q buffer's outputs is the worst phase error} -body {
     set tau [expr {tan(0.6 * $pi / 180) / (2 * $pi * 3e9)}]

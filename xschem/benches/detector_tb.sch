@@ -20,16 +20,16 @@ C {devices/lab_pin.sym} 900 -140 0 0 {name=l10 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -700 200 0 0 {name=VDD value="dc \{vdd\}"}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l12 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -600 200 0 0 {name=VIP value="dc \{vcm\} sin(\{vcm\} 0.0625 3e9 0 0 0)"}
+C {devices/vsource.sym} -600 200 0 0 {name=VIP value="dc \{vcm\} sin(\{vcm\} 0.0625 3e9 83.333p 0 0)"}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l13 sig_type=std_logic lab=IP}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l14 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 200 0 0 {name=VIN value="dc \{vcm\} sin(\{vcm\} -0.0625 3e9 0 0 0)"}
+C {devices/vsource.sym} -500 200 0 0 {name=VIN value="dc \{vcm\} sin(\{vcm\} -0.0625 3e9 83.333p 0 0)"}
 C {devices/lab_pin.sym} -500 170 0 0 {name=l15 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l16 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -400 200 0 0 {name=VQP value="dc \{vcm\} sin(\{vcm\} 0.0625 3e9 0 0 90)"}
+C {devices/vsource.sym} -400 200 0 0 {name=VQP value="dc \{vcm\} sin(\{vcm\} 0.0625 3e9 0 0 0)"}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l17 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l18 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -300 200 0 0 {name=VQN value="dc \{vcm\} sin(\{vcm\} -0.0625 3e9 0 0 90)"}
+C {devices/vsource.sym} -300 200 0 0 {name=VQN value="dc \{vcm\} sin(\{vcm\} -0.0625 3e9 0 0 0)"}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l19 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l20 sig_type=std_logic lab=0}
 C {devices/isource.sym} -200 200 0 0 {name=IDI value=0.1m}
@@ -74,6 +74,7 @@ let ratio = 0
 let ai = 0
 let aq = 0
 let tstep = 0
+let delay = 0
 let plus = 0
 let minus = 0
 let here = 0
@@ -87,8 +88,10 @@ op
 let idd_ma = -1e3 * i(vdd)
 let full_scale = 2 * v(vdd) - v(xd.cip) - v(xd.cin)
 
-* DETI - DETQ at I/Q ratios of +-0.5 dB around balance, averaged over the last 8 ns of a 40 ns run;
-* case 1 is 3 GHz at the smallest level, then 1 GHz small, 3 GHz large, 1 GHz large
+* DETI - DETQ at I/Q ratios of +-0.5 dB around balance, averaged over the last 4 ns of a 20 ns run;
+* case 1 is 3 GHz at the smallest level, then 1 GHz small, 3 GHz large, 1 GHz large.
+* Q leads by 90 degrees with both tones starting at a zero crossing (I a quarter period later):
+* a tone that starts at its peak kicks its clamp node, which takes over 40 ns to recover.
 foreach case 1 2 3 4
   if $case eq 1 | full gt 0.5
     let level = small + (large - small) * ($case gt 2)
@@ -98,19 +101,20 @@ foreach case 1 2 3 4
       let ratio = 0.5 * $sign
       let ai = level / 4 * 10 ^ (ratio / 40)
       let aq = level / 4 * 10 ^ (-ratio / 40)
-      alter @vip[sin] = [ $&vcm $&ai $&freq 0 0 0 ]
-      alter @vin[sin] = [ $&vcm -$&ai $&freq 0 0 0 ]
-      alter @vqp[sin] = [ $&vcm $&aq $&freq 0 0 90 ]
-      alter @vqn[sin] = [ $&vcm -$&aq $&freq 0 0 90 ]
-      tran $&tstep 40n 0 $&tstep
+      let delay = 0.25 / freq
+      alter @vip[sin] = [ $&vcm $&ai $&freq $&delay 0 0 ]
+      alter @vin[sin] = [ $&vcm -$&ai $&freq $&delay 0 0 ]
+      alter @vqp[sin] = [ $&vcm $&aq $&freq 0 0 0 ]
+      alter @vqn[sin] = [ $&vcm -$&aq $&freq 0 0 0 ]
+      tran $&tstep 20n 0 $&tstep
       let difference = v(deti) - v(detq)
-      meas tran average avg difference from=32n to=40n
+      meas tran average avg difference from=16n to=20n
       if $sign gt 0
         let plus = average
         let collector = v(xd.cip) - v(xd.cin)
-        meas tran collector_pp pp collector from=32n to=40n
+        meas tran collector_pp pp collector from=16n to=20n
         if $case eq 1
-          meas tran swing pp difference from=32n to=40n
+          meas tran swing pp difference from=16n to=20n
           let ripple_mv = 1e3 * swing
           let preamp_gain = collector_pp / (level * 10 ^ (0.5 / 40))
         end

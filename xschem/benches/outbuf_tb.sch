@@ -109,16 +109,16 @@ C {devices/lab_pin.sym} -400 130 0 0 {name=l80 sig_type=std_logic lab=sn}
 C {devices/vsource.sym} -400 200 0 0 {name=VLN value="dc 0 ac 0.1 180 sin(0 -0.1 3e9)"}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l81 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l82 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -300 200 0 0 {name=VCPI value="-0.45"}
+C {devices/vsource.sym} -300 200 0 0 {name=VCPI value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l83 sig_type=std_logic lab=vcpi}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/vsource.sym} -200 200 0 0 {name=VCNI value="-0.45"}
+C {devices/vsource.sym} -200 200 0 0 {name=VCNI value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
 C {devices/lab_pin.sym} -200 170 0 0 {name=l85 sig_type=std_logic lab=vcni}
 C {devices/lab_pin.sym} -200 230 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {devices/vsource.sym} -100 200 0 0 {name=VCPQ value="-0.45"}
+C {devices/vsource.sym} -100 200 0 0 {name=VCPQ value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
 C {devices/lab_pin.sym} -100 170 0 0 {name=l87 sig_type=std_logic lab=vcpq}
 C {devices/lab_pin.sym} -100 230 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/vsource.sym} 0 200 0 0 {name=VCNQ value="-0.45"}
+C {devices/vsource.sym} 0 200 0 0 {name=VCNQ value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l89 sig_type=std_logic lab=vcnq}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/isource.sym} 100 200 0 0 {name=IRI value=0.18m}
@@ -183,11 +183,25 @@ let vc = 0
 let vp = 0
 let vn = 0
 let used = 0
-let slope = 0
-let ratio_plus = 0
-let ratio_minus = 0
+let gain = 0
 let vdd_dc = 0
 let settings = vector(8)
+let chain0 = vector(3)
+let pins0 = vector(3)
+let chain_slope = 0 * vector(3)
+let pin_slope = 0 * vector(3)
+let order = vector(6)
+let up = vector(24)
+let down = vector(24)
+let last = 0
+let at = 0
+let hold = 0
+let from = 0
+let to = 0
+let segments = 0
+let run = 0
+let k = 0
+let j = 0
 let freq = 0
 let period = 0
 let written = 0
@@ -202,7 +216,7 @@ let ppi = 0
 let ppq = 0
 let largest = 0
 
-* Centre: every follower VCE, the supply current and the ratio slope of the whole chain at 2 GHz
+* Centre: every follower VCE and the supply current
 op
 let vdd_dc = v(vdd)
 let idd_ma = 1e3 * (abs(i(vidb)) + 4 * @ibip[dc])
@@ -214,39 +228,62 @@ let vce[3] = v(xbq.cn) - v(oqn)
 let vce_max_v = vecmax(vce)
 echo centre: follower VCE $&vce V
 
-let vc = 0.001
-let vp = -0.45 + vc / 2
-let vn = -0.45 - vc / 2
-alter vcpi dc = $&vp
-alter vcni dc = $&vn
-alter vcpq dc = $&vn
-alter vcnq dc = $&vp
-ac lin 1 2e9 2e9
-let ratio_plus = 20 * log10(mag((v(oip) - v(oin)) / (v(ip) - v(in))) / mag((v(oqp) - v(oqn)) / (v(qp) - v(qn))))
-let vc = -0.001
-let vp = -0.45 + vc / 2
-let vn = -0.45 - vc / 2
-alter vcpi dc = $&vp
-alter vcni dc = $&vn
-alter vcpq dc = $&vn
-alter vcnq dc = $&vp
-ac lin 1 2e9 2e9
-let ratio_minus = 20 * log10(mag((v(oip) - v(oin)) / (v(ip) - v(in))) / mag((v(oqp) - v(oqn)) / (v(qp) - v(qn))))
-let slope = (ratio_plus - ratio_minus) / 0.002
+* Gain ratio of the whole chain and amplitude ratio at the pins, 1, 2 and 3 GHz, at the centre
+* and +-1 mV of control; their slopes start the searches below. Phase at the pins at the centre.
+alter vcpi dc = -0.45
+alter vcni dc = -0.45
+alter vcpq dc = -0.45
+alter vcnq dc = -0.45
+ac lin 3 1e9 3e9
+let r = 20 * log10(mag((v(oip) - v(oin)) / (v(ip) - v(in))) / mag((v(oqp) - v(oqn)) / (v(qp) - v(qn))))
+let p = 20 * log10(mag(v(oip) - v(oin)) / mag(v(oqp) - v(oqn)))
+foreach point 0 1 2
+  let chain0[$point] = r[$point]
+  let pins0[$point] = p[$point]
+end
+let lead = 180 / pi * ph((v(oqp) - v(oqn)) / (v(oip) - v(oin)))
+let error = abs(lead - 90)
+let error = error - (error gt 180) * (2 * error - 360)
+let worst = vecmax(error)
+echo setting 0: I/Q lead at the pins $&lead deg at 1, 2, 3 GHz
+foreach sign 1 -1
+  let vc = 0.001 * $sign
+  let vp = -0.45 + vc / 2
+  let vn = -0.45 - vc / 2
+  alter vcpi dc = $&vp
+  alter vcni dc = $&vn
+  alter vcpq dc = $&vn
+  alter vcnq dc = $&vp
+  ac lin 3 1e9 3e9
+  let r = 20 * log10(mag((v(oip) - v(oin)) / (v(ip) - v(in))) / mag((v(oqp) - v(oqn)) / (v(qp) - v(qn))))
+  let p = 20 * log10(mag(v(oip) - v(oin)) / mag(v(oqp) - v(oqn)))
+  foreach point 0 1 2
+    let chain_slope[$point] = chain_slope[$point] + $sign * (r[$point] - chain0[$point]) / 0.002
+    let pin_slope[$point] = pin_slope[$point] + $sign * (p[$point] - pins0[$point]) / 0.002
+  end
+end
+echo chain ratio slope $&chain_slope dB/V at 1, 2, 3 GHz
 
-* Control settings, found by Newton steps on the centre slope until within 0.01 dB:
+* Control settings, found by Newton steps from the centre's slope until within 0.01 dB:
 * 0 centre; 1, 2 +-8 dB and 3, 4 +-12 dB of chain gain ratio at 2 GHz;
-* 5, 6, 7 equal output amplitudes at 1, 2 and 3 GHz, where the loop would settle
+* 5, 6, 7 equal output amplitudes at 1, 2 and 3 GHz, where the loop would settle.
+* The phase at the pins is read at 1, 2 and 3 GHz from the last step of settings 1 and 2.
+* Small-signal runs need only the centre and +-8 dB.
 let settings[0] = 0
 foreach index 1 2 3 4 5 6 7
+ if $index lt 3 | large_signal gt 0.5
   if $index lt 5
     let target = 8 * ($index eq 1) - 8 * ($index eq 2) + 12 * ($index eq 3) - 12 * ($index eq 4)
-    let freq = 2e9
+    let k = 1
+    let gain = chain_slope[1]
+    let vc = (target - chain0[1]) / gain
   else
     let target = 0
-    let freq = 1e9 * ($index - 4)
+    let k = $index - 5
+    let gain = pin_slope[k]
+    let vc = (target - pins0[k]) / gain
   end
-  let vc = target / slope
+  let freq = 1e9 * (k + 1)
   let miss = 1
   let steps = 0
   while abs(miss) gt 0.01 & steps lt 20 & abs(vc) lt 0.3
@@ -256,15 +293,16 @@ foreach index 1 2 3 4 5 6 7
     alter vcni dc = $&vn
     alter vcpq dc = $&vn
     alter vcnq dc = $&vp
-    ac lin 1 $&freq $&freq
+    ac lin 3 1e9 3e9
     if $index lt 5
-      let ratio = 20 * log10(mag((v(oip) - v(oin)) / (v(ip) - v(in))) / mag((v(oqp) - v(oqn)) / (v(qp) - v(qn))))
+      let r = 20 * log10(mag((v(oip) - v(oin)) / (v(ip) - v(in))) / mag((v(oqp) - v(oqn)) / (v(qp) - v(qn))))
     else
-      let ratio = 20 * log10(mag(v(oip) - v(oin)) / mag(v(oqp) - v(oqn)))
+      let r = 20 * log10(mag(v(oip) - v(oin)) / mag(v(oqp) - v(oqn)))
     end
+    let ratio = r[k]
     let used = vc
     let miss = target - ratio
-    let vc = vc + miss / slope
+    let vc = vc + miss / gain
     let steps = steps + 1
   end
   if abs(miss) gt 0.01
@@ -272,111 +310,161 @@ foreach index 1 2 3 4 5 6 7
     echo setting $index not reached: ratio $&ratio dB, control $&used V
   end
   let settings[$index] = used
-  echo setting $index: target $&target dB at $&freq Hz, control $&used V
-end
-
-* Phase at the pins at 1, 2 and 3 GHz, centre and +-8 dB
-foreach index 0 1 2
-  let vc = settings[$index]
-  let vp = -0.45 + vc / 2
-  let vn = -0.45 - vc / 2
-  alter vcpi dc = $&vp
-  alter vcni dc = $&vn
-  alter vcpq dc = $&vn
-  alter vcnq dc = $&vp
-  ac lin 3 1e9 3e9
-  let lead = 180 / pi * ph((v(oqp) - v(oqn)) / (v(oip) - v(oin)))
-  let error = abs(lead - 90)
-  let error = error - (error gt 180) * (2 * error - 360)
-  let here = vecmax(error)
-  let worst = worst + (here - worst) * (here gt worst)
-  echo setting $index: I/Q lead at the pins $&lead deg at 1, 2, 3 GHz
-end
-
-* Follower VCE at +-12 dB
-foreach index 3 4
-  let vc = settings[$index]
-  let vp = -0.45 + vc / 2
-  let vn = -0.45 - vc / 2
-  alter vcpi dc = $&vp
-  alter vcni dc = $&vn
-  alter vcpq dc = $&vn
-  alter vcnq dc = $&vp
-  op
-  let vce = 0 * vector(4)
-  let vce[0] = v(xbi.cp) - v(oip)
-  let vce[1] = v(xbi.cn) - v(oin)
-  let vce[2] = v(xbq.cp) - v(oqp)
-  let vce[3] = v(xbq.cn) - v(oqn)
-  let here = vecmax(vce)
-  let vce_max_v = vce_max_v + (here - vce_max_v) * (here gt vce_max_v)
-  echo setting $index: follower VCE $&vce V
+  echo setting $index: target $&target dB at $&freq Hz, control $&used V after $&steps steps
+  if $index lt 3
+    let lead = 180 / pi * ph((v(oqp) - v(oqn)) / (v(oip) - v(oin)))
+    let error = abs(lead - 90)
+    let error = error - (error gt 180) * (2 * error - 360)
+    let here = vecmax(error)
+    let worst = worst + (here - worst) * (here gt worst)
+    echo setting $index: I/Q lead at the pins $&lead deg at 1, 2, 3 GHz
+  end
+ end
 end
 
 if large_signal gt 0.5
-* Swing: smaller differential peak-to-peak of I and Q over two LO periods after 4 ns, at 1, 2 and
-* 3 GHz, with the control at the centre, +-8 dB and the balance of that frequency; the largest swing
-* is taken at 1 GHz with the control at +-12 dB. The 3 GHz runs give the largest swing there,
-* which sets the followers' load current, and keep every device current for the post script.
-  set filetype = ascii
-  foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let freq = 1e9 * (1 + floor(($run - 1) / 4))
-    let index = $run - 1 - 4 * floor(($run - 1) / 4)
-    let index = index + (index eq 3) * (1 + freq / 1e9)
-    if $run gt 12
-      let freq = 1e9
-      let index = $run - 10
-    end
-    let period = 1 / freq
-    let vc = settings[index]
+* Follower VCE at +-12 dB
+  foreach index 3 4
+    let vc = settings[$index]
     let vp = -0.45 + vc / 2
     let vn = -0.45 - vc / 2
     alter vcpi dc = $&vp
     alter vcni dc = $&vn
     alter vcpq dc = $&vn
     alter vcnq dc = $&vp
+    op
+    let vce = 0 * vector(4)
+    let vce[0] = v(xbi.cp) - v(oip)
+    let vce[1] = v(xbi.cn) - v(oin)
+    let vce[2] = v(xbq.cp) - v(oqp)
+    let vce[3] = v(xbq.cn) - v(oqn)
+    let here = vecmax(vce)
+    let vce_max_v = vce_max_v + (here - vce_max_v) * (here gt vce_max_v)
+    echo setting $index: follower VCE $&vce V
+  end
+
+* Swing: smaller differential peak-to-peak of I and Q over two LO periods after 4 ns of each
+* setting, at 1, 2 and 3 GHz, with the control at the centre, +-8 dB and the balance of that
+* frequency; the largest swing is taken at 1 GHz with the control at +-12 dB. At 1 and 2 GHz one
+* run steps the control (pwl, 0.1 ns ramps) through the settings, which saves operating points.
+* The 3 GHz runs are one per setting: they give the largest swing there, which sets the
+* followers' load current, and keep every device current for the post script.
+  set filetype = ascii
+  foreach ghz 1 2 3
+    let freq = 1e9 * $ghz
+    let period = 1 / freq
+    let hold = 4e-9 + 2 * period
+    let tstep = period / 32
     alter @vlp[sin] = [ 0 0.1 $&freq ]
     alter @vln[sin] = [ 0 -0.1 $&freq ]
-    let tstep = period / 64
-    let tstop = 4e-9 + 2 * period
-    tran $&tstep $&tstop 4e-9 $&tstep
-    let ppi = 1e3 * (vecmax(v(oip) - v(oin)) - vecmin(v(oip) - v(oin)))
-    let ppq = 1e3 * (vecmax(v(oqp) - v(oqn)) - vecmin(v(oqp) - v(oqn)))
-    let smaller = ppi + (ppq - ppi) * (ppq lt ppi)
-    let larger = ppi + (ppq - ppi) * (ppq gt ppi)
-    echo run $run: $&freq Hz, setting $&index, swing I $&ppi Q $&ppq mVpp
-    if $run gt 12
-      let swing_max_mvpp = swing_max_mvpp + (larger - swing_max_mvpp) * (larger gt swing_max_mvpp)
-    else
-      if index gt 4.5
-        let swing_balanced_mvpp = swing_balanced_mvpp + (smaller - swing_balanced_mvpp) * (smaller lt swing_balanced_mvpp)
-      else
-        let swing_mvpp = swing_mvpp + (smaller - swing_mvpp) * (smaller lt swing_mvpp)
+    let order[0] = 0
+    let order[1] = 1
+    let order[2] = 2
+    let order[3] = 4 + $ghz
+    let order[4] = 3 + 3 * ($ghz eq 2)
+    let order[5] = 4 + 2 * ($ghz eq 2)
+    let segments = 6 - 2 * ($ghz eq 2)
+    if $ghz eq 3
+      let segments = 1
+    end
+    foreach first 0 1 2 3
+     if $first eq 0 | $ghz eq 3
+      let j = $first
+      let index = order[j]
+      let last = settings[index]
+      foreach segment 0 1 2 3 4 5
+        let index = order[$segment]
+        let vc = settings[index]
+        if $ghz eq 3
+          let vc = last
+        end
+        let at = $segment * hold
+        let j = 4 * $segment
+        let up[j] = at
+        let down[j] = at
+        let j = j + 1
+        let up[j] = -0.45 + last / 2
+        let down[j] = -0.45 - last / 2
+        let j = j + 1
+        let up[j] = at + 1e-10
+        let down[j] = at + 1e-10
+        let j = j + 1
+        let up[j] = -0.45 + vc / 2
+        let down[j] = -0.45 - vc / 2
+        let last = vc
       end
+      alter @vcpi[pwl] = up
+      alter @vcni[pwl] = down
+      alter @vcpq[pwl] = down
+      alter @vcnq[pwl] = up
+      let tstop = segments * hold
+      if $ghz eq 3
+        tran $&tstep $&tstop 4e-9 $&tstep
+      else
+        tran $&tstep $&tstop 0 $&tstep
+      end
+      let di = v(oip) - v(oin)
+      let dq = v(oqp) - v(oqn)
+      foreach segment 0 1 2 3 4 5
+       if $segment lt segments
+        let j = $segment + $first
+        let index = order[j]
+        let from = $segment * hold + 4e-9
+        let to = ($segment + 1) * hold
+        meas tran pp_i pp di from=$&from to=$&to
+        meas tran pp_q pp dq from=$&from to=$&to
+        let ppi = 1e3 * pp_i
+        let ppq = 1e3 * pp_q
+        let smaller = ppi + (ppq - ppi) * (ppq lt ppi)
+        let larger = ppi + (ppq - ppi) * (ppq gt ppi)
+        let run = run + 1
+        echo run $&run: $&freq Hz, setting $&index, swing I $&ppi Q $&ppq mVpp
+        if index gt 2.5 & index lt 4.5
+          let swing_max_mvpp = swing_max_mvpp + (larger - swing_max_mvpp) * (larger gt swing_max_mvpp)
+        else
+          if index gt 4.5
+            let swing_balanced_mvpp = swing_balanced_mvpp + (smaller - swing_balanced_mvpp) * (smaller lt swing_balanced_mvpp)
+          else
+            let swing_mvpp = swing_mvpp + (smaller - swing_mvpp) * (smaller lt swing_mvpp)
+          end
+        end
+        if $ghz eq 3
+          let swing_3ghz_mvpp = swing_3ghz_mvpp + (larger - swing_3ghz_mvpp) * (larger gt swing_3ghz_mvpp)
+        end
+       end
+      end
+      if $ghz eq 3
+        write follower_$&run
+        let written = written + 1
+      end
+      destroy $curplot
+     end
     end
-    if freq gt 2.5e9
-      let swing_3ghz_mvpp = swing_3ghz_mvpp + (larger - swing_3ghz_mvpp) * (larger gt swing_3ghz_mvpp)
-      write follower_$run
-      let written = written + 1
-    end
-    destroy $curplot
   end
   echo follower currents written: $&written files
 
 * PSRR: 10 mV at 10 MHz on VDD, 3 GHz LO at its balance, one ripple period after 30 ns,
-* linearised at 64 points per LO period; baseband and both sidebands of each differential output
+* linearised at 40 points per LO period; baseband and both sidebands of each differential output.
+* On exact stand-ins, less than about 30 ns before the window leaks start-up into the sidebands
+* (0.13 dB at 4 ns), and 32 points per period read the baseband 0.13 dB high (40: 0.004 dB).
   let vc = settings[7]
-  let vp = -0.45 + vc / 2
-  let vn = -0.45 - vc / 2
-  alter vcpi dc = $&vp
-  alter vcni dc = $&vn
-  alter vcpq dc = $&vn
-  alter vcnq dc = $&vp
+  let up = 0 * up - 0.45 + vc / 2
+  let down = 0 * down - 0.45 - vc / 2
+  foreach point 0 2 4 6 8 10 12 14 16 18 20 22
+    let up[$point] = 2e-7 + 1e-9 * $point
+    let down[$point] = 2e-7 + 1e-9 * $point
+  end
+  let up[0] = 0
+  let down[0] = 0
+  alter @vcpi[pwl] = up
+  alter @vcni[pwl] = down
+  alter @vcpq[pwl] = down
+  alter @vcnq[pwl] = up
   alter @vlp[sin] = [ 0 0.1 3e9 ]
   alter @vln[sin] = [ 0 -0.1 3e9 ]
   alter @vdd[sin] = [ $&vdd_dc 0.01 10e6 ]
   save v(oip) v(oin) v(oqp) v(oqn)
-  let tstep = 1 / 3e9 / 64
+  let tstep = 1 / 3e9 / 40
   tran $&tstep 130n 30n $&tstep
   linearize v(oip) v(oin) v(oqp) v(oqn)
   let t = time - 30e-9
@@ -412,7 +500,9 @@ let phase_error_deg = worst
 echo idd_ma = $&idd_ma
 if reached
   echo phase_error_deg = $&phase_error_deg
-  echo vce_max_v = $&vce_max_v
+  if large_signal gt 0.5
+    echo vce_max_v = $&vce_max_v
+  end
 end
 rusage all
 .endc
