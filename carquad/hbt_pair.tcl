@@ -197,6 +197,7 @@ namespace eval carquad::hbt {
     variable ring_width 0.5    ;# the PCell's Activ ring
     variable contact 0.3       ;# psc strip, Cnt.a 0.16 and Cnt.c 0.07 each side
     variable bar 0.35          ;# half width of a dummy's Metal1 bar, the emitter's Metal1
+    variable side 0.35         ;# a dummy's C-to-B side bars, 0.225 clear of the emitter's Metal1 (M1.b 0.18)
     variable margin 0.2        ;# buses in from the bbox
 }
 
@@ -223,6 +224,7 @@ proc carquad::hbt::draw {options} {
     variable ring_width
     variable contact
     variable bar
+    variable side
     variable margin
     set grid [dict get $options -grid]
     set nx [dict get $options -nx]
@@ -329,8 +331,12 @@ proc carquad::hbt::draw {options} {
                 [expr {$x + $rx2 - $ring_width}] [expr {$ring_y + $contact / 2.0}]
 
             if {$label eq ""} {
-                # Dummy: C, E and B on a Metal1 bar down to the ring
-                carquad::rect metal1 [expr {$x - $bar}] [expr {$y + $ry1}] [expr {$x + $bar}] [expr {$y + $cy2}]
+                # A dummy with every junction at 0 V gives the self-heating VBIC model a NaN
+                # temperature and stalls the operating point, so the emitter is left unconnected.
+                # C joins B over the strip ends on both sides, and B goes down to the ring.
+                carquad::rect metal1 [expr {$x - $bar}] [expr {$y + $ry1}] [expr {$x + $bar}] [expr {$y + $by2}]
+                carquad::rect metal1 [expr {$x + $cx1}] [expr {$y + $by1}] [expr {$x + $cx1 + $side}] [expr {$y + $cy2}]
+                carquad::rect metal1 [expr {$x + $cx2 - $side}] [expr {$y + $by1}] [expr {$x + $cx2}] [expr {$y + $cy2}]
                 continue
             }
 

@@ -946,3 +946,220 @@ C {devices/opin.sym} -650 -770 0 0 {name=pDETI lab=DETI}
 C {devices/opin.sym} -650 -740 0 0 {name=pDETQ lab=DETQ}
 C {devices/iopin.sym} -650 -710 0 0 {name=pVDD lab=VDD}
 C {devices/iopin.sym} -650 -680 0 0 {name=pVSS lab=VSS}
+T {Row-end dummies of the npn13G2 arrays: C, B and the substrate on VSS, each emitter open on a net of its own} -420 590 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -400 700 0 0 {name=QDUM1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -380 670 0 1 {name=l279 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 700 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 730 0 1 {name=l281 sig_type=std_logic lab=dummy_e1}
+C {devices/lab_pin.sym} -380 700 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -290 700 0 0 {name=QDUM2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -270 670 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -310 700 0 0 {name=l284 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 730 0 1 {name=l285 sig_type=std_logic lab=dummy_e2}
+C {devices/lab_pin.sym} -270 700 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -180 700 0 0 {name=QDUM3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -160 670 0 1 {name=l287 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 700 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 730 0 1 {name=l289 sig_type=std_logic lab=dummy_e3}
+C {devices/lab_pin.sym} -160 700 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -70 700 0 0 {name=QDUM4
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -50 670 0 1 {name=l291 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -90 700 0 0 {name=l292 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 730 0 1 {name=l293 sig_type=std_logic lab=dummy_e4}
+C {devices/lab_pin.sym} -50 700 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 40 700 0 0 {name=QDUM5
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 60 670 0 1 {name=l295 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 730 0 1 {name=l297 sig_type=std_logic lab=dummy_e5}
+C {devices/lab_pin.sym} 60 700 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 700 0 0 {name=QDUM6
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 170 670 0 1 {name=l299 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 130 700 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 730 0 1 {name=l301 sig_type=std_logic lab=dummy_e6}
+C {devices/lab_pin.sym} 170 700 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 260 700 0 0 {name=QDUM7
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 280 670 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 700 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 730 0 1 {name=l305 sig_type=std_logic lab=dummy_e7}
+C {devices/lab_pin.sym} 280 700 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 370 700 0 0 {name=QDUM8
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 390 670 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 700 0 0 {name=l308 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 390 730 0 1 {name=l309 sig_type=std_logic lab=dummy_e8}
+C {devices/lab_pin.sym} 390 700 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 480 700 0 0 {name=QDUM9
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 500 670 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 700 0 0 {name=l312 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 730 0 1 {name=l313 sig_type=std_logic lab=dummy_e9}
+C {devices/lab_pin.sym} 500 700 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 590 700 0 0 {name=QDUM10
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 610 670 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 700 0 0 {name=l316 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 610 730 0 1 {name=l317 sig_type=std_logic lab=dummy_e10}
+C {devices/lab_pin.sym} 610 700 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 700 700 0 0 {name=QDUM11
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 720 670 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 700 0 0 {name=l320 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 730 0 1 {name=l321 sig_type=std_logic lab=dummy_e11}
+C {devices/lab_pin.sym} 720 700 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 810 700 0 0 {name=QDUM12
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 830 670 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 790 700 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 730 0 1 {name=l325 sig_type=std_logic lab=dummy_e12}
+C {devices/lab_pin.sym} 830 700 0 1 {name=l326 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -400 900 0 0 {name=QDUM13
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -380 870 0 1 {name=l327 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 900 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 930 0 1 {name=l329 sig_type=std_logic lab=dummy_e13}
+C {devices/lab_pin.sym} -380 900 0 1 {name=l330 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -290 900 0 0 {name=QDUM14
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -270 870 0 1 {name=l331 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -310 900 0 0 {name=l332 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 930 0 1 {name=l333 sig_type=std_logic lab=dummy_e14}
+C {devices/lab_pin.sym} -270 900 0 1 {name=l334 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -180 900 0 0 {name=QDUM15
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -160 870 0 1 {name=l335 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 900 0 0 {name=l336 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 930 0 1 {name=l337 sig_type=std_logic lab=dummy_e15}
+C {devices/lab_pin.sym} -160 900 0 1 {name=l338 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -70 900 0 0 {name=QDUM16
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -50 870 0 1 {name=l339 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -90 900 0 0 {name=l340 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 930 0 1 {name=l341 sig_type=std_logic lab=dummy_e16}
+C {devices/lab_pin.sym} -50 900 0 1 {name=l342 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 40 900 0 0 {name=QDUM17
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 60 870 0 1 {name=l343 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l344 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 930 0 1 {name=l345 sig_type=std_logic lab=dummy_e17}
+C {devices/lab_pin.sym} 60 900 0 1 {name=l346 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 900 0 0 {name=QDUM18
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 170 870 0 1 {name=l347 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 130 900 0 0 {name=l348 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 930 0 1 {name=l349 sig_type=std_logic lab=dummy_e18}
+C {devices/lab_pin.sym} 170 900 0 1 {name=l350 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 260 900 0 0 {name=QDUM19
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 280 870 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 900 0 0 {name=l352 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 930 0 1 {name=l353 sig_type=std_logic lab=dummy_e19}
+C {devices/lab_pin.sym} 280 900 0 1 {name=l354 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 370 900 0 0 {name=QDUM20
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 390 870 0 1 {name=l355 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 900 0 0 {name=l356 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 390 930 0 1 {name=l357 sig_type=std_logic lab=dummy_e20}
+C {devices/lab_pin.sym} 390 900 0 1 {name=l358 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 480 900 0 0 {name=QDUM21
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 500 870 0 1 {name=l359 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 900 0 0 {name=l360 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 930 0 1 {name=l361 sig_type=std_logic lab=dummy_e21}
+C {devices/lab_pin.sym} 500 900 0 1 {name=l362 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 590 900 0 0 {name=QDUM22
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 610 870 0 1 {name=l363 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 900 0 0 {name=l364 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 610 930 0 1 {name=l365 sig_type=std_logic lab=dummy_e22}
+C {devices/lab_pin.sym} 610 900 0 1 {name=l366 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 700 900 0 0 {name=QDUM23
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 720 870 0 1 {name=l367 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 900 0 0 {name=l368 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 930 0 1 {name=l369 sig_type=std_logic lab=dummy_e23}
+C {devices/lab_pin.sym} 720 900 0 1 {name=l370 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 810 900 0 0 {name=QDUM24
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 830 870 0 1 {name=l371 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 790 900 0 0 {name=l372 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 930 0 1 {name=l373 sig_type=std_logic lab=dummy_e24}
+C {devices/lab_pin.sym} 830 900 0 1 {name=l374 sig_type=std_logic lab=VSS}

@@ -230,3 +230,40 @@ C {devices/opin.sym} -650 -580 0 0 {name=pOUTP lab=OUTP}
 C {devices/opin.sym} -650 -550 0 0 {name=pOUTN lab=OUTN}
 C {devices/iopin.sym} -650 -520 0 0 {name=pVDD lab=VDD}
 C {devices/iopin.sym} -650 -490 0 0 {name=pVSS lab=VSS}
+T {Row-end dummies of the npn13G2 arrays: C, B and the substrate on VSS, each emitter open on a net of its own} -420 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -400 260 0 0 {name=QDUM1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -380 230 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 260 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 290 0 1 {name=l75 sig_type=std_logic lab=dummy_e1}
+C {devices/lab_pin.sym} -380 260 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -290 260 0 0 {name=QDUM2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -270 230 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -310 260 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 290 0 1 {name=l79 sig_type=std_logic lab=dummy_e2}
+C {devices/lab_pin.sym} -270 260 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -180 260 0 0 {name=QDUM3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -160 230 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 260 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 290 0 1 {name=l83 sig_type=std_logic lab=dummy_e3}
+C {devices/lab_pin.sym} -160 260 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -70 260 0 0 {name=QDUM4
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -50 230 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -90 260 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 290 0 1 {name=l87 sig_type=std_logic lab=dummy_e4}
+C {devices/lab_pin.sym} -50 260 0 1 {name=l88 sig_type=std_logic lab=VSS}

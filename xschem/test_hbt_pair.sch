@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Matched npn13G2 devices A (CA BA EA) and B (CB BB EB): twelve Nx=1 instances each in parallel; the dummies are shorted to VSS in the layout} -200 -500 0 0 0.3 0.3 {}
+T {Matched npn13G2 devices A (CA BA EA) and B (CB BB EB): twelve Nx=1 instances each in parallel, and QDUM1 to QDUM4 at the row ends} -200 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QA1
 model=npn13G2
 spiceprefix=X
@@ -229,3 +229,40 @@ C {devices/iopin.sym} -200 -350 0 0 {name=p4 lab=CB}
 C {devices/iopin.sym} -200 -320 0 0 {name=p5 lab=BB}
 C {devices/iopin.sym} -200 -290 0 0 {name=p6 lab=EB}
 C {devices/iopin.sym} -200 -260 0 0 {name=p7 lab=VSS}
+T {Row-end dummies of the npn13G2 arrays: C, B and the substrate on VSS, each emitter open on a net of its own} 30 70 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 50 180 0 0 {name=QDUM1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 70 150 0 1 {name=lQDUM1c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 30 180 0 0 {name=lQDUM1b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 70 210 0 1 {name=lQDUM1e sig_type=std_logic lab=dummy_e1}
+C {devices/lab_pin.sym} 70 180 0 1 {name=lQDUM1s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 160 180 0 0 {name=QDUM2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 180 150 0 1 {name=lQDUM2c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 180 0 0 {name=lQDUM2b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 210 0 1 {name=lQDUM2e sig_type=std_logic lab=dummy_e2}
+C {devices/lab_pin.sym} 180 180 0 1 {name=lQDUM2s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 270 180 0 0 {name=QDUM3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 290 150 0 1 {name=lQDUM3c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 250 180 0 0 {name=lQDUM3b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 290 210 0 1 {name=lQDUM3e sig_type=std_logic lab=dummy_e3}
+C {devices/lab_pin.sym} 290 180 0 1 {name=lQDUM3s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 380 180 0 0 {name=QDUM4
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 400 150 0 1 {name=lQDUM4c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 180 0 0 {name=lQDUM4b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 210 0 1 {name=lQDUM4e sig_type=std_logic lab=dummy_e4}
+C {devices/lab_pin.sym} 400 180 0 1 {name=lQDUM4s sig_type=std_logic lab=VSS}

@@ -287,3 +287,76 @@ C {devices/opin.sym} -650 -550 0 0 {name=pOUTP lab=OUTP}
 C {devices/opin.sym} -650 -520 0 0 {name=pOUTN lab=OUTN}
 C {devices/iopin.sym} -650 -490 0 0 {name=pVDD lab=VDD}
 C {devices/iopin.sym} -650 -460 0 0 {name=pVSS lab=VSS}
+T {Row-end dummies of the npn13G2 arrays: C, B and the substrate on VSS, each emitter open on a net of its own} -420 210 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -400 320 0 0 {name=QDUM1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -380 290 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 320 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 350 0 1 {name=l91 sig_type=std_logic lab=dummy_e1}
+C {devices/lab_pin.sym} -380 320 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -290 320 0 0 {name=QDUM2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -270 290 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -310 320 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 350 0 1 {name=l95 sig_type=std_logic lab=dummy_e2}
+C {devices/lab_pin.sym} -270 320 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -180 320 0 0 {name=QDUM3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -160 290 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 320 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 350 0 1 {name=l99 sig_type=std_logic lab=dummy_e3}
+C {devices/lab_pin.sym} -160 320 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -70 320 0 0 {name=QDUM4
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} -50 290 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -90 320 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 350 0 1 {name=l103 sig_type=std_logic lab=dummy_e4}
+C {devices/lab_pin.sym} -50 320 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 40 320 0 0 {name=QDUM5
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 60 290 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 350 0 1 {name=l107 sig_type=std_logic lab=dummy_e5}
+C {devices/lab_pin.sym} 60 320 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 320 0 0 {name=QDUM6
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 170 290 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 130 320 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 350 0 1 {name=l111 sig_type=std_logic lab=dummy_e6}
+C {devices/lab_pin.sym} 170 320 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 260 320 0 0 {name=QDUM7
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 280 290 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 320 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 350 0 1 {name=l115 sig_type=std_logic lab=dummy_e7}
+C {devices/lab_pin.sym} 280 320 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 370 320 0 0 {name=QDUM8
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 390 290 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 320 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 390 350 0 1 {name=l119 sig_type=std_logic lab=dummy_e8}
+C {devices/lab_pin.sym} 390 320 0 1 {name=l120 sig_type=std_logic lab=VSS}
