@@ -156,6 +156,28 @@ test hbt-magic-pair {the pair draws 4 matched instances and 4 dummies, with meta
         [dict get $out missing] [lrange [dict get $out bbox] 0 1] [dict get $out pitch] [dict exists $out script_error]
 } -result {{A B} {2 2} 8 {} {10.0 20.0} {6.7 7.11} 0}
 
+# Nets traced in the flattened pair from a point on the tie, on the bottom left dummy's emitter
+# Metal2, C contact and B contact, and on the next matched instance's emitter Metal2
+test hbt-magic-dummy-nets {a dummy's C and B are on the tie and its emitter is a net of its own} -body {
+    set out [magic_run::run {
+        carquad::hbt_pair -grid {{A B} {B A}} -origin {10 20}
+        save_cell
+        flatten tflat
+        load tflat
+        foreach {where x y type} {
+            tie 30 20.45 metal1 E 13.95 23.33 metal2 C 13.35 24.46 ndiffc B 13.35 22.19 pbasec AE 20.65 23.33 metal2
+        } {
+            select clear
+            box values ${x}um ${y}um ${x}um ${y}um
+            select net $type
+            report $where [select bbox]
+        }
+    }]
+    set tie [dict get $out tie]
+    list [expr {[dict get $out C] eq $tie}] [expr {[dict get $out B] eq $tie}] [dict get $out E] \
+        [expr {[dict get $out AE] eq $tie}]
+} -result {1 1 {12.425 22.545 14.275 24.1} 0}
+
 test hbt-magic-quad {the steering quad draws 8 matched instances and 4 dummies} -body {
     set out [magic_run::run [string map [list @CHECK@ $paint_under] {
         set drawn [carquad::hbt_pair -grid {{A B C D} {D C B A}} -dummies 1]
