@@ -122,6 +122,13 @@ test outbuf-bench-psrr-baseband {2 % of the ripple on one I output reads 20 log1
     bench::near [bench::figure $output psrr_10mhz_db] [expr {-20 * log10(0.02)}] 0.05
 } -result 1
 
+# A drift of 4 mV per 100 ns on the output, as slow nodes give in the real chain, is the same in
+# the runs with and without ripple
+test outbuf-bench-psrr-drift {a slow drift of one I output leaves the baseband reading of 2 % ripple} -body {
+    set output [run_bench psrr-drift outbuf [outbuf outp "V(INP) - 0.85 + 0.02 * (V(VDD) - $vdd) + 4e4 * time"]]
+    bench::near [bench::figure $output psrr_10mhz_db] [expr {-20 * log10(0.02)}] 0.05
+} -result 1
+
 test outbuf-bench-psrr-sideband {amplitude modulation on Q is read from its sidebands at 3 GHz +- 10 MHz} -body {
     set modulated "V(INP) - 0.85 + 3 * (V(VDD) - $vdd) * (V(INP) - 2.3)"
     set output [run_bench psrr-q outbuf_q [outbuf outp $modulated]]

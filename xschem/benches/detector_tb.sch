@@ -45,7 +45,7 @@ C {devices/capa.sym} 100 200 0 0 {name=CDQ value=20f footprint=1206 device=capac
 C {devices/lab_pin.sym} 100 170 0 0 {name=l27 sig_type=std_logic lab=DETQ}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l28 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -700 400 0 0 {name=MEASURE only_toplevel=true
-value="* The detector's extracted dummies leave its operating point without a start near these
+value="* Without these the operating point needs gmin or source stepping, 10 to 20 times slower
 .nodeset v(idi)=0.85 v(idq)=0.85 v(xd.ti)=0.4 v(xd.tq)=0.4 v(xd.vbd)=2.0 v(deti)=0.62 v(detq)=0.62
 .nodeset v(xd.eip)=0.56 v(xd.ein)=0.56 v(xd.eqp)=0.56 v(xd.eqn)=0.56
 .nodeset v(xd.cip)=2.01 v(xd.cin)=2.01 v(xd.cqp)=2.01 v(xd.cqn)=2.01

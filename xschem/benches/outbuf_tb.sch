@@ -109,16 +109,16 @@ C {devices/lab_pin.sym} -400 130 0 0 {name=l80 sig_type=std_logic lab=sn}
 C {devices/vsource.sym} -400 200 0 0 {name=VLN value="dc 0 ac 0.1 180 sin(0 -0.1 3e9)"}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l81 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l82 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -300 200 0 0 {name=VCPI value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
+C {devices/vsource.sym} -300 200 0 0 {name=VCPI value="-0.45"}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l83 sig_type=std_logic lab=vcpi}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/vsource.sym} -200 200 0 0 {name=VCNI value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
+C {devices/vsource.sym} -200 200 0 0 {name=VCNI value="-0.45"}
 C {devices/lab_pin.sym} -200 170 0 0 {name=l85 sig_type=std_logic lab=vcni}
 C {devices/lab_pin.sym} -200 230 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {devices/vsource.sym} -100 200 0 0 {name=VCPQ value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
+C {devices/vsource.sym} -100 200 0 0 {name=VCPQ value="-0.45"}
 C {devices/lab_pin.sym} -100 170 0 0 {name=l87 sig_type=std_logic lab=vcpq}
 C {devices/lab_pin.sym} -100 230 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/vsource.sym} 0 200 0 0 {name=VCNQ value="dc -0.45 pwl(0 -0.45 0.1n -0.45 1n -0.45 1.1n -0.45 2n -0.45 2.1n -0.45 3n -0.45 3.1n -0.45 4n -0.45 4.1n -0.45 5n -0.45 5.1n -0.45)"}
+C {devices/vsource.sym} 0 200 0 0 {name=VCNQ value="-0.45"}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l89 sig_type=std_logic lab=vcnq}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/isource.sym} 100 200 0 0 {name=IRI value=0.18m}
@@ -153,7 +153,7 @@ value="* Starting guesses near the operating point, so that no junction starts a
 .nodeset v(xvi.ca)=1.2 v(xvi.cb)=1.2 v(xvq.ca)=1.2 v(xvq.cb)=1.2
 .nodeset v(xvi.ea)=0.55 v(xvi.eb)=0.55 v(xvq.ea)=0.55 v(xvq.eb)=0.55
 .nodeset v(xvi.tail)=0.5 v(xvq.tail)=0.5 v(iref_i)=1.0 v(iref_q)=1.0
-* The detector's extracted dummies leave its operating point without a start near these
+* Without these on the detector's nodes the operating point fails at tt, rc_high_fast and rc_low_slow
 .nodeset v(idi)=0.85 v(idq)=0.85 v(xd.ti)=0.4 v(xd.tq)=0.4 v(xd.vbd)=2.0 v(deti)=0.62 v(detq)=0.62
 .nodeset v(xd.eip)=0.56 v(xd.ein)=0.56 v(xd.eqp)=0.56 v(xd.eqn)=0.56
 .nodeset v(xd.cip)=2.01 v(xd.cin)=2.01 v(xd.cqp)=2.01 v(xd.cqn)=2.01
@@ -190,18 +190,7 @@ let chain0 = vector(3)
 let pins0 = vector(3)
 let chain_slope = 0 * vector(3)
 let pin_slope = 0 * vector(3)
-let order = vector(6)
-let up = vector(24)
-let down = vector(24)
-let last = 0
-let at = 0
-let hold = 0
-let from = 0
-let to = 0
-let segments = 0
-let run = 0
 let k = 0
-let j = 0
 let freq = 0
 let period = 0
 let written = 0
@@ -343,136 +332,90 @@ if large_signal gt 0.5
     echo setting $index: follower VCE $&vce V
   end
 
-* Swing: smaller differential peak-to-peak of I and Q over two LO periods after 4 ns of each
-* setting, at 1, 2 and 3 GHz, with the control at the centre, +-8 dB and the balance of that
-* frequency; the largest swing is taken at 1 GHz with the control at +-12 dB. At 1 and 2 GHz one
-* run steps the control (pwl, 0.1 ns ramps) through the settings, which saves operating points.
-* The 3 GHz runs are one per setting: they give the largest swing there, which sets the
-* followers' load current, and keep every device current for the post script.
+* Swing: smaller differential peak-to-peak of I and Q over two LO periods after 4 ns, at 1, 2 and
+* 3 GHz, with the control at the centre, +-8 dB and the balance of that frequency; the largest swing
+* is taken at 1 GHz with the control at +-12 dB. The 3 GHz runs give the largest swing there,
+* which sets the followers' load current, and keep every device current for the post script.
   set filetype = ascii
-  foreach ghz 1 2 3
-    let freq = 1e9 * $ghz
+  foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let freq = 1e9 * (1 + floor(($run - 1) / 4))
+    let index = $run - 1 - 4 * floor(($run - 1) / 4)
+    let index = index + (index eq 3) * (1 + freq / 1e9)
+    if $run gt 12
+      let freq = 1e9
+      let index = $run - 10
+    end
     let period = 1 / freq
-    let hold = 4e-9 + 2 * period
-    let tstep = period / 32
+    let vc = settings[index]
+    let vp = -0.45 + vc / 2
+    let vn = -0.45 - vc / 2
+    alter vcpi dc = $&vp
+    alter vcni dc = $&vn
+    alter vcpq dc = $&vn
+    alter vcnq dc = $&vp
     alter @vlp[sin] = [ 0 0.1 $&freq ]
     alter @vln[sin] = [ 0 -0.1 $&freq ]
-    let order[0] = 0
-    let order[1] = 1
-    let order[2] = 2
-    let order[3] = 4 + $ghz
-    let order[4] = 3 + 3 * ($ghz eq 2)
-    let order[5] = 4 + 2 * ($ghz eq 2)
-    let segments = 6 - 2 * ($ghz eq 2)
-    if $ghz eq 3
-      let segments = 1
-    end
-    foreach first 0 1 2 3
-     if $first eq 0 | $ghz eq 3
-      let j = $first
-      let index = order[j]
-      let last = settings[index]
-      foreach segment 0 1 2 3 4 5
-        let index = order[$segment]
-        let vc = settings[index]
-        if $ghz eq 3
-          let vc = last
-        end
-        let at = $segment * hold
-        let j = 4 * $segment
-        let up[j] = at
-        let down[j] = at
-        let j = j + 1
-        let up[j] = -0.45 + last / 2
-        let down[j] = -0.45 - last / 2
-        let j = j + 1
-        let up[j] = at + 1e-10
-        let down[j] = at + 1e-10
-        let j = j + 1
-        let up[j] = -0.45 + vc / 2
-        let down[j] = -0.45 - vc / 2
-        let last = vc
-      end
-      alter @vcpi[pwl] = up
-      alter @vcni[pwl] = down
-      alter @vcpq[pwl] = down
-      alter @vcnq[pwl] = up
-      let tstop = segments * hold
-      if $ghz eq 3
-        tran $&tstep $&tstop 4e-9 $&tstep
+    let tstep = period / 32
+    let tstop = 4e-9 + 2 * period
+    tran $&tstep $&tstop 4e-9 $&tstep
+    let ppi = 1e3 * (vecmax(v(oip) - v(oin)) - vecmin(v(oip) - v(oin)))
+    let ppq = 1e3 * (vecmax(v(oqp) - v(oqn)) - vecmin(v(oqp) - v(oqn)))
+    let smaller = ppi + (ppq - ppi) * (ppq lt ppi)
+    let larger = ppi + (ppq - ppi) * (ppq gt ppi)
+    echo run $run: $&freq Hz, setting $&index, swing I $&ppi Q $&ppq mVpp
+    if $run gt 12
+      let swing_max_mvpp = swing_max_mvpp + (larger - swing_max_mvpp) * (larger gt swing_max_mvpp)
+    else
+      if index gt 4.5
+        let swing_balanced_mvpp = swing_balanced_mvpp + (smaller - swing_balanced_mvpp) * (smaller lt swing_balanced_mvpp)
       else
-        tran $&tstep $&tstop 0 $&tstep
+        let swing_mvpp = swing_mvpp + (smaller - swing_mvpp) * (smaller lt swing_mvpp)
       end
-      let di = v(oip) - v(oin)
-      let dq = v(oqp) - v(oqn)
-      foreach segment 0 1 2 3 4 5
-       if $segment lt segments
-        let j = $segment + $first
-        let index = order[j]
-        let from = $segment * hold + 4e-9
-        let to = ($segment + 1) * hold
-        meas tran pp_i pp di from=$&from to=$&to
-        meas tran pp_q pp dq from=$&from to=$&to
-        let ppi = 1e3 * pp_i
-        let ppq = 1e3 * pp_q
-        let smaller = ppi + (ppq - ppi) * (ppq lt ppi)
-        let larger = ppi + (ppq - ppi) * (ppq gt ppi)
-        let run = run + 1
-        echo run $&run: $&freq Hz, setting $&index, swing I $&ppi Q $&ppq mVpp
-        if index gt 2.5 & index lt 4.5
-          let swing_max_mvpp = swing_max_mvpp + (larger - swing_max_mvpp) * (larger gt swing_max_mvpp)
-        else
-          if index gt 4.5
-            let swing_balanced_mvpp = swing_balanced_mvpp + (smaller - swing_balanced_mvpp) * (smaller lt swing_balanced_mvpp)
-          else
-            let swing_mvpp = swing_mvpp + (smaller - swing_mvpp) * (smaller lt swing_mvpp)
-          end
-        end
-        if $ghz eq 3
-          let swing_3ghz_mvpp = swing_3ghz_mvpp + (larger - swing_3ghz_mvpp) * (larger gt swing_3ghz_mvpp)
-        end
-       end
-      end
-      if $ghz eq 3
-        write follower_$&run
-        let written = written + 1
-      end
-      destroy $curplot
-     end
     end
+    if freq gt 2.5e9
+      let swing_3ghz_mvpp = swing_3ghz_mvpp + (larger - swing_3ghz_mvpp) * (larger gt swing_3ghz_mvpp)
+      write follower_$run
+      let written = written + 1
+    end
+    destroy $curplot
   end
   echo follower currents written: $&written files
 
-* PSRR: 10 mV at 10 MHz on VDD, 3 GHz LO at its balance, one ripple period after 30 ns,
-* linearised at 40 points per LO period; baseband and both sidebands of each differential output.
-* On exact stand-ins, less than about 30 ns before the window leaks start-up into the sidebands
-* (0.13 dB at 4 ns), and 32 points per period read the baseband 0.13 dB high (40: 0.004 dB).
+* PSRR: 10 mV at 10 MHz on VDD with a 3 GHz LO at its balance. Two runs, without the ripple
+* and with it, linearised at 40 points per LO period over half a ripple period after 4 ns; their
+* difference holds only what the ripple caused, so start-up and the slow drift of the envelope
+* cancel. Baseband and both LO sidebands of each differential output, by correlation over the
+* half period, in which 10 MHz sine and cosine are orthogonal and the sidebands 20 MHz apart are.
+* The carrier is printed from the run without ripple.
   let vc = settings[7]
-  let up = 0 * up - 0.45 + vc / 2
-  let down = 0 * down - 0.45 - vc / 2
-  foreach point 0 2 4 6 8 10 12 14 16 18 20 22
-    let up[$point] = 2e-7 + 1e-9 * $point
-    let down[$point] = 2e-7 + 1e-9 * $point
-  end
-  let up[0] = 0
-  let down[0] = 0
-  alter @vcpi[pwl] = up
-  alter @vcni[pwl] = down
-  alter @vcpq[pwl] = down
-  alter @vcnq[pwl] = up
+  let vp = -0.45 + vc / 2
+  let vn = -0.45 - vc / 2
+  alter vcpi dc = $&vp
+  alter vcni dc = $&vn
+  alter vcpq dc = $&vn
+  alter vcnq dc = $&vp
   alter @vlp[sin] = [ 0 0.1 3e9 ]
   alter @vln[sin] = [ 0 -0.1 3e9 ]
-  alter @vdd[sin] = [ $&vdd_dc 0.01 10e6 ]
   save v(oip) v(oin) v(oqp) v(oqn)
   let tstep = 1 / 3e9 / 40
-  tran $&tstep 130n 30n $&tstep
-  linearize v(oip) v(oin) v(oqp) v(oqn)
-  let t = time - 30e-9
-  let di = v(oip) - v(oin)
-  let dq = v(oqp) - v(oqn)
+  foreach ripple 0 0.01
+    alter @vdd[sin] = [ $&vdd_dc $ripple 10e6 ]
+    tran $&tstep 54n 4n $&tstep
+    linearize v(oip) v(oin) v(oqp) v(oqn)
+    if $ripple lt 0.005
+      set quiet = $curplot
+    end
+  end
+  let t = time - 4e-9
   let span = length(t) - 1
   let largest = 0
   foreach fr 10e6 2.99e9 3.01e9 3e9
+    let di = v(oip) - v(oin) - (\{$quiet\}.v(oip) - \{$quiet\}.v(oin))
+    let dq = v(oqp) - v(oqn) - (\{$quiet\}.v(oqp) - \{$quiet\}.v(oqn))
+    if $fr eq 3e9
+      let di = \{$quiet\}.v(oip) - \{$quiet\}.v(oin)
+      let dq = \{$quiet\}.v(oqp) - \{$quiet\}.v(oqn)
+    end
     let w = 2 * pi * $fr
     let ci = 2 * mean(di[0,span-1] * cos(w * t[0,span-1]))
     let si = 2 * mean(di[0,span-1] * sin(w * t[0,span-1]))

@@ -201,7 +201,7 @@ The test cell test_cap_array is a worked example, with `-route cross` and `-spac
 Each entry of the grid is one npn13G2 instance, and all instances of a label are joined in
 parallel into one device. A row like `{{A B B A}}` and a grid like `{{A B} {B A}}` both work, and
 so does a steering quad of four labels such as `{{A B C D} {D C B A}}`. Every row gets
-`-dummies` dummy instances at each end, with C, B and E tied to the substrate.
+`-dummies` dummy instances at each end, with C and B tied to the substrate and the emitter open.
 
 The instances are the kit's own PCell, not Magic's npn generator, whose GDS the kit's deck
 refuses. On the first call for a given Nx the procedure writes a small Python script into
@@ -287,8 +287,11 @@ its label order.
 
 Each instance's ring gets a row of substrate contacts (psc) along its bottom side under a Metal1
 rail, 0.5 wide, that runs across the row. The rails of all rows join over the right side of the
-last instance's ring, away from the spines. A dummy's C strip, emitter and B strip are joined by a
-0.7 um Metal1 bar down the emitter onto the rail, so LVS drops the dummies as shorted. Magic
+last instance's ring, away from the spines. A dummy's C and B strips are joined by two Metal1
+side bars and a bar down to the rail, while its emitter stays open (a net of its own). A dummy
+with every junction at exactly 0 V makes the kit's self-heating model return NaN at the first
+iteration, so that every operating point of the cell steps gmin; with the emitter open it does
+not. The schematics therefore show each dummy as an npn13G2 with its own emitter net. Magic
 extracts no wire resistance to an npn13G2, so only the capacitance of this wiring reaches the
 simulations.
 
