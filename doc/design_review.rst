@@ -158,7 +158,9 @@ yet, and the table says so.
        of any follower over the 3 GHz runs at every corner, read from the device
        currents by ``benches/follower_current.tcl``. In a one-cell study at slow_hot
        into 0.55 pF, the smallest follower current was 0.31 mA with the own-collector
-       drive, 0.27 mA with none and 0.21 mA with the opposite-phase drive.
+       drive, 0.27 mA with none and 0.21 mA with the opposite-phase drive. In the
+       sign-off run at f912c4f the row reads 0.086 mA at rc_high_fast and 0.0998 mA
+       at fast_cold, not met.
    * - S2
      - The VGA dumps its unused current to VDD, so the load's DC drop follows the
        steering fraction. The ``dc`` bench solves one operating point with no LO,
@@ -205,7 +207,8 @@ yet, and the table says so.
      - The row ``outbuf_phase_error_mc``. The followers are two Nx = 1 instances a
        side: a one-cell study found larger instances worse, because the kit scales
        the junction capacitances with the area too, and the sinks' ratio mismatch
-       gave most of the cell's phase sigma.
+       gave most of the cell's phase sigma. Met in the run at f912c4f: 1.72 degrees
+       worst of 40.
    * - T3
      - The S1 pull-down carried supply ripple onto the sink gates, and with a low
        high-pass corner 10 mV at 10 MHz modulated the sink by about 5 percent at
@@ -215,7 +218,8 @@ yet, and the table says so.
        ripple.
      - The row ``outbuf_psrr_10mhz`` (at least 36 dB) at every corner, and the gate
        corner in the sizing script's buffer table. A first-order 300 MHz corner gives
-       only 30 dB at 10 MHz at the gate itself.
+       only 30 dB at 10 MHz at the gate itself. The pins read 44.0 to 44.9 dB in the
+       run at f912c4f.
 
 Budget lines
 ------------

@@ -13,8 +13,8 @@ carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process
 | Wires, vias and pins | `carquad/route.tcl` | shared by every cell script |
 | RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch`, bench `xschem/benches/rccr_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.054 deg, 0.134 deg worst of 40 (run at 78141aa) |
 | VGA | `cells/vga.tcl`, `xschem/vga.sch`, bench `xschem/benches/vga_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.49 deg, 1.42 deg worst of 40, largest VCE 1.29 V, gain 2.6 to 6.2 dB at 3 GHz (run at 78141aa) |
-| Output buffer | `cells/outbuf.tcl`, `xschem/outbuf.sch`, bench `xschem/benches/outbuf_tb.sch` with `benches/follower_current.tcl` | drc, lvs and pex pass; phase error 0.59 deg, PSRR 44 dB, least follower current 0.100 to 0.130 mA where measured, swing 121 mVpp at tt against 250 (`signoff sim` at 0dec96b); swing, least current and the 40-sample row open, see `doc/design.md` |
-| Detector | `cells/detector.tcl`, `xschem/detector.sch`, bench `xschem/benches/detector_tb.sch` | drc, lvs and pex pass; slope 15.6 mV/dB at tt and 14.1 at slow_hot against 25 (`signoff sim` at b6bdafd), offset 0.18 dB worst of 10 scratch samples against 0.15; both rows open, see `doc/design.md` |
+| Output buffer | `cells/outbuf.tcl`, `xschem/outbuf.sch`, bench `xschem/benches/outbuf_tb.sch` with `benches/follower_current.tcl` | drc, lvs and pex pass; phase error 0.66 deg, 1.72 deg worst of 40, PSRR 44.0 dB, largest VCE 0.91 V; swing 80.8 mVpp at slow_hot against 250 and least follower current 0.086 mA at rc_high_fast against 0.1, both open (run at f912c4f), see `doc/design.md` |
+| Detector | `cells/detector.tcl`, `xschem/detector.sch`, bench `xschem/benches/detector_tb.sch` | drc, lvs and pex pass; slope 13.9 mV/dB at slow_hot against 25 and offset 0.167 dB worst of 40 against 0.15, both open (run at f912c4f), see `doc/design.md` |
 | Hand sizing | `sizing/quadgen_sizing.tcl`, one model per block (`sizing/rccr.tcl`, `sizing/vga.tcl`, `sizing/outbuf.tcl`, `sizing/detector.tcl`) | RC-CR f0, VGA operating point, gain and ratio slope, the buffer's loop gain and load current, the detector's gain and slope, each compared with the sign-off report |
 
 Everything else of the plan, and every unmet row above, is open and listed in `signoff/pending`.

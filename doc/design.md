@@ -206,41 +206,45 @@ CP and CN, the collector nodes, are labelled for the benches. The cell is 2,785 
 
 `xschem/benches/outbuf_tb.sch` is the signal path without the loop: `rccr` driven by the specification's LO (0.4 Vppd from 50 ohm per side), two `vga` cells whose controls are ideal sources from VDD as in the VGA bench, the two `outbuf` cells and the `detector`, whose inputs sit on the pins. Each pin carries 0.5 pF and 50 fF. VB and every reference current are ideal sources standing in for the bias cell (0.18 mA into each VGA, `ibuf` into each buffer reference, 0.1 mA into each detector reference), and the buffers take VDD through a 0 V source so that their current can be read. VDD carries a 10 MHz sine whose amplitude is zero until the PSRR run.
 
-The control script first finds the control settings by Newton steps on the ratio slope of the whole chain at 2 GHz: the centre, +-8 dB and +-12 dB of I/Q gain ratio, and, at each of 1, 2 and 3 GHz, the balance where I and Q are equal at the pins (what the loop would set). It then prints:
+The control script first takes the gain ratio of the whole chain and the amplitude ratio at the pins at 1, 2 and 3 GHz (one AC analysis) at the centre and at +-1 mV of control. From those slopes it finds, by Newton steps until within 0.01 dB, the settings for +-8 dB and +-12 dB of chain gain ratio at 2 GHz and, at each of 1, 2 and 3 GHz, the balance where I and Q are equal at the pins (what the loop would set). Every step is one AC analysis at 1, 2 and 3 GHz, and the phase at +-8 dB is read from the last step of those searches. A search takes one to three steps. It then prints:
 
 | Figure | What it is |
 |---|---|
 | `phase_error_deg` | worst departure from 90 degrees of the I/Q phase at the pins, Q leading, at 1, 2 and 3 GHz, at the centre and at +-8 dB (AC) |
 | `vce_max_v` | largest follower VCE (collector node less pin) at the centre and at +-12 dB (operating points) |
 | `idd_ma` | current of the two buffers with their four references, at the centre |
-| `swing_mvpp` | smaller differential peak-to-peak of I and Q, over two LO periods after 4 ns, worst of 1, 2 and 3 GHz at the centre and +-8 dB |
+| `swing_mvpp` | smaller differential peak-to-peak of I and Q, over two LO periods after 4 ns at 32 points per period, worst of 1, 2 and 3 GHz at the centre and +-8 dB |
 | `swing_balanced_mvpp` | the same at each frequency's balance |
 | `swing_max_mvpp` | larger of I and Q at 1 GHz and +-12 dB, the detector bench's largest level |
 | `swing_3ghz_mvpp` | largest swing of either output at 3 GHz, which sets the followers' load current |
 | `min_current_ma` | smallest emitter current of any follower over the 3 GHz runs (centre, +-8 dB, balance), by `benches/follower_current.tcl` from the device currents that those runs write |
-| `psrr_10mhz_db` | 10 mV at 10 MHz on VDD with a 3 GHz LO at its balance, over one ripple period after 30 ns, against the largest of the baseband and the two LO sidebands of either differential output |
+| `psrr_10mhz_db` | 10 mV at 10 MHz on VDD with a 3 GHz LO at its balance, against the largest of the baseband and the two LO sidebands of either differential output, from the difference of a run with the ripple and one without, over half a ripple period after 4 ns at 40 points per LO period |
 
-The post script finds the follower devices in the run's own netlists (every npn13G2 of `outbuf` whose emitter is on OUTP or OUTN, or a piece of them), so the same script serves the schematic and the extracted cell. With `large_signal = 0` the bench runs only the AC analyses and operating points, which is what the 40-sample phase row needs.
+The post script finds the follower devices in the run's own netlists (every npn13G2 of `outbuf` whose emitter is on OUTP or OUTN, or a piece of them), so the same script serves the schematic and the extracted cell. With `large_signal = 0` the bench runs only the centre and the +-8 dB searches, which is what the 40-sample phase row needs, and prints no VCE.
+
+Every setting's swing is a transient of its own, from its own operating point. A single run that stepped the control through the settings at 1 GHz read the smaller arm 1 to 3 percent high, even with 10 ns after each step, because some slow nodes remember the previous setting, while one 3 GHz setting held for 60 ns moved its swing by only 0.03 percent after the first 4 ns (scratch runs at tt). That slow drift is what the PSRR figure must not see: the sidebands of 10 mV of ripple are about 60 uV, the same as the drift of the 3 GHz swing over 30 ns. The PSRR therefore subtracts a run without ripple from the run with it, which cancels the start-up and the drift, and correlates over half a ripple period, where the 10 MHz sine and cosine and the two sidebands 20 MHz apart are orthogonal. On an exact stand-in whose output drifts by 4 mV per 100 ns, the earlier single run over one period after 30 ns read 17.4 dB for 34.0 dB, and the difference reads it within 0.05 dB (a case in `tests/outbuf_bench.test`). On the real chain at tt the single run read 44.2 dB with 30 ns before its window (`signoff sim` with the bench of 4104c8c) and 30.0 dB with 4 ns (an uncommitted trial of the same bench).
 
 ### Results
 
-The full sign-off run of the redrawn cell had not finished when this was written, so the table gives the runs that did finish. The first drawn cell has all six corners and the 40 samples from `signoff run signoff/quadgen.toml` at 3012279, with an empty detector cell on the pins. The redrawn cell has tt in full and the follower currents of three corners from `signoff sim signoff/quadgen.toml outbuf` at 0dec96b, with the extracted detector on the pins (the other corners' runs were stopped before their end).
+All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included, with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison.
 
-| Figure | First cell, 6 corners (3012279) | Redrawn cell, tt (0dec96b) | Limit |
+| Figure | Redrawn cell, 6 corners (f912c4f) | First cell (3012279) | Limit |
 |---|---|---|---|
-| `swing_mvpp` | 75 (slow_hot) to 156 mVpp | 121 mVpp | at least 250 |
-| `swing_balanced_mvpp` | 163 to 294 mVpp | 246 mVpp | stretch |
-| `swing_3ghz_mvpp` | 316 to 450 mVpp | 430 mVpp | stretch |
-| `swing_max_mvpp` | 851 to 1,038 mVpp | | stretch |
-| `min_current_ma` | 0.052 (fast_cold) to 0.151 mA, 3 corners below 0.1 | 0.103 mA; 0.100 at fast_cold, 0.130 at rc_low_slow | at least 0.1 |
-| `follower_swing_ma` | | 0.642 mA; 0.680 at fast_cold, 0.595 at rc_low_slow | stretch |
-| `vce_max_v` | 1.023 V (fast_cold) | 0.879 V | at most 1.5 |
-| `phase_error_deg` | 0.60 deg (fast_hot_low) | 0.59 deg | at most 2.0 |
-| `phase_error_deg`, 40 samples | 1.75 deg worst (tt) | | at most 2.0 |
-| `psrr_10mhz_db` | 42.0 dB (rc_high_fast) to 45.7 dB | 44.2 dB | at least 36 |
-| `idd_ma` | 3.54 to 3.75 mA | 3.74 mA | stretch |
+| `swing_mvpp` | 80.8 (slow_hot) to 159.6 mVpp, 120.6 at tt | 75 to 156 mVpp | at least 250 |
+| `swing_balanced_mvpp` | 176.6 to 301.7 mVpp | 163 to 294 mVpp | stretch |
+| `swing_3ghz_mvpp` | 343 to 475 mVpp | 316 to 450 mVpp | stretch |
+| `swing_max_mvpp` | 848 to 1,028 mVpp | 851 to 1,038 mVpp | stretch |
+| `min_current_ma` | 0.0856 (rc_high_fast) and 0.0998 (fast_cold) to 0.172 mA, 0.104 at tt | 0.052 to 0.151 mA | at least 0.1 |
+| `follower_swing_ma` | 0.571 to 0.681 mA | | stretch |
+| `vce_max_v` | 0.907 V (fast_cold) | 1.023 V | at most 1.5 |
+| `phase_error_deg` | 0.66 deg (rc_low_slow) | 0.60 deg | at most 2.0 |
+| `phase_error_deg`, 40 samples | 1.72 deg worst, mean 1.07 | 1.75 deg | at most 2.0 |
+| `psrr_10mhz_db` | 44.0 (rc_low_slow) to 44.9 dB | 42.0 to 45.7 dB (single run) | at least 36 |
+| `idd_ma` | 3.63 to 3.91 mA | 3.54 to 3.75 mA | stretch |
 
-In the redrawn cell's bench the 3 GHz run at -8 dB at rc_high_fast was heading below 0.1 mA when it was stopped (0.25 mA in the centre run, against 0.26 mA at tt, where the -8 dB run then gave 0.103 mA), so the row stays open. Of the redrawn cell's 40-sample phase row only the first samples ran (1.30 and 1.70 deg), and the larger sinks may have raised it. The extracted dummies of the redrawn cell leave a singular base node (ngspice warns at q.xbq.x54), so every operating point steps gmin, and one Monte Carlo sample of the bench costs minutes rather than the first cell's 20 s.
+The least follower current is always the Q buffer's OUTP follower at 3 GHz and -8 dB, where the Q pins swing 475 mVpp at rc_high_fast. The redrawn sinks lift it by 60 percent at fast_cold, but two corners stay just under the row.
+
+A corner of the bench costs 8 to 21 CPU minutes (tt 496 s, fast_cold 695 s, rc_low_slow 961 s, rc_high_fast 1,045 s, fast_hot_low 1,186 s, slow_hot 1,256 s, six runs in parallel on eight cores) and a Monte Carlo sample 13 to 46 s. The transients are the larger part at tt, the operating points at the other corners: the kit's npn13G2 there fails its first Newton attempt, prints "The temperature limiting function received NaN" (a single biased device at 125 C does it too), and each of the bench's 37 operating points steps gmin for 18 to 28 s. A 3 GHz transient of the bench on the extracted cells of f912c4f at tt, at 40 points per LO period on one thread, costs 2,370 CPU seconds per simulated microsecond (10 ns in 23.7 s, 1,208 time points in a scratch copy of the tt deck); the same at 64 points per period with the dummies tied and the earlier cells cost 7,150.
 
 The swing rows fail because the VGA has too little gain at 3 GHz after extraction (2.6 dB at slow_hot): at -8 dB the weak I arm of the network (0.55 of the LO at 3 GHz) is turned down further. Three attempts were recorded on the extracted cells, with the first drawn buffer and a capacitive stand-in for the detector, at slow_hot (scratch runs of the bench deck at 3012279):
 
@@ -290,13 +294,13 @@ No attempt reaches 25 mV/dB at both levels. The preamp's largest output at 3 GHz
 
 ### Bench
 
-`xschem/benches/detector_tb.sch` feeds the detector at the pin level (VDD - 1.02 V) with I and Q tones in quadrature whose amplitude ratio it sets, and loads each output with 20 fF for the comparator. At 3 GHz and 1 GHz, at the smallest level (250 mVpp) and at the largest (1.1 Vpp, above the outbuf bench's largest swing), it runs 60 ns at +0.5 dB and at -0.5 dB and averages DETI - DETQ over the last 10 ns. It prints:
+`xschem/benches/detector_tb.sch` feeds the detector at the pin level (VDD - 1.02 V) with I and Q tones in quadrature whose amplitude ratio it sets, and loads each output with 20 fF for the comparator. At 3 GHz and 1 GHz, at the smallest level (250 mVpp) and at the largest (1.1 Vpp, above the outbuf bench's largest swing), it runs 20 ns at +0.5 dB and at -0.5 dB and averages DETI - DETQ over the last 4 ns. Q leads I by 90 degrees, and both tones start at a zero crossing (I a quarter period after Q). A tone that starts at its peak kicks its clamp node, which then takes more than 40 ns to recover: the first bench started Q at its peak and read DETI - DETQ still drifting at 40 ns, with the tt offset 0.23 dB at 16 ns and 0.034 dB at 32 to 40 ns, where the smooth start reads 0.028 dB at 16 ns and 0.029 dB at 40 ns (scratch runs at tt and slow_hot on the cells of b6bdafd; the slope moves by 0.3 percent at tt and 1.3 percent at slow_hot between 16 and 40 ns). It prints:
 
 | Figure | What it is |
 |---|---|
 | `slope_mv_db` | change of DETI - DETQ per dB of I/Q ratio, signed, the least of the four cases |
 | `offset_db` | ratio at which DETI equals DETQ, interpolated between the two runs at 3 GHz and the smallest level |
-| `ripple_mv` | peak-to-peak of DETI - DETQ over the last 10 ns at 3 GHz and the smallest level |
+| `ripple_mv` | peak-to-peak of DETI - DETQ over the last 4 ns at 3 GHz and the smallest level |
 | `preamp_gain` | differential gain from the inputs to the preamp collectors at 3 GHz, smallest level |
 | `preamp_use_pct` | differential peak at the preamp collectors at 1 GHz and the largest level, over I x RL (the two loads' drops at the operating point) |
 | `idd_ma` | the cell's current with its references |
@@ -305,9 +309,9 @@ With `full = 0` only the 3 GHz smallest-level pair runs, for the 40-sample offse
 
 ### Results
 
-From `signoff sim signoff/quadgen.toml detector` at b6bdafd (60 ns runs, before the bench moved to 40 ns): at tt the slope is 15.6 mV/dB (3 GHz, 250 mVpp, the least of the four cases), the offset 0.029 dB, the ripple 9.8 mVpp, the preamp gain 1.72 at 3 GHz, its share of I x RL at 1.1 Vpp and 1 GHz 88 percent, and the cell's current 1.16 mA; at slow_hot the 3 GHz small-level slope is 14.1 mV/dB. `detector_slope` is therefore not met. In 10 Monte Carlo samples of the extracted cell (scratch runs at 3 GHz, 250 mVpp, tt) the offset had a mean of -0.073 dB, a sigma of 0.068 dB and a worst of 0.183 dB, over the 0.15 dB of `detector_offset_mc`; the 40-sample row had not run when this was written.
+From `signoff run signoff/quadgen.toml` at f912c4f: the slope is 15.6 mV/dB at tt and 13.9 at slow_hot (the least of the four cases, every corner between 13.9 and 16.0), so `detector_slope` is not met. The offset is 0.028 dB at tt and 0.027 to 0.033 dB over the corners, and in 40 Monte Carlo samples its magnitude has a mean of 0.070 dB and a worst of 0.167 dB, so two samples are over the 0.15 dB of `detector_offset_mc`. The ripple is 7.4 to 12.6 mVpp, the preamp gain at 3 GHz 1.57 to 1.91, its share of I x RL at 1.1 Vpp and 1 GHz 82 to 93 percent, and the cell's current 1.13 to 1.19 mA. A corner of the bench costs about 90 s of CPU and a sample about 30 s.
 
-The followers' collectors are on VDD and their emitters on the hold node, which sits between 0.58 V and 1.6 V over corners and levels, so they see 1.58 V to 2.06 V from collector to emitter, over the plan's 1.5 V rule, and at fast_cold the preamp reaches 1.75 V with a 1.3 V input level. No row measures it yet (it is listed in `signoff/pending`). The detector's extracted netlist has 24 npn13G2 dummies with every terminal on VSS, and both benches need `.nodeset` guesses on the detector's nodes to find an operating point. The hold node settles with a time constant of 1.6 ns to 3.6 ns, but at 3 GHz, 1.1 Vpp and slow_hot a slower component drifts by 8.6 mV beyond 40 ns.
+The followers' collectors are on VDD and their emitters on the hold node, which sits between 0.58 V and 1.6 V over corners and levels, so they see 1.58 V to 2.06 V from collector to emitter, over the plan's 1.5 V rule, and at fast_cold the preamp reaches 1.75 V with a 1.3 V input level. No row measures it yet (it is listed in `signoff/pending`). The detector's 24 npn13G2 dummies have their emitters open (see the primitives). Both benches still need `.nodeset` guesses on the detector's nodes: without them the outbuf bench finds no operating point at tt, rc_high_fast and rc_low_slow, and the detector bench needs gmin or source stepping. The hold node settles with a time constant of 1.6 ns to 3.6 ns.
 
 ## Buffer and detector hand models
 
