@@ -116,7 +116,7 @@ The cell is 48.5 x 76.4 um (3,705 um2).
 | `ratio_slope_db_mv` | dB of I/Q gain ratio per mV of control at the centre, positive when `VCTLP` above `VCTLN` raises I |
 | `input_shift_deg` | change of the network's I/Q phase at 3 GHz between the centre and +-12 dB |
 
-The last figure is the point of the cell: the network's phase moves by a few thousandths of a degree over the whole control range. The kit's npn13G2 finds no operating point from a cold start at 125 C without gmin stepping (one device alone shows it, with "The temperature limiting function received NaN"), so the bench sets `.nodeset` guesses on the main nets, and the configuration gives `rshunt=1e12` for the extracted nets that only capacitors reach. A run takes 1 to 4 s at 27 C and below and 25 to 41 s at 125 C and in the 27 C crossings, where every analysis still steps gmin.
+The last figure is the point of the cell: the network's phase moves by a few thousandths of a degree over the whole control range. The kit's npn13G2 finds no operating point from a cold start at 125 C without gmin stepping (one device alone shows it, with "The temperature limiting function received NaN"), so the bench sets `.nodeset` guesses on the main nets, and the configuration gives `rshunt=1e9` and `gmin=1e-10` (at most 2.5 nA a node) for the extracted nets that only capacitors or a dummy's open emitter reach. With `rshunt=1e12` single Monte Carlo samples of the outbuf bench found no operating point on some extractions, with the trouble at a VGA dummy's open emitter (CI runs at 4cd98a8 and b1d4875; Magic numbers the wire pieces differently from run to run), and both failing decks converge with the new options (scratch copies). A run takes 1 to 4 s at 27 C and below and 25 to 41 s at 125 C and in the 27 C crossings, where every analysis still steps gmin.
 
 ### Results
 
@@ -226,7 +226,7 @@ Every setting's swing is a transient of its own, from its own operating point. A
 
 ### Results
 
-All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included, with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison.
+All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included (before `gmin=1e-10` was set at b1d4875), with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison.
 
 | Figure | Redrawn cell, 6 corners (f912c4f) | First cell (3012279) | Limit |
 |---|---|---|---|
