@@ -226,7 +226,7 @@ Every setting's swing is a transient of its own, from its own operating point. A
 
 ### Results
 
-All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included (before `gmin=1e-10` was set at b1d4875), with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison.
+All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included (with `rshunt=1e12` and the default gmin, before the options of b1d4875 and 6f97e07), with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison.
 
 | Figure | Redrawn cell, 6 corners (f912c4f) | First cell (3012279) | Limit |
 |---|---|---|---|
