@@ -160,7 +160,7 @@ yet, and the table says so.
        into 0.55 pF, the smallest follower current was 0.31 mA with the own-collector
        drive, 0.27 mA with none and 0.21 mA with the opposite-phase drive. In the
        sign-off run at f912c4f the row reads 0.086 mA at rc_high_fast and 0.0998 mA
-       at fast_cold, not met.
+       at fast_cold (0.0997 mA in the CI run at 6f97e07), not met.
    * - S2
      - The VGA dumps its unused current to VDD, so the load's DC drop follows the
        steering fraction. The ``dc`` bench solves one operating point with no LO,

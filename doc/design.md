@@ -226,7 +226,7 @@ Every setting's swing is a transient of its own, from its own operating point. A
 
 ### Results
 
-All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included (with `rshunt=1e12` and the default gmin, before the options of b1d4875 and 6f97e07), with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison.
+All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, the detector's included, with the first drawn cell's run (at 3012279, an empty detector cell on the pins) for comparison. The CI run at 6f97e07, with the present `rshunt` and `gmin`, gives the same figures to the digits shown, except 0.0997 mA for the least current at fast_cold.
 
 | Figure | Redrawn cell, 6 corners (f912c4f) | First cell (3012279) | Limit |
 |---|---|---|---|
@@ -244,7 +244,7 @@ All from `signoff run signoff/quadgen.toml` at f912c4f on the extracted cells, t
 
 The least follower current is always the Q buffer's OUTP follower at 3 GHz and -8 dB, where the Q pins swing 475 mVpp at rc_high_fast. The redrawn sinks lift it by 60 percent at fast_cold, but two corners stay just under the row.
 
-A corner of the bench costs 8 to 21 CPU minutes (tt 496 s, fast_cold 695 s, rc_low_slow 961 s, rc_high_fast 1,045 s, fast_hot_low 1,186 s, slow_hot 1,256 s, six runs in parallel on eight cores) and a Monte Carlo sample 13 to 46 s. The transients are the larger part at tt, the operating points at the other corners: the kit's npn13G2 there fails its first Newton attempt, prints "The temperature limiting function received NaN" (a single biased device at 125 C does it too), and each of the bench's 37 operating points steps gmin for 18 to 28 s. A 3 GHz transient of the bench on the extracted cells of f912c4f at tt, at 40 points per LO period on one thread, costs 2,370 CPU seconds per simulated microsecond (10 ns in 23.7 s, 1,208 time points in a scratch copy of the tt deck); the same at 64 points per period with the dummies tied and the earlier cells cost 7,150.
+A corner of the bench costs 8 to 21 CPU minutes (tt 496 s, fast_cold 695 s, rc_low_slow 961 s, rc_high_fast 1,045 s, fast_hot_low 1,186 s, slow_hot 1,256 s, six runs in parallel on eight cores) and a Monte Carlo sample 13 to 46 s. The transients are the larger part at tt, the operating points at the other corners, where each of the bench's 37 operating points steps gmin (see the VGA bench) for 18 to 28 s. A 3 GHz transient of the bench on the extracted cells of f912c4f at tt, at 40 points per LO period on one thread, costs 2,370 CPU seconds per simulated microsecond (10 ns in 23.7 s, 1,208 time points in a scratch copy of the tt deck); the same at 64 points per period with the dummies tied and the earlier cells cost 7,150.
 
 The swing rows fail because the VGA has too little gain at 3 GHz after extraction (2.6 dB at slow_hot): at -8 dB the weak I arm of the network (0.55 of the LO at 3 GHz) is turned down further. Three attempts were recorded on the extracted cells, with the first drawn buffer and a capacitive stand-in for the detector, at slow_hot (scratch runs of the bench deck at 3012279):
 
