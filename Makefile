@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 
 CELLS := test_res_array test_cap_array test_hbt_pair test_mos_mirror rccr vga outbuf detector
-BENCHES := res_match_tb cap_match_tb hbt_match_tb mirror_match_tb rccr_tb vga_tb outbuf_tb detector_tb
+BENCHES := res_match_tb cap_match_tb hbt_match_tb mirror_match_tb rccr_tb vga_tb outbuf_tb detector_tb loop_tb bias_tb
 CONFIGS := primitives quadgen
 PACKAGE := carquad/pkgIndex.tcl $(wildcard carquad/*.tcl)
 
@@ -43,7 +43,7 @@ build/benches/%.spice: xschem/benches/%.sch xschemrc $(wildcard xschem/*.sym xsc
 	  || { cat build/benches/$*.log; exit 1; }
 	@test -s $@
 
-tests: build/benches/rccr_tb.spice build/benches/vga_tb.spice build/benches/outbuf_tb.spice build/benches/detector_tb.spice
+tests: $(DECKS)
 	tclsh tests/all.tcl
 
 # Each sign-off run must end in PASS or OPEN

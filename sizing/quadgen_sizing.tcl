@@ -1,4 +1,4 @@
-# Hand sizing of quadgen, block by block: the RC-CR network (rccr.tcl) and the VGA (vga.tcl), on
+# Hand sizing of quadgen, block by block (rccr.tcl, vga.tcl, outbuf.tcl, detector.tcl, loop.tcl), on
 # the device models of kit.tcl. Each block's predictions are compared with the figures of a
 # sign-off report, by default that of the last quadgen sign-off run, and a simulated figure more
 # than a factor of 2 from its prediction fails. Sourcing the file defines the procedures only.
@@ -7,11 +7,11 @@ package require Tcl 8.6
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable blocks {::sizing::vga ::sizing::outbuf ::sizing::detector}
+    variable blocks {::sizing::vga ::sizing::outbuf ::sizing::detector ::sizing::loop}
 }
 
 apply {{folder} {
-    foreach part {kit report rccr vga outbuf detector} {
+    foreach part {kit report rccr vga outbuf detector loop} {
         uplevel #0 [list source [file join $folder $part.tcl]]
     }
 }} [file dirname [file normalize [info script]]]

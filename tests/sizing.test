@@ -610,19 +610,19 @@ test sizing-9.8 {a VGA figure at an unknown corner fails} -body {
 
 # The command with VGA figures
 
-test sizing-10.1 {a matching VGA report, with its rows in the configuration, leaves only the buffer and the detector open} -body {
+test sizing-10.1 {a matching VGA report, with its rows in the configuration, leaves only the buffer, the detector and the loop open} -body {
     set report [run_folder sizing_vga_run sizing_vga_match.json sizing_vga_match.csv]
     lassign [run_sizing $report $vga_config] code output
     list $code [last_line $output] [regexp {\n  tt\s+2\.5\s+typ\s+typ\s+27\s+5\.\d+\s+4\.\d+\s+-0\.150} $output] \
         [regexp {row vga_vce_max \(schematic, not extracted\)} $output]
 } -cleanup {
     removeDirectory sizing_vga_run
-} -result {0 {sizing: OPEN: nothing failed, but the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked} 1 1}
+} -result {0 {sizing: OPEN: nothing failed, but the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked; the report has no Loop figures, so the Loop model is unchecked} 1 1}
 
 test sizing-10.2 {a report without VGA figures or rows is open, never a pass} {
     lassign [run_sizing [case match] $rccr_only] code output
     list $code [last_line $output] [regexp {no VGA figures} $output] [regexp {every simulated figure} $output]
-} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked} 1 0}
+} {0 {sizing: OPEN: nothing failed, but the report has no VGA figures, so the VGA model is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked; the report has no Loop figures, so the Loop model is unchecked} 1 0}
 
 test sizing-10.3 {once its row is in the configuration, a missing VGA figure fails} {
     lassign [run_sizing [case match] $vga_config] none none_output
@@ -631,7 +631,7 @@ test sizing-10.3 {once its row is in the configuration, a missing VGA figure fai
     list $none [regexp {has no figure spec\.vga_gain} $none_output] \
         $one [regexp {has no figure spec\.vga_vce_max} $one_output] \
         $open [last_line $open_output]
-} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked}}
+} {1 1 1 1 0 {sizing: OPEN: nothing failed, but the report has no vga.vce_max_v, so that part is unchecked; the report has no Output buffer figures, so the Output buffer model is unchecked; the report has no Detector figures, so the Detector model is unchecked; the report has no Loop figures, so the Loop model is unchecked}}
 
 test sizing-10.4 {a slope of the wrong sign fails the command} -body {
     lassign [run_sizing [case vga_wrong_sign] $vga_config] alone alone_output
@@ -783,6 +783,78 @@ test sizing-12.4 {the share of I x RL at the largest level is the 1 GHz differen
     set expected [expr {100 * [dict get $low gain] * 1.1 / 2 / [dict get $low full_scale]}]
     near [dict get [sizing::detector::predict [lindex $corners 0]] use] $expected 1e-9
 } 1
+
+# Loop model
+
+test sizing-13.1 {the comparator's Gm is one over Re plus the pair's re, from the drawn strips} {
+    set here [sizing::loop::comparator 27.0 typ typ]
+    set re [expr {[sizing::emitter_ohm [expr {0.004 / 2 / 12}] 27.0 typ] / 12}]
+    set degeneration [expr {4 * [sizing::rppd_ohm 1.0 106.7 typ 27.0]}]
+    list [near [dict get $here gm] [expr {1.0 / ($degeneration + $re)}] 1e-9] [near [dict get $here tail] 4e-6 1e-9]
+} {1 1}
+
+test sizing-13.2 {tau is C over Gm, the detector slope, the control gain and the VGA slope} {
+    set corner [lindex $corners 0]
+    set here [sizing::loop::predict $corner]
+    set gm [dict get [sizing::loop::comparator 27.0 typ typ] gm]
+    set c [expr {9 * [sizing::unit_ff 25.0 typ 27.0] * 1e-15}]
+    set detector [expr {[dict get [sizing::detector::predict $corner] slope] * 1e-3}]
+    set swing [expr {20e-6 * [sizing::rppd_ohm 1.0 11.0 typ 27.0]}]
+    set gain [expr {$swing / (2 * [sizing::thermal_v 27.0])}]
+    set vga [expr {[sizing::vga::slope 27.0] * 1e3}]
+    near [dict get $here tau_ns] [expr {1e9 * $c / ($gm * $detector * $gain * $vga)}] 1e-9
+} 1
+
+test sizing-13.3 {the slew is the step's current inside the linear range and the tail past it} -setup {
+    set saved $::sizing::loop::step_v
+} -body {
+    set corner [lindex $corners 0]
+    set here [sizing::loop::comparator 27.0 typ typ]
+    set c [sizing::loop::capacitance typ 27.0]
+    set inside [dict get [sizing::loop::predict $corner] slew]
+    set ::sizing::loop::step_v 2.0
+    set past [dict get [sizing::loop::predict $corner] slew]
+    list [near $inside [expr {0.3 * [dict get $here gm] / $c / 1e6}] 1e-9] [near $past [expr {4e-6 / $c / 1e6}] 1e-9]
+} -cleanup {
+    set ::sizing::loop::step_v $saved
+} -result {1 1}
+
+test sizing-13.4 {the PTAT control keeps the range above 12 dB at every corner, and it grows from 27 C to 125 C} {
+    set tt [dict get [sizing::loop::predict [lindex $corners 0]] range]
+    set hot [dict get [sizing::loop::predict [lindex $corners 1]] range]
+    list [expr {[tcl::mathfunc::min {*}[lmap corner $corners {dict get [sizing::loop::predict $corner] range}]] > 12}] [expr {$hot > $tt}]
+} {1 1}
+
+test sizing-13.5 {a start past the linear range adds the slewing part at the tail current} -setup {
+    set saved $::sizing::loop::start_db
+} -body {
+    set corner [lindex $corners 0]
+    set here [sizing::loop::predict $corner]
+    set linear [dict get $here linear_db]
+    set ::sizing::loop::start_db [expr {$linear + 10.0}]
+    set far [sizing::loop::predict $corner]
+    set tau [expr {[dict get $here tau_ns] * 1e-9}]
+    set rate [expr {[dict get $far linear_db] / $tau}]
+    list [near [dict get $far slewing_ns] [expr {1e9 * 10.0 / $rate}] 1e-9] \
+        [near [dict get $far settle_ns] [expr {[dict get $far slewing_ns] + 1e9 * $tau * log($linear / 0.2)}] 1e-9]
+} -cleanup {
+    set ::sizing::loop::start_db $saved
+} -result {1 1}
+
+test sizing-13.6 {a loop figure holds just inside the factor of 2 and fails just past it, in either order} {
+    set corner [lindex $corners 0]
+    set predicted [dict get [sizing::loop::predict $corner] slew]
+    lmap values [list [list [expr {1.99 * $predicted}] $predicted] [list $predicted [expr {2.01 * $predicted}]] \
+                     [list [expr {2.01 * $predicted}] $predicted] [list [expr {0.49 * $predicted}]]] {
+        set found [dict create value [lindex $values 0] corner tt count 1 low 0 high 0 schematic 0]
+        lindex [sizing::loop::compare [lrange $corners 0 0] loop.slew_v_us $found [dict create tt $values]] 1
+    }
+} {1 0 0 0}
+
+test sizing-13.7 {a range of the wrong sign fails} {
+    set found [dict create value -15.0 corner tt count 1 low 0 high 0 schematic 0]
+    lindex [sizing::loop::compare [lrange $corners 0 0] loop.range_db $found {}] 1
+} 0
 
 removeFile sizing_rccr_only.toml
 
