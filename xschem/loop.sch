@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Loop: PMOS input followers, degenerated npn13G2 comparator (twelve instances a side, four 27.5 kohm strips in series a side) into a PMOS mirror, 5 pF integrator on vint with precharge and clamps at vref +- 6 VT, PTAT control pair with rppd loads to ISINK} -400 -1240 0 0 0.3 0.3 {}
+T {Loop: PMOS input followers, degenerated npn13G2 comparator (twelve instances a side, four 27.5 kohm strips in series a side) into a PMOS mirror, 8.4 pF integrator on vint with precharge and clamps at vref +- 9 VT, PTAT control pair with rppd loads to ISINK} -400 -1240 0 0 0.3 0.3 {}
 T {Input followers, each bulk on its own source, and their sources} -400 -1160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -1040 0 0 {name=MFI
 l=4u
@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 390 -530 0 1 {name=l165 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 350 -500 0 0 {name=l166 sig_type=std_logic lab=CA}
 C {devices/lab_pin.sym} 390 -470 0 1 {name=l167 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 390 -500 0 1 {name=l168 sig_type=std_logic lab=VDD}
-T {Reference ladder: the replica takes its gate from vref, so vref is the mirror diode voltage and vhi and vlo are 6 VT either side} -400 -420 0 0 0.3 0.3 {}
+T {Reference ladder: the replica takes its gate from vref, so vref is the mirror diode voltage and vhi and vlo are 9 VT either side} -400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -320 0 0 {name=MR
 l=4u
 w=170u
@@ -496,7 +496,7 @@ C {devices/lab_pin.sym} -380 -290 0 1 {name=l171 sig_type=std_logic lab=VHI}
 C {devices/lab_pin.sym} -380 -320 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} -290 -320 0 0 {name=RK1
 w=1e-6
-l=58e-6
+l=87.3e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} -290 -350 0 0 {name=l173 sig_type=std_logic lab=VHI}
 C {devices/lab_pin.sym} -290 -290 0 0 {name=l174 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} -180 -320 0 0 {name=RK2
 w=1e-6
-l=58e-6
+l=87.3e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -590,37 +590,77 @@ C {devices/lab_pin.sym} 720 -290 0 1 {name=l207 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 720 -320 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 810 -320 0 0 {name=CI1
 model=cap_cmim
-w=29e-6
-l=29e-6
+w=25e-6
+l=25e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 810 -350 0 0 {name=l209 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 810 -290 0 0 {name=l210 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 890 -320 0 0 {name=CI2
 model=cap_cmim
-w=29e-6
-l=29e-6
+w=25e-6
+l=25e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 890 -350 0 0 {name=l211 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 890 -290 0 0 {name=l212 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 970 -320 0 0 {name=CI3
 model=cap_cmim
-w=29e-6
-l=29e-6
+w=25e-6
+l=25e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -350 0 0 {name=l213 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 970 -290 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1050 -320 0 0 {name=CI4
 model=cap_cmim
-w=29e-6
-l=29e-6
+w=25e-6
+l=25e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -350 0 0 {name=l215 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 1050 -290 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -320 0 0 {name=MPC
+C {sg13g2_pr/cap_cmim.sym} 1130 -320 0 0 {name=CI5
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1130 -350 0 0 {name=l217 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 1130 -290 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1210 -320 0 0 {name=CI6
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1210 -350 0 0 {name=l219 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 1210 -290 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1290 -320 0 0 {name=CI7
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1290 -350 0 0 {name=l221 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 1290 -290 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1370 -320 0 0 {name=CI8
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -350 0 0 {name=l223 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 1370 -290 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1450 -320 0 0 {name=CI9
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1450 -350 0 0 {name=l225 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 1450 -290 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -320 0 0 {name=MPC
 l=0.5u
 w=2u
 ng=1
@@ -628,87 +668,87 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1170 -350 0 1 {name=l217 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1130 -320 0 0 {name=l218 sig_type=std_logic lab=ready}
-C {devices/lab_pin.sym} 1170 -290 0 1 {name=l219 sig_type=std_logic lab=vint}
-C {devices/lab_pin.sym} 1170 -320 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -350 0 1 {name=l227 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1540 -320 0 0 {name=l228 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 1580 -290 0 1 {name=l229 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 1580 -320 0 1 {name=l230 sig_type=std_logic lab=VDD}
 T {Control pair with rppd loads to ISINK, and QX, which draws the A side base current at balance from CA} -400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 -140 0 0 {name=QCA1
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -380 -170 0 1 {name=l221 sig_type=std_logic lab=vctl_p}
-C {devices/lab_pin.sym} -420 -140 0 0 {name=l222 sig_type=std_logic lab=vint}
-C {devices/lab_pin.sym} -380 -110 0 1 {name=l223 sig_type=std_logic lab=CE}
-C {devices/lab_pin.sym} -380 -140 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 -170 0 1 {name=l231 sig_type=std_logic lab=vctl_p}
+C {devices/lab_pin.sym} -420 -140 0 0 {name=l232 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} -380 -110 0 1 {name=l233 sig_type=std_logic lab=CE}
+C {devices/lab_pin.sym} -380 -140 0 1 {name=l234 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -180 -140 0 0 {name=QCB1
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -160 -170 0 1 {name=l225 sig_type=std_logic lab=vctl_n}
-C {devices/lab_pin.sym} -200 -140 0 0 {name=l226 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} -160 -110 0 1 {name=l227 sig_type=std_logic lab=CE}
-C {devices/lab_pin.sym} -160 -140 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 -170 0 1 {name=l235 sig_type=std_logic lab=vctl_n}
+C {devices/lab_pin.sym} -200 -140 0 0 {name=l236 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -160 -110 0 1 {name=l237 sig_type=std_logic lab=CE}
+C {devices/lab_pin.sym} -160 -140 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 40 -140 0 0 {name=QX1
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 60 -170 0 1 {name=l229 sig_type=std_logic lab=ISINK}
-C {devices/lab_pin.sym} 20 -140 0 0 {name=l230 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 60 -110 0 1 {name=l231 sig_type=std_logic lab=CX}
-C {devices/lab_pin.sym} 60 -140 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 -170 0 1 {name=l239 sig_type=std_logic lab=ISINK}
+C {devices/lab_pin.sym} 20 -140 0 0 {name=l240 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 60 -110 0 1 {name=l241 sig_type=std_logic lab=CX}
+C {devices/lab_pin.sym} 60 -140 0 1 {name=l242 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -290 -140 0 0 {name=QCA2
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -270 -170 0 1 {name=l233 sig_type=std_logic lab=vctl_p}
-C {devices/lab_pin.sym} -310 -140 0 0 {name=l234 sig_type=std_logic lab=vint}
-C {devices/lab_pin.sym} -270 -110 0 1 {name=l235 sig_type=std_logic lab=CE}
-C {devices/lab_pin.sym} -270 -140 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 -170 0 1 {name=l243 sig_type=std_logic lab=vctl_p}
+C {devices/lab_pin.sym} -310 -140 0 0 {name=l244 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} -270 -110 0 1 {name=l245 sig_type=std_logic lab=CE}
+C {devices/lab_pin.sym} -270 -140 0 1 {name=l246 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -70 -140 0 0 {name=QCB2
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -50 -170 0 1 {name=l237 sig_type=std_logic lab=vctl_n}
-C {devices/lab_pin.sym} -90 -140 0 0 {name=l238 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} -50 -110 0 1 {name=l239 sig_type=std_logic lab=CE}
-C {devices/lab_pin.sym} -50 -140 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 -170 0 1 {name=l247 sig_type=std_logic lab=vctl_n}
+C {devices/lab_pin.sym} -90 -140 0 0 {name=l248 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -50 -110 0 1 {name=l249 sig_type=std_logic lab=CE}
+C {devices/lab_pin.sym} -50 -140 0 1 {name=l250 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 150 -140 0 0 {name=QX2
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 170 -170 0 1 {name=l241 sig_type=std_logic lab=ISINK}
-C {devices/lab_pin.sym} 130 -140 0 0 {name=l242 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 170 -110 0 1 {name=l243 sig_type=std_logic lab=CX}
-C {devices/lab_pin.sym} 170 -140 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 -170 0 1 {name=l251 sig_type=std_logic lab=ISINK}
+C {devices/lab_pin.sym} 130 -140 0 0 {name=l252 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 170 -110 0 1 {name=l253 sig_type=std_logic lab=CX}
+C {devices/lab_pin.sym} 170 -140 0 1 {name=l254 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 260 -140 0 0 {name=RLP
 w=1e-6
-l=10.2e-6
+l=11.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 260 -170 0 0 {name=l245 sig_type=std_logic lab=vctl_p}
-C {devices/lab_pin.sym} 260 -110 0 0 {name=l246 sig_type=std_logic lab=ISINK}
+C {devices/lab_pin.sym} 260 -170 0 0 {name=l255 sig_type=std_logic lab=vctl_p}
+C {devices/lab_pin.sym} 260 -110 0 0 {name=l256 sig_type=std_logic lab=ISINK}
 C {sg13g2_pr/rppd.sym} 370 -140 0 0 {name=RLN
 w=1e-6
-l=10.2e-6
+l=11.0e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 370 -170 0 0 {name=l247 sig_type=std_logic lab=vctl_n}
-C {devices/lab_pin.sym} 370 -110 0 0 {name=l248 sig_type=std_logic lab=ISINK}
+C {devices/lab_pin.sym} 370 -170 0 0 {name=l257 sig_type=std_logic lab=vctl_n}
+C {devices/lab_pin.sym} 370 -110 0 0 {name=l258 sig_type=std_logic lab=ISINK}
 C {sg13g2_pr/rppd.sym} 480 -140 0 0 {name=RCM
 w=1e-6
 l=23.5e-6
@@ -718,8 +758,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 480 -170 0 0 {name=l249 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -110 0 0 {name=l250 sig_type=std_logic lab=ISINK}
+C {devices/lab_pin.sym} 480 -170 0 0 {name=l259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -110 0 0 {name=l260 sig_type=std_logic lab=ISINK}
 T {Bias: IPTAT diode and sinks} -400 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 40 0 0 {name=MB
 l=4u
@@ -729,10 +769,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -380 10 0 1 {name=l251 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} -420 40 0 0 {name=l252 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} -380 70 0 1 {name=l253 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -380 40 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 10 0 1 {name=l261 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} -420 40 0 0 {name=l262 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} -380 70 0 1 {name=l263 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 40 0 1 {name=l264 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -290 40 0 0 {name=MT1
 l=4u
 w=4u
@@ -741,10 +781,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -270 10 0 1 {name=l255 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -310 40 0 0 {name=l256 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} -270 70 0 1 {name=l257 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -270 40 0 1 {name=l258 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 10 0 1 {name=l265 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -310 40 0 0 {name=l266 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} -270 70 0 1 {name=l267 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 40 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -180 40 0 0 {name=MT2
 l=4u
 w=20u
@@ -753,10 +793,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -160 10 0 1 {name=l259 sig_type=std_logic lab=CE}
-C {devices/lab_pin.sym} -200 40 0 0 {name=l260 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} -160 70 0 1 {name=l261 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -160 40 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 10 0 1 {name=l269 sig_type=std_logic lab=CE}
+C {devices/lab_pin.sym} -200 40 0 0 {name=l270 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} -160 70 0 1 {name=l271 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 40 0 1 {name=l272 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -70 40 0 0 {name=MT3
 l=4u
 w=10u
@@ -765,22 +805,22 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -50 10 0 1 {name=l263 sig_type=std_logic lab=VLO}
-C {devices/lab_pin.sym} -90 40 0 0 {name=l264 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} -50 70 0 1 {name=l265 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -50 40 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 10 0 1 {name=l273 sig_type=std_logic lab=VLO}
+C {devices/lab_pin.sym} -90 40 0 0 {name=l274 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} -50 70 0 1 {name=l275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 40 0 1 {name=l276 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 40 0 0 {name=MT4
-l=10u
-w=0.5u
-ng=1
+l=4u
+w=6u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 60 10 0 1 {name=l267 sig_type=std_logic lab=NH}
-C {devices/lab_pin.sym} 20 40 0 0 {name=l268 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} 60 70 0 1 {name=l269 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 60 40 0 1 {name=l270 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 10 0 1 {name=l277 sig_type=std_logic lab=NH}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l278 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} 60 70 0 1 {name=l279 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 40 0 1 {name=l280 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 40 0 0 {name=MT5
 l=4u
 w=4u
@@ -789,10 +829,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 170 10 0 1 {name=l271 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 130 40 0 0 {name=l272 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} 170 70 0 1 {name=l273 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 170 40 0 1 {name=l274 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 10 0 1 {name=l281 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 130 40 0 0 {name=l282 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} 170 70 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 40 0 1 {name=l284 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 40 0 0 {name=MT6
 l=4u
 w=10u
@@ -801,10 +841,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 10 0 1 {name=l275 sig_type=std_logic lab=CX}
-C {devices/lab_pin.sym} 240 40 0 0 {name=l276 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} 280 70 0 1 {name=l277 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 40 0 1 {name=l278 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 10 0 1 {name=l285 sig_type=std_logic lab=CX}
+C {devices/lab_pin.sym} 240 40 0 0 {name=l286 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} 280 70 0 1 {name=l287 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 40 0 1 {name=l288 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -650 -1240 0 0 {name=pDETI lab=DETI}
 C {devices/ipin.sym} -650 -1210 0 0 {name=pDETQ lab=DETQ}
 C {devices/ipin.sym} -650 -1180 0 0 {name=pready lab=ready}
@@ -822,88 +862,88 @@ model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -380 210 0 1 {name=l279 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -420 240 0 0 {name=l280 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -380 270 0 1 {name=l281 sig_type=std_logic lab=dummy_e1}
-C {devices/lab_pin.sym} -380 240 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 210 0 1 {name=l289 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 240 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 270 0 1 {name=l291 sig_type=std_logic lab=dummy_e1}
+C {devices/lab_pin.sym} -380 240 0 1 {name=l292 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -290 240 0 0 {name=QDUM2
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -270 210 0 1 {name=l283 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -310 240 0 0 {name=l284 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -270 270 0 1 {name=l285 sig_type=std_logic lab=dummy_e2}
-C {devices/lab_pin.sym} -270 240 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 210 0 1 {name=l293 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -310 240 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -270 270 0 1 {name=l295 sig_type=std_logic lab=dummy_e2}
+C {devices/lab_pin.sym} -270 240 0 1 {name=l296 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -180 240 0 0 {name=QDUM3
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -160 210 0 1 {name=l287 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -200 240 0 0 {name=l288 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -160 270 0 1 {name=l289 sig_type=std_logic lab=dummy_e3}
-C {devices/lab_pin.sym} -160 240 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 210 0 1 {name=l297 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 240 0 0 {name=l298 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 270 0 1 {name=l299 sig_type=std_logic lab=dummy_e3}
+C {devices/lab_pin.sym} -160 240 0 1 {name=l300 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -70 240 0 0 {name=QDUM4
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -50 210 0 1 {name=l291 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -90 240 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -50 270 0 1 {name=l293 sig_type=std_logic lab=dummy_e4}
-C {devices/lab_pin.sym} -50 240 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 210 0 1 {name=l301 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -90 240 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -50 270 0 1 {name=l303 sig_type=std_logic lab=dummy_e4}
+C {devices/lab_pin.sym} -50 240 0 1 {name=l304 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 40 240 0 0 {name=QDUM5
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 60 210 0 1 {name=l295 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 240 0 0 {name=l296 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 60 270 0 1 {name=l297 sig_type=std_logic lab=dummy_e5}
-C {devices/lab_pin.sym} 60 240 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 210 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 240 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 270 0 1 {name=l307 sig_type=std_logic lab=dummy_e5}
+C {devices/lab_pin.sym} 60 240 0 1 {name=l308 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 150 240 0 0 {name=QDUM6
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 170 210 0 1 {name=l299 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 130 240 0 0 {name=l300 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 170 270 0 1 {name=l301 sig_type=std_logic lab=dummy_e6}
-C {devices/lab_pin.sym} 170 240 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 210 0 1 {name=l309 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 130 240 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 170 270 0 1 {name=l311 sig_type=std_logic lab=dummy_e6}
+C {devices/lab_pin.sym} 170 240 0 1 {name=l312 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 260 240 0 0 {name=QDUM7
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 280 210 0 1 {name=l303 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 240 0 0 {name=l304 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 270 0 1 {name=l305 sig_type=std_logic lab=dummy_e7}
-C {devices/lab_pin.sym} 280 240 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 210 0 1 {name=l313 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 240 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 270 0 1 {name=l315 sig_type=std_logic lab=dummy_e7}
+C {devices/lab_pin.sym} 280 240 0 1 {name=l316 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 370 240 0 0 {name=QDUM8
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 390 210 0 1 {name=l307 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 350 240 0 0 {name=l308 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 390 270 0 1 {name=l309 sig_type=std_logic lab=dummy_e8}
-C {devices/lab_pin.sym} 390 240 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 390 210 0 1 {name=l317 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 240 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 390 270 0 1 {name=l319 sig_type=std_logic lab=dummy_e8}
+C {devices/lab_pin.sym} 390 240 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 480 240 0 0 {name=QDUM9
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 500 210 0 1 {name=l311 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 240 0 0 {name=l312 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l313 sig_type=std_logic lab=dummy_e9}
-C {devices/lab_pin.sym} 500 240 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 210 0 1 {name=l321 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 240 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 270 0 1 {name=l323 sig_type=std_logic lab=dummy_e9}
+C {devices/lab_pin.sym} 500 240 0 1 {name=l324 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 590 240 0 0 {name=QDUM10
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 610 210 0 1 {name=l315 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 240 0 0 {name=l316 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 610 270 0 1 {name=l317 sig_type=std_logic lab=dummy_e10}
-C {devices/lab_pin.sym} 610 240 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 610 210 0 1 {name=l325 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 240 0 0 {name=l326 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 610 270 0 1 {name=l327 sig_type=std_logic lab=dummy_e10}
+C {devices/lab_pin.sym} 610 240 0 1 {name=l328 sig_type=std_logic lab=VSS}
