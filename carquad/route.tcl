@@ -82,3 +82,28 @@ proc carquad::port_at {name layer x y} {
     label $name c $layer
     port make
 }
+
+# Via of one level on a 0.3 um spine or track
+proc carquad::via {level x y} {
+    carquad::vias $level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc carquad::vline {layer x y1 y2} {
+    carquad::wire $layer 0.3 $x $y1 $x $y2
+}
+
+proc carquad::hline {layer y x1 x2} {
+    carquad::wire $layer 0.3 $x1 $y $x2 $y
+}
+
+# Centre x of a box standing upright, and its lower and upper ends
+proc carquad::spine {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+}
+
+# Net name at a point on existing paint, without a port
+proc carquad::name {net layer x y} {
+    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
+    label $net c $layer
+}

@@ -76,4 +76,20 @@ test route-wire {a wire is a box of its width around its two points} -body {
     paint {carquad::wire metal3 0.3 1.0 2.0 1.0 5.0}
 } -result {{metal3 0.85 1.85 1.15 5.15}}
 
+test route-via {a via is one cut in a 0.3 um square of both metals} -body {
+    set painted [paint {carquad::via 3 1.0 2.0}]
+    list [cuts $painted metal3] [cuts $painted metal4] [llength [cuts $painted via3]]
+} -result {{{0.85 1.85 1.15 2.15}} {{0.85 1.85 1.15 2.15}} 1}
+
+test route-lines {vline and hline are 0.3 um wires} -body {
+    paint {
+        carquad::vline metal3 1.0 2.0 5.0
+        carquad::hline metal4 2.0 1.0 3.0
+    }
+} -result {{metal3 0.85 1.85 1.15 5.15} {metal4 0.85 1.85 3.15 2.15}}
+
+test route-spine {a spine gives its centre x and its ends} -body {
+    carquad::spine {1.9 1.06 2.2 12.71}
+} -result {2.05 1.06 12.71}
+
 cleanupTests
