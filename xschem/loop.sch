@@ -947,3 +947,39 @@ C {devices/lab_pin.sym} 610 210 0 1 {name=l325 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 570 240 0 0 {name=l326 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 610 270 0 1 {name=l327 sig_type=std_logic lab=dummy_e10}
 C {devices/lab_pin.sym} 610 240 0 1 {name=l328 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 700 240 0 0 {name=QDUM11
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 720 210 0 1 {name=l329 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 240 0 0 {name=l330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l331 sig_type=std_logic lab=dummy_e11}
+C {devices/lab_pin.sym} 720 240 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 810 240 0 0 {name=QDUM12
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 830 210 0 1 {name=l333 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 790 240 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 270 0 1 {name=l335 sig_type=std_logic lab=dummy_e12}
+C {devices/lab_pin.sym} 830 240 0 1 {name=l336 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 920 240 0 0 {name=QDUM13
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 940 210 0 1 {name=l337 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 240 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 940 270 0 1 {name=l339 sig_type=std_logic lab=dummy_e13}
+C {devices/lab_pin.sym} 940 240 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1030 240 0 0 {name=QDUM14
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1050 210 0 1 {name=l341 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1010 240 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1050 270 0 1 {name=l343 sig_type=std_logic lab=dummy_e14}
+C {devices/lab_pin.sym} 1050 240 0 1 {name=l344 sig_type=std_logic lab=VSS}
