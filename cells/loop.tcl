@@ -269,55 +269,61 @@ foreach unit [dict get $integrator units] {
     }
 }
 
-# Column beside the integrator: the trunk lane, the degeneration strips and the vref ladder
+# Column beside the integrator: the degeneration strips and the vref ladder, with the trunks
+# and jumpers over them
 set rdeg_x [expr {$int_right + 3.0}]
+set rk_x [expr {$rdeg_x + 10 * 1.48 - 0.48 + 3.0}]
+set right_x [carquad::snap [expr {$rk_x + 4 * 1.48 - 0.48 + 3.5}]]
 
-# Bottom rows: bias sinks, then the PMOS followers and sources
+# Bottom row: the PMOS sources from PD and the bias sinks from IPTAT
 set vss_y 0.5
 set nmos_y 3.0
-set right_x [carquad::snap [expr {$rdeg_x + 46.0}]]
 set x $right_x
-set nmos_top 0
-foreach {name w} {MB 10 MT1 4 MT2 20 MT3 10 MT4 6 MT5 4 MT6 10} {
-    set sink($name) [loop::mos nmos X$name $x $nmos_y $w 4 2]
-    lassign [dict get $sink($name) bbox] - - x2 -
-    lassign [dict get $sink($name) ring] - - - top
-    set nmos_top [expr {max($nmos_top, $top + 0.75)}]
+set row_top 0
+foreach {name type w l nf} {MSI pmos 8 8 2 MSQ pmos 8 8 2 MP pmos 8 8 2 MB nmos 10 4 2 MT1 nmos 4 4 2 MT2 nmos 20 4 2
+                            MT3 nmos 10 4 2 MT4 nmos 6 4 2 MT5 nmos 4 4 2 MT6 nmos 10 4 2} {
+    set margin [expr {$type eq "pmos" ? 0.77 : 0.46}]
+    set dev($name) [loop::mos $type X$name [expr {$x + $margin}] $nmos_y $w $l $nf]
+    lassign [dict get $dev($name) bbox] - - x2 -
+    lassign [dict get $dev($name) ring] - - - top
+    set row_top [expr {max($row_top, $top + 0.75)}]
     set x [expr {$x2 + $gap}]
 }
-set ch0_y [expr {$nmos_top + 1.0}]
-set ch0_top [loop::channel ch0 $ch0_y {IPTAT TAIL CE VLO NH PD CX VSS VDD}]
+set bottom_right $x
 loop::channel chv $vss_y {VSS}
+set ch0_top [loop::channel ch0 [expr {$row_top + 1.0}] {IPTAT TAIL CE VLO NH PD BI BQ VDD CX VSS}]
 
+# PMOS row: the followers, the vref replica, the clamp source, the precharge switch and the
+# base-current canceller
 set pmos_y [expr {$ch0_top + 1.2}]
 set x $right_x
-set pmos_top 0
-foreach {name w l nf} {MR 170 4 10 MP 8 8 2 MSC 0.5 12 1 MSI 8 8 2 MFI 96 4 6 MFQ 96 4 6 MSQ 8 8 2 MPC 2 0.5 1} {
-    set pmos($name) [loop::mos pmos X$name [expr {$x + 0.77}] $pmos_y $w $l $nf]
-    lassign [dict get $pmos($name) bbox] - - x2 -
-    lassign [dict get $pmos($name) ring] - - - top
-    set pmos_top [expr {max($pmos_top, $top + 0.75)}]
+set row_top 0
+foreach {name w l nf} {MFI 96 4 6 MFQ 96 4 6 MR 170 4 10 MSC 0.5 12 1 MPC 2 0.5 1} {
+    set dev($name) [loop::mos pmos X$name [expr {$x + 0.77}] $pmos_y $w $l $nf]
+    lassign [dict get $dev($name) bbox] - - x2 -
+    lassign [dict get $dev($name) ring] - - - top
+    set row_top [expr {max($row_top, $top + 0.75)}]
     set x [expr {$x2 + $gap}]
 }
-set pmos_right $x
-set ch1_y [expr {$pmos_top + 1.0}]
-set ch1_top [loop::channel ch1 $ch1_y {DETI DETQ ready vint PD BI BQ VLB VHI vref BI^ BQ^ VLB^ VHI^ vref^ EA EB NH VLO CE CX VSS}]
+set canceller [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 -origin [list $x $pmos_y] -prefix qx]
+set middle_right [expr {[lindex [dict get $canceller bbox] 2] + $gap}]
+set ch1_top [loop::channel ch1 [expr {$row_top + 1.0}] \
+    {DETI DETQ ready vint VHI vref VLB BI BQ PD CA ISINK BI^ BQ^ VHI^ vref^ VLB^ ISINK^ EA EB NH VLO CE VSS}]
 
 # npn13G2 arrays: the comparator pair (A = QA, B = QB), the clamps (A = QHF, B = QHD, C = QLD,
-# D = QL), the base-current canceller and the control pair (A = QCA, B = QCB)
+# D = QL) and the control pair (A = QCA, B = QCB), then the control loads
 set hbt_y [expr {$ch1_top + 1.0}]
 set x $right_x
 set comparator [carquad::hbt_pair -grid {{A B A B A B A B A B A B} {B A B A B A B A B A B A}} -nx 1 -dummies 1 -origin [list $x $hbt_y] -prefix qc]
 set x [expr {[lindex [dict get $comparator bbox] 2] + $gap}]
 set clamps [carquad::hbt_pair -grid {{A B C D} {D C B A}} -nx 1 -dummies 1 -origin [list $x $hbt_y] -prefix qk]
 set x [expr {[lindex [dict get $clamps bbox] 2] + $gap}]
-set canceller [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 -origin [list $x $hbt_y] -prefix qx]
-set x [expr {[lindex [dict get $canceller bbox] 2] + $gap}]
 set control [carquad::hbt_pair -grid {{A B} {B A}} -nx 1 -dummies 1 -origin [list $x $hbt_y] -prefix qd]
-set hbt_right [lindex [dict get $control bbox] 2]
-set hbt_top [lindex [dict get $comparator bbox] 3]
-set ch2_y [expr {$hbt_top + 1.0}]
-set ch2_top [loop::channel ch2 $ch2_y {vint_c ISINK vctl_p vctl_n CA vint VDD CA^ vint^ VDD^ ISINK^ vctl_p^ vctl_n^ VSS}]
+set x [expr {[lindex [dict get $control bbox] 2] + $gap}]
+set rl [carquad::res_array -w 1 -l 11.0 -order {A A} -dummies 1 -origin [list $x $hbt_y] -prefix rl]
+lassign [dict get $rl bbox] - - rl_right rl_top
+set hbt_top [expr {max([lindex [dict get $comparator bbox] 3], $rl_top)}]
+set ch2_top [loop::channel ch2 [expr {$hbt_top + 1.0}] {vint_c vctl_p vctl_n CA vint VDD CA^ vint^ VDD^}]
 
 # Load mirror, two rows of two A and two B units
 set mirror_y [expr {$ch2_top + 1.0}]
@@ -326,37 +332,41 @@ set mirror2_y [expr {[lindex [dict get $mirror(1) bbox] 3] + 1.5}]
 set mirror(2) [carquad::mos_mirror -type pmos -w 34 -l 16 -nf 2 -order {A B B A} -dummies 1 -origin [list $right_x $mirror2_y] -prefix mu]
 lassign [dict get $mirror(2) bbox] - - mirror_right mirror_top
 
-# Bias sinks: sources and rings to VSS under the row, drains and gates up
+# Bottom row: NMOS sources and rings to VSS under the row, everything else up
 foreach {name net} {MB IPTAT MT1 TAIL MT2 CE MT3 VLO MT4 NH MT5 PD MT6 CX} {
-    set device $sink($name)
+    set device $dev($name)
     loop::columns $device {0 2} VSS chv
     loop::ring $device [lindex [dict get $device columns] 1] bottom VSS chv
     loop::columns $device {1} $net ch0
     loop::gates $device IPTAT ch0
 }
+foreach {name drain} {MSI BI MSQ BQ MP PD} {
+    set device $dev($name)
+    loop::columns $device {0 2} VDD ch0
+    loop::ring $device [lindex [dict get $device columns] 0] top VDD ch0
+    loop::columns $device {1} $drain ch0
+    loop::gates $device PD ch0
+}
 
 # PMOS row
-foreach {name source drain gate} {MR VDD VHI vref MP VDD PD PD MSI VDD BI PD MSQ VDD BQ PD} {
-    set device $pmos($name)
-    set nf [expr {[llength [dict get $device columns]] - 1}]
-    loop::columns $device [loop::even $nf] $source ch0
-    loop::ring $device [lindex [dict get $device columns] 1] bottom VDD ch0
-    loop::columns $device [loop::odd $nf] $drain ch1
-    loop::gates $device $gate ch1
-}
 foreach {name bulk gate} {MFI BI DETI MFQ BQ DETQ} {
-    set device $pmos($name)
+    set device $dev($name)
     loop::columns $device {0 2 4 6} $bulk ch1
     loop::ring $device [lindex [dict get $device columns] 0] top $bulk ch1
     loop::columns $device {1 3 5} VSS ch0
     loop::gates $device $gate ch1
 }
-set device $pmos(MSC)
+set device $dev(MR)
+loop::columns $device [loop::even 10] VDD ch0
+loop::ring $device [lindex [dict get $device columns] 1] bottom VDD ch0
+loop::columns $device [loop::odd 10] VHI ch1
+loop::gates $device vref ch1
+set device $dev(MSC)
 loop::side $device 0 VDD ch0
 loop::ring $device [lindex [dict get $device columns] 0] bottom VDD ch0
 loop::side $device 1 VLB ch1
 loop::gates $device PD ch1
-set device $pmos(MPC)
+set device $dev(MPC)
 loop::side $device 0 vref ch1
 loop::side $device 1 vint ch1
 loop::ring $device [lindex [dict get $device ring] 0] left VDD ch0
@@ -365,6 +375,13 @@ loop::gates $device ready ch1
 lassign [dict get $device ring] - ring_y
 set gx [lindex [dict get $device gates] 0]
 carquad::rect metal2 [expr {$gx - 0.14}] [expr {$ring_y - 0.3}] [expr {$gx + 0.14}] [expr {$ring_y + 0.515}]
+
+# Base-current canceller
+set qx [dict get [dict get $canceller devices] A]
+loop::spine $qx C ISINK ch1
+loop::spine $qx B CA ch1
+loop::spine $qx E CX ch0
+loop::tie [dict get $canceller tie] ch0
 
 # Comparator
 set qa [dict get [dict get $comparator devices] A]
@@ -395,13 +412,6 @@ loop::spine $clamp(D) B VLB ch1
 loop::spine $clamp(D) E vint ch2
 loop::tie [dict get $clamps tie] ch1
 
-# Base-current canceller
-set qx [dict get [dict get $canceller devices] A]
-loop::spine $qx C ISINK ch2
-loop::spine $qx B CA ch2
-loop::spine $qx E CX ch1
-loop::tie [dict get $canceller tie] ch1
-
 # Control pair; QCA's base spine stops at the vint_c track, where the separate vint piece lands
 set qca [dict get [dict get $control devices] A]
 set qcb [dict get [dict get $control devices] B]
@@ -414,6 +424,14 @@ loop::tie [dict get $control tie] ch1
 lassign [carquad::spine [dict get $qca B]] vc_x - vc_spine_top
 set vc_y [loop::track ch2 vint_c]
 carquad::vline metal3 $vc_x $vc_spine_top $vc_y
+
+# Control loads: RLP and RLN from ISINK up to vctl_p and vctl_n
+lassign [dict get $rl strips] rlp rln
+loop::link [dict get $rlp bottom] [dict get $rln bottom]
+loop::head_down [dict get $rlp bottom] ISINK ch1
+loop::head [dict get $rlp top] vctl_p ch2
+loop::head [dict get $rln top] vctl_n ch2
+loop::tie [dict get $rl tie] ch1
 
 # Mirror rows: CA, vint and VDD down to the channel, each row at its own places
 foreach row {1 2} offset {6.0 18.0} {
@@ -450,47 +468,32 @@ loop::head [dict get $deg(0) bottom] EA ch1
 loop::head [dict get $deg(1) bottom] EB ch1
 loop::head [dict get $deg(7) bottom] TAIL ch0
 loop::tie [dict get $rdeg tie] ch0
-lassign [dict get $rdeg bbox] - - rdeg_right
 
 # vref ladder: RK1 from VHI to vref, RK2 from vref to VLO
-set rk [carquad::res_array -w 1 -l 87.3 -order {A A} -dummies 1 -origin [list [expr {$rdeg_right + 4.0}] $pmos_y] -prefix rk]
+set rk [carquad::res_array -w 1 -l 87.3 -order {A A} -dummies 1 -origin [list $rk_x $pmos_y] -prefix rk]
 lassign [dict get $rk strips] rk1 rk2
 loop::link [dict get $rk1 top] [dict get $rk2 top]
 loop::head [dict get $rk1 bottom] VHI ch1
 loop::head [dict get $rk2 bottom] VLO ch0
 loop::head_down [dict get $rk2 top] vref ch1
 loop::tie [dict get $rk tie] ch0
-
-# Control loads and the common-mode strip right of the mirror rows, bottoms on ISINK
-set rcm [carquad::res_array -w 1 -l 23.5 -order {A} -dummies 1 -origin [list [expr {$mirror_right + 3.0}] $mirror_y] -prefix rm]
-set rcm_strip [lindex [dict get $rcm strips] 0]
-loop::head_down [dict get $rcm_strip bottom] ISINK ch2
-loop::tie [dict get $rcm tie] ch2
-lassign [dict get $rcm bbox] - - rcm_right
-set rl [carquad::res_array -w 1 -l 11.0 -order {A A} -dummies 1 -origin [list [expr {$rcm_right + 4.0}] $mirror_y] -prefix rl]
-lassign [dict get $rl strips] rlp rln
-loop::link [dict get $rlp bottom] [dict get $rln bottom]
-loop::head_down [dict get $rlp bottom] ISINK ch2
-loop::tie [dict get $rl tie] ch2
-lassign [dict get $rl bbox] - - rl_right rl_top
-foreach strip [list $rlp $rln] net {vctl_p vctl_n} step {1.0 2.0} {
-    lassign [carquad::centre [dict get $strip top]] hx hy
-    set y [expr {$rl_top + $step}]
-    set out [expr {$rl_right + 1.0 + $step}]
-    carquad::via 2 $hx $hy
-    carquad::vline metal3 $hx $hy $y
-    carquad::via 3 $hx $y
-    carquad::hline metal4 $y $hx $out
-    carquad::via 3 $out $y
-    loop::drop $net $out $y ch2 $net^
+lassign [dict get $rk bbox] - - rk_right rk_top
+if {[lindex [dict get $rk tie] 2] + 1.5 > $right_x - 1.0} {
+    error "loop: the vref ladder reaches the rows"
 }
 
-# Cell edge, supply trunks and the lane trunks
-set edge [expr {max($rl_right + 6.0, $hbt_right + 6.0, $pmos_right + 3.0)}]
+# Common-mode strip over the ladder: ISINK down its bottom head, VDD over to the supply trunk
+set rcm [carquad::res_array -w 1 -l 23.5 -order {A} -dummies 1 -origin [list $rk_x [expr {$rk_top + 1.5}]] -prefix rm]
+set rcm_strip [lindex [dict get $rcm strips] 0]
+loop::head_down [dict get $rcm_strip bottom] ISINK ch1
+loop::tie [dict get $rcm tie] ch1
+
+# Cell edge and supply trunks
+set edge [expr {max($mirror_right, $rl_right + 1.5, $middle_right, $bottom_right) + 3.0}]
 set vdd_x [expr {$edge - 3.0}]
 set vss_x [expr {$edge - 1.0}]
-set cell_top [expr {max($mirror_top, $int_top, [lindex [dict get $rdeg bbox] 3]) + 1.0}]
-loop::trunk VSS $vss_x {chv ch0 ch1 ch2}
+set cell_top [expr {max($mirror_top, $int_top, [lindex [dict get $rdeg bbox] 3], [lindex [dict get $rcm bbox] 3]) + 1.0}]
+loop::trunk VSS $vss_x {chv ch0 ch1}
 carquad::wire metal5 0.8 $vss_x 0 $vss_x $cell_top
 loop::trunk VDD $vdd_x {ch0 ch2}
 carquad::wire metal5 0.8 $vdd_x 0 $vdd_x $cell_top
@@ -500,22 +503,23 @@ carquad::wire metal5 0.5 $hx $hy $vdd_x $hy
 loop::land chv VSS 0
 carquad::vias 4 0.2 0 [expr {$int_right - 0.2}] 1.0
 
-set x [expr {$right_x - 2.0}]
-foreach net {PD NH VLO CE CX} {
-    loop::trunk $net $x {ch0 ch1}
-    set x [expr {$x - 1.2}]
-}
-set vint_x [expr {$x - 0.8}]
+# Trunks and jumpers over the degeneration strips
+set vint_x [expr {$rdeg_x + 1.5}]
 loop::trunk vint $vint_x {ch1 ch2}
-
-# Jumpers between the lower and upper tracks of nets that both rows of a channel reach
-set x [expr {$vint_x - 2.0}]
-foreach {channel net} {ch1 BI ch1 BQ ch1 VLB ch1 VHI ch1 vref ch2 CA ch2 vint ch2 VDD ch2 ISINK ch2 vctl_p ch2 vctl_n} {
-    loop::jumper $net $x $channel
-    set x [expr {$x - 0.8}]
+set x [expr {$rdeg_x + 4.2}]
+foreach {net channels} {PD {ch0 ch1} NH {ch0 ch1} VLO {ch0 ch1} CE {ch0 ch1} BI {ch0 ch1} BQ {ch0 ch1} CA {ch1 ch2}} {
+    loop::trunk $net $x $channels
+    set x [expr {$x + 1.2}]
 }
-if {$x < [lindex [dict get $rk tie] 2] + 2.5} {
-    error "loop: the jumpers at $x reach the vref ladder"
+set x [expr {$rdeg_x + 4.8}]
+foreach net {BI BQ VHI vref VLB ISINK} {
+    loop::jumper $net $x ch1
+    set x [expr {$x + 0.8}]
+}
+set x [expr {$rdeg_x + 4.8}]
+foreach net {CA vint VDD} {
+    loop::jumper $net $x ch2
+    set x [expr {$x + 0.8}]
 }
 
 # Integrator top out over the dummy ring on TopMetal2, down to the vint trunk
@@ -525,7 +529,8 @@ carquad::vias 6 [expr {$tx2 - 3.0}] [expr {$exit_y - 1.2}] [expr {$tx2 - 0.6}] [
 carquad::wire metal7 2.4 [expr {$tx2 - 1.8}] $exit_y $vint_x $exit_y
 carquad::vias 6 [expr {$vint_x - 1.2}] [expr {$exit_y - 1.2}] [expr {$vint_x + 1.2}] [expr {$exit_y + 1.2}]
 carquad::vias 5 [expr {$vint_x - 1.2}] [expr {$exit_y - 1.2}] [expr {$vint_x + 1.2}] [expr {$exit_y + 1.2}]
-carquad::wire metal5 0.4 $vint_x $exit_y $vint_x [loop::track ch2 vint]
+set vint_ys [list $exit_y [loop::track ch1 vint] [loop::track ch2 vint]]
+carquad::wire metal5 0.4 $vint_x [tcl::mathfunc::min {*}$vint_ys] $vint_x [tcl::mathfunc::max {*}$vint_ys]
 carquad::pin vint metal5 [expr {$vint_x - 0.2}] [expr {$exit_y + 1.2}] [expr {$vint_x + 0.2}] [expr {$exit_y + 1.7}]
 
 # vint to the control pair's base, one piece from the trunk (the open_control_lvs fault removes it)
@@ -534,10 +539,10 @@ carquad::hline metal4 $vc_y $vint_x $vc_x
 carquad::via 3 $vc_x $vc_y
 
 # Pins on the right edge
-foreach {channel net} {ch0 IPTAT ch1 DETI ch1 DETQ ch1 ready ch1 vref ch2 ISINK^ ch2 vctl_p^ ch2 vctl_n^} {
+foreach {channel net} {ch0 IPTAT ch1 DETI ch1 DETQ ch1 ready ch1 vref ch1 ISINK ch2 vctl_p ch2 vctl_n} {
     loop::land $channel $net $edge
     set y [loop::track $channel $net]
-    carquad::pin [string trimright $net ^] metal4 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+    carquad::pin $net metal4 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
 }
 loop::draw_tracks
 carquad::pin VDD metal5 [expr {$vdd_x - 0.4}] [expr {$cell_top - 0.5}] [expr {$vdd_x + 0.4}] $cell_top
