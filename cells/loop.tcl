@@ -7,7 +7,6 @@
 # Metal5 trunks in a lane left of the rows. Run by cells/make_cell.tcl.
 
 namespace eval loop {
-    variable pitch 1.0
     variable gap 3.0
     # Metal3 stubs drawn so far, {net x y1 y2}, to catch a crossing before DRC does
     variable stubs {}
@@ -17,15 +16,22 @@ namespace eval loop {
     variable wide {VDD VSS}
 }
 
-# Channel whose lowest track sits at y; returns the y above its highest track
+# Channel whose lowest track's lower edge sits at y, tracks 0.3 um apart; returns the upper edge
+# of its highest track
 proc loop::channel {name y nets} {
-    variable pitch
     variable tracks
     foreach net $nets {
+        set half [expr {[loop::width $net] / 2.0}]
+        set y [expr {$y + $half}]
         dict set tracks $name $net $y
-        set y [expr {$y + $pitch}]
+        set y [expr {$y + $half + 0.3}]
     }
-    return $y
+    return [expr {$y - 0.3}]
+}
+
+proc loop::width {net} {
+    variable wide
+    return [expr {$net in $wide ? 0.6 : 0.3}]
 }
 
 proc loop::track {channel net} {
@@ -90,13 +96,11 @@ proc loop::trunk {net x channels} {
 proc loop::draw_tracks {} {
     variable tracks
     variable reach
-    variable wide
     dict for {channel nets} $tracks {
         dict for {net y} $nets {
             if {![dict exists $reach $channel,$net]} continue
             set xs [dict get $reach $channel,$net]
-            set width [expr {$net in $wide ? 0.6 : 0.3}]
-            carquad::wire metal4 $width [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+            carquad::wire metal4 [loop::width $net] [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
         }
     }
 }
@@ -272,11 +276,12 @@ foreach unit [dict get $integrator units] {
 # Column beside the integrator: the degeneration strips and the vref ladder, with the trunks
 # and jumpers over them
 set rdeg_x [expr {$int_right + 3.0}]
+set column_y 1.2
 set rk_x [expr {$rdeg_x + 10 * 1.48 - 0.48 + 3.0}]
 set right_x [carquad::snap [expr {$rk_x + 4 * 1.48 - 0.48 + 3.5}]]
 
 # Bottom row: the PMOS sources from PD and the bias sinks from IPTAT
-set vss_y 0.5
+set vss_y 0.2
 set nmos_y 3.0
 set x $right_x
 set row_top 0
@@ -291,11 +296,11 @@ foreach {name type w l nf} {MSI pmos 8 8 2 MSQ pmos 8 8 2 MP pmos 8 8 2 MB nmos 
 }
 set bottom_right $x
 loop::channel chv $vss_y {VSS}
-set ch0_top [loop::channel ch0 [expr {$row_top + 1.0}] {IPTAT TAIL CE VLO NH PD BI BQ VDD CX VSS}]
+set ch0_top [loop::channel ch0 [expr {$row_top + 0.6}] {IPTAT TAIL CE VLO NH PD BI BQ VDD CX VSS}]
 
 # PMOS row: the followers, the vref replica, the clamp source, the precharge switch and the
 # base-current canceller
-set pmos_y [expr {$ch0_top + 1.2}]
+set pmos_y [expr {$ch0_top + 1.0}]
 set x $right_x
 set row_top 0
 foreach {name w l nf} {MFI 96 4 6 MFQ 96 4 6 MR 170 4 10 MSC 0.5 12 1 MPC 2 0.5 1} {
@@ -307,12 +312,12 @@ foreach {name w l nf} {MFI 96 4 6 MFQ 96 4 6 MR 170 4 10 MSC 0.5 12 1 MPC 2 0.5 
 }
 set canceller [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 -origin [list $x $pmos_y] -prefix qx]
 set middle_right [expr {[lindex [dict get $canceller bbox] 2] + $gap}]
-set ch1_top [loop::channel ch1 [expr {$row_top + 1.0}] \
+set ch1_top [loop::channel ch1 [expr {$row_top + 0.6}] \
     {DETI DETQ ready vint VHI vref VLB BI BQ PD CA ISINK BI^ BQ^ VHI^ vref^ VLB^ ISINK^ EA EB NH VLO CE VSS}]
 
 # npn13G2 arrays: the comparator pair (A = QA, B = QB), the clamps (A = QHF, B = QHD, C = QLD,
 # D = QL) and the control pair (A = QCA, B = QCB), then the control loads
-set hbt_y [expr {$ch1_top + 1.0}]
+set hbt_y [expr {$ch1_top + 0.8}]
 set x $right_x
 set comparator [carquad::hbt_pair -grid {{A B A B A B A B A B A B} {B A B A B A B A B A B A}} -nx 1 -dummies 1 -origin [list $x $hbt_y] -prefix qc]
 set x [expr {[lindex [dict get $comparator bbox] 2] + $gap}]
@@ -323,10 +328,10 @@ set x [expr {[lindex [dict get $control bbox] 2] + $gap}]
 set rl [carquad::res_array -w 1 -l 11.0 -order {A A} -dummies 1 -origin [list $x $hbt_y] -prefix rl]
 lassign [dict get $rl bbox] - - rl_right rl_top
 set hbt_top [expr {max([lindex [dict get $comparator bbox] 3], $rl_top)}]
-set ch2_top [loop::channel ch2 [expr {$hbt_top + 1.0}] {vint_c vctl_p vctl_n CA vint VDD CA^ vint^ VDD^}]
+set ch2_top [loop::channel ch2 [expr {$hbt_top + 0.8}] {vint_c vctl_p vctl_n CA vint VDD CA^ vint^ VDD^}]
 
 # Load mirror, two rows of two A and two B units
-set mirror_y [expr {$ch2_top + 1.0}]
+set mirror_y [expr {$ch2_top + 0.8}]
 set mirror(1) [carquad::mos_mirror -type pmos -w 34 -l 16 -nf 2 -order {B A A B} -dummies 1 -origin [list $right_x $mirror_y] -prefix ml]
 set mirror2_y [expr {[lindex [dict get $mirror(1) bbox] 3] + 1.5}]
 set mirror(2) [carquad::mos_mirror -type pmos -w 34 -l 16 -nf 2 -order {A B B A} -dummies 1 -origin [list $right_x $mirror2_y] -prefix mu]
@@ -452,8 +457,8 @@ foreach row {1 2} offset {6.0 18.0} {
 }
 
 # Degeneration strips, four in series a side, order A B B A A B B A. A runs 0-3-4-7 and B
-# 1-2-5-6; EA, EB and the tail leave from bottom heads.
-set rdeg [carquad::res_array -w 1 -l 106.7 -order {A B B A A B B A} -dummies 1 -origin [list $rdeg_x $pmos_y] -prefix rd]
+# 1-2-5-6; EA, EB and the tail leave from bottom heads, up across the bottom channel.
+set rdeg [carquad::res_array -w 1 -l 106.7 -order {A B B A A B B A} -dummies 1 -origin [list $rdeg_x $column_y] -prefix rd]
 foreach strip [dict get $rdeg strips] {
     set deg([dict get $strip index]) $strip
 }
@@ -467,16 +472,16 @@ loop::link [dict get $deg(6) bottom] [dict get $deg(7) bottom]
 loop::head [dict get $deg(0) bottom] EA ch1
 loop::head [dict get $deg(1) bottom] EB ch1
 loop::head [dict get $deg(7) bottom] TAIL ch0
-loop::tie [dict get $rdeg tie] ch0
+loop::tie [dict get $rdeg tie] chv
 
 # vref ladder: RK1 from VHI to vref, RK2 from vref to VLO
-set rk [carquad::res_array -w 1 -l 87.3 -order {A A} -dummies 1 -origin [list $rk_x $pmos_y] -prefix rk]
+set rk [carquad::res_array -w 1 -l 87.3 -order {A A} -dummies 1 -origin [list $rk_x $column_y] -prefix rk]
 lassign [dict get $rk strips] rk1 rk2
 loop::link [dict get $rk1 top] [dict get $rk2 top]
 loop::head [dict get $rk1 bottom] VHI ch1
 loop::head [dict get $rk2 bottom] VLO ch0
 loop::head_down [dict get $rk2 top] vref ch1
-loop::tie [dict get $rk tie] ch0
+loop::tie [dict get $rk tie] chv
 lassign [dict get $rk bbox] - - rk_right rk_top
 if {[lindex [dict get $rk tie] 2] + 1.5 > $right_x - 1.0} {
     error "loop: the vref ladder reaches the rows"
