@@ -1,10 +1,12 @@
 # loop: comparator, integrator and control pair of the quadrature amplitude loop (IHP SG13G2)
 #
-# The integrator array fills the left side, with the degeneration and vref ladders in a column
-# beside it. The right side is four rows: bias sinks at the bottom, the PMOS followers and sources,
-# the npn13G2 arrays, and the load mirror in two rows at the top. Every terminal reaches a Metal4
-# track in the channel next to its row on a Metal3 stub, and nets that span channels climb on
-# Metal5 trunks in a lane left of the rows. Run by cells/make_cell.tcl.
+# The integrator array fills the left side, with the degeneration strips and the vref ladder in a
+# column beside it. The right side is four rows: the PD sources and IPTAT sinks, the followers with
+# the replica, precharge switch and canceller, the npn13G2 arrays with the control loads, and the
+# load mirror in two rows. Every terminal reaches a Metal4 track in the channel next to its row on
+# a Metal3 stub; nets that span channels climb on Metal5 trunks over the degeneration strips. A net
+# that the rows on both sides of a channel reach has a lower and an upper track, joined by a
+# jumper, so that stubs from the two rows never meet. Run by cells/make_cell.tcl.
 
 namespace eval loop {
     variable gap 3.0
@@ -210,18 +212,12 @@ proc loop::tie {tie channel} {
     loop::drop VSS [expr {$x2 + 1.2}] [expr {($y1 + $y2) / 2.0}] $channel
 }
 
-# Head pad of a strip to the upper twin of a track
-proc loop::head_down {pad net channel} {
+# Head pad of a strip to a track, or to its upper twin from above
+proc loop::head {pad net channel {from below}} {
     lassign [carquad::centre $pad] x y
     carquad::via 2 $x $y
-    loop::drop $net $x $y $channel [loop::upper $channel $net]
-}
-
-# Head pad of a strip to a track
-proc loop::head {pad net channel} {
-    lassign [carquad::centre $pad] x y
-    carquad::via 2 $x $y
-    loop::drop $net $x $y $channel
+    set track [expr {$from eq "above" ? [loop::upper $channel $net] : $net}]
+    loop::drop $net $x $y $channel $track
 }
 
 # Metal2 link between the pads of two neighbouring strips
@@ -253,13 +249,15 @@ set unit_pitch [dict get $integrator pitch]
 foreach unit [dict get $integrator units] {
     set unit_at([dict get $unit row],[dict get $unit col]) $unit
 }
+# Bridges 4 um wide, so that no Metal5 or TopMetal1 grows past the 30 um that needs slits (Slt.c)
 foreach unit [dict get $integrator units] {
     lassign [dict get $unit bottom] px1 py1 px2 py2
     lassign [carquad::centre [dict get $unit bottom]] cx cy
-    carquad::rect metal5 [expr {$px2 - 0.1}] [expr {$cy - 2.0}] [expr {$px2 + $unit_pitch - $px2 + $px1 + 0.1}] [expr {$cy + 2.0}]
-    carquad::rect metal5 [expr {$px1 - ($unit_pitch - $px2 + $px1) - 0.1}] [expr {$cy - 2.0}] [expr {$px1 + 0.1}] [expr {$cy + 2.0}]
-    carquad::rect metal5 [expr {$cx - 2.0}] [expr {$py2 - 0.1}] [expr {$cx + 2.0}] [expr {$py2 + $unit_pitch - $py2 + $py1 + 0.1}]
-    carquad::rect metal5 [expr {$cx - 2.0}] [expr {$py1 - ($unit_pitch - $py2 + $py1) - 0.1}] [expr {$cx + 2.0}] [expr {$py1 + 0.1}]
+    set space [expr {$unit_pitch - ($px2 - $px1)}]
+    carquad::rect metal5 [expr {$px2 - 0.1}] [expr {$cy - 2.0}] [expr {$px2 + $space + 0.1}] [expr {$cy + 2.0}]
+    carquad::rect metal5 [expr {$px1 - $space - 0.1}] [expr {$cy - 2.0}] [expr {$px1 + 0.1}] [expr {$cy + 2.0}]
+    carquad::rect metal5 [expr {$cx - 2.0}] [expr {$py2 - 0.1}] [expr {$cx + 2.0}] [expr {$py2 + $space + 0.1}]
+    carquad::rect metal5 [expr {$cx - 2.0}] [expr {$py1 - $space - 0.1}] [expr {$cx + 2.0}] [expr {$py1 + 0.1}]
     set row [dict get $unit row]
     set col [dict get $unit col]
     lassign [dict get $unit top] tx1 ty1 tx2 ty2
@@ -353,7 +351,8 @@ foreach {name drain} {MSI BI MSQ BQ MP PD} {
     loop::gates $device PD ch0
 }
 
-# PMOS row
+# PMOS row. Each follower sits in the n-well of its own generator ring, and the ring joins its
+# source (BI or BQ) through a pad over the top side.
 foreach {name bulk gate} {MFI BI DETI MFQ BQ DETQ} {
     set device $dev($name)
     loop::columns $device {0 2 4 6} $bulk ch1
@@ -433,7 +432,7 @@ carquad::vline metal3 $vc_x $vc_spine_top $vc_y
 # Control loads: RLP and RLN from ISINK up to vctl_p and vctl_n
 lassign [dict get $rl strips] rlp rln
 loop::link [dict get $rlp bottom] [dict get $rln bottom]
-loop::head_down [dict get $rlp bottom] ISINK ch1
+loop::head [dict get $rlp bottom] ISINK ch1 above
 loop::head [dict get $rlp top] vctl_p ch2
 loop::head [dict get $rln top] vctl_n ch2
 loop::tie [dict get $rl tie] ch1
@@ -480,7 +479,7 @@ lassign [dict get $rk strips] rk1 rk2
 loop::link [dict get $rk1 top] [dict get $rk2 top]
 loop::head [dict get $rk1 bottom] VHI ch1
 loop::head [dict get $rk2 bottom] VLO ch0
-loop::head_down [dict get $rk2 top] vref ch1
+loop::head [dict get $rk2 top] vref ch1 above
 loop::tie [dict get $rk tie] chv
 lassign [dict get $rk bbox] - - rk_right rk_top
 if {[lindex [dict get $rk tie] 2] + 1.5 > $right_x - 1.0} {
@@ -490,7 +489,7 @@ if {[lindex [dict get $rk tie] 2] + 1.5 > $right_x - 1.0} {
 # Common-mode strip over the ladder: ISINK down its bottom head, VDD over to the supply trunk
 set rcm [carquad::res_array -w 1 -l 23.5 -order {A} -dummies 1 -origin [list $rk_x [expr {$rk_top + 1.5}]] -prefix rm]
 set rcm_strip [lindex [dict get $rcm strips] 0]
-loop::head_down [dict get $rcm_strip bottom] ISINK ch1
+loop::head [dict get $rcm_strip bottom] ISINK ch1 above
 loop::tie [dict get $rcm tie] ch1
 
 # Cell edge and supply trunks
