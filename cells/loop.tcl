@@ -311,7 +311,7 @@ foreach {name w l nf} {MFI 96 4 6 MFQ 96 4 6 MR 170 4 10 MSC 0.5 12 1 MPC 2 0.5 
 set canceller [carquad::hbt_pair -grid {{A A}} -nx 1 -dummies 1 -origin [list $x $pmos_y] -prefix qx]
 set middle_right [expr {[lindex [dict get $canceller bbox] 2] + $gap}]
 set ch1_top [loop::channel ch1 [expr {$row_top + 0.6}] \
-    {DETI ready DETQ vint VHI vref VLB BI BQ PD CA ISINK BI^ BQ^ VHI^ vref^ VLB^ ISINK^ EA EB NH VLO CE VSS}]
+    {DETI ready DETQ PD vint VHI vref VLB BI BQ CA ISINK BI^ BQ^ VHI^ vref^ VLB^ ISINK^ EA EB NH VLO CE VSS}]
 
 # npn13G2 arrays: the comparator pair (A = QA, B = QB), the clamps (A = QHF, B = QHD, C = QLD,
 # D = QL) and the control pair (A = QCA, B = QCB), then the control loads
