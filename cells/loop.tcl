@@ -15,7 +15,8 @@ namespace eval loop {
     # Channel tracks: channel -> net -> y, and the x of everything that lands on each track
     variable tracks [dict create]
     variable reach [dict create]
-    variable wide {VDD VSS}
+    # Track widths other than 0.3 um; ISINK carries the common-mode strip's 0.1 mA across the cell
+    variable widths {VDD 0.6 VSS 0.6 ISINK 1.0}
 }
 
 # Channel whose lowest track's lower edge sits at y, tracks 0.3 um apart; returns the upper edge
@@ -32,8 +33,9 @@ proc loop::channel {name y nets} {
 }
 
 proc loop::width {net} {
-    variable wide
-    return [expr {$net in $wide ? 0.6 : 0.3}]
+    variable widths
+    set net [string trimright $net ^]
+    return [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.3}]
 }
 
 proc loop::track {channel net} {
@@ -496,14 +498,21 @@ loop::tie [dict get $rcm tie] ch1
 set edge [expr {max($mirror_right, $rl_right + 1.5, $middle_right, $bottom_right) + 3.0}]
 set vdd_x [expr {$edge - 3.0}]
 set vss_x [expr {$edge - 1.0}]
-set cell_top [expr {max($mirror_top, $int_top, [lindex [dict get $rdeg bbox] 3], [lindex [dict get $rcm bbox] 3]) + 1.0}]
+lassign [carquad::centre [dict get $rcm_strip top]] hx hy
+set pad_y [expr {$hy + 2.0}]
+set cell_top [expr {max($mirror_top, $int_top, [lindex [dict get $rdeg bbox] 3], $pad_y + 1.0) + 1.0}]
 loop::trunk VSS $vss_x {chv ch0 ch1}
 carquad::wire metal5 0.8 $vss_x 0 $vss_x $cell_top
 loop::trunk VDD $vdd_x {ch0 ch2}
 carquad::wire metal5 0.8 $vdd_x 0 $vdd_x $cell_top
-lassign [carquad::centre [dict get $rcm_strip top]] hx hy
-carquad::stack 2 5 [expr {$hx - 0.43}] [expr {$hy - 0.25}] [expr {$hx + 0.43}] [expr {$hy + 0.25}]
-carquad::wire metal5 0.5 $hx $hy $vdd_x $hy
+
+# The common-mode strip's top to the VDD trunk on a 2 um strap, which carries its 0.1 mA
+carquad::vias 2 [expr {$hx - 0.43}] [expr {$hy - 0.25}] [expr {$hx + 0.43}] [expr {$hy + 0.25}]
+carquad::rect metal3 [expr {$hx - 0.43}] $hy [expr {$hx + 0.43}] [expr {$hy + 1.0}]
+carquad::stack 3 5 [expr {$hx - 1.0}] [expr {$pad_y - 1.0}] [expr {$hx + 1.0}] [expr {$pad_y + 1.0}]
+carquad::wire metal5 2.0 $hx $pad_y $vdd_x $pad_y
+
+# The integrator's tie on the VSS track under it
 loop::land chv VSS 0
 carquad::vias 4 0.2 0 [expr {$int_right - 0.2}] 1.0
 
