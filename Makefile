@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 
-CELLS := test_res_array test_cap_array test_hbt_pair test_mos_mirror rccr vga outbuf detector
+CELLS := test_res_array test_cap_array test_hbt_pair test_mos_mirror rccr vga outbuf detector bias
 BENCHES := res_match_tb cap_match_tb hbt_match_tb mirror_match_tb rccr_tb vga_tb outbuf_tb detector_tb
 CONFIGS := primitives quadgen
 PACKAGE := carquad/pkgIndex.tcl $(wildcard carquad/*.tcl)
