@@ -8,7 +8,8 @@
 namespace eval bias {
     variable gap 2.0
     variable pitch 0.6
-    variable power_width 2.0
+    variable power_width 4.0
+    variable riser 1.2
     variable requests {}
     variable channel_nets {}
     variable row 0
@@ -20,18 +21,27 @@ proc bias::via {level x y} {
 
 # Terminal of net at (x, y) on metal(level), lifted to Metal3 and taken up into this row's channel.
 # A Metal2 landing of its own is stretched along shape (v or h) to meet M2.d.
-proc bias::up {net x y {level 3} {shape v}} {
+proc bias::up {net x y {level 3} {shape v} {wide 0}} {
     variable requests
     variable row
-    if {$level == 1} {
-        bias::via 1 $x $y
-        lassign [expr {$shape eq "v" ? {0.15 0.25} : {0.25 0.15}}] dx dy
-        carquad::rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    variable riser
+    if {$wide} {
+        # Supply stacks are a rail's height and a riser wide, with a row of cuts at each level
+        set box [list [expr {$x - $riser / 2.0}] [expr {$y - 0.25}] [expr {$x + $riser / 2.0}] [expr {$y + 0.25}]]
+        for {set l $level} {$l < 3} {incr l} {
+            carquad::vias $l {*}$box
+        }
+    } else {
+        if {$level == 1} {
+            bias::via 1 $x $y
+            lassign [expr {$shape eq "v" ? {0.15 0.25} : {0.25 0.15}}] dx dy
+            carquad::rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+        if {$level <= 2} {
+            bias::via 2 $x $y
+        }
     }
-    if {$level <= 2} {
-        bias::via 2 $x $y
-    }
-    lappend requests [list $row $net $x $y m3]
+    lappend requests [list $row $net $x $y [expr {$wide ? "wide" : "m3"}]]
 }
 
 # Cap plate terminal that rises on Metal5 (bottom plate) or TopMetal1 (top plate)
@@ -74,14 +84,14 @@ proc bias::single {type name x y w l nf drain gate source} {
     set y1 [expr {$y2 - 0.5}]
     set tx1 [expr {$x + $inner}]
     set tx2 [expr {$right - $inner}]
-    carquad::rect metal1 $tx1 $y1 [expr {$right + 1.0}] $y2
+    carquad::rect metal1 $tx1 $y1 [expr {$right + 1.8}] $y2
     carquad::rect hv${kind}sd [expr {$tx1 + 0.1}] [expr {$y1 + 0.05}] [expr {$tx2 - 0.1}] [expr {$y2 - 0.05}]
     carquad::rect hv${kind}sc [expr {$tx1 + 0.2}] [expr {$y1 + 0.15}] [expr {$tx2 - 0.2}] [expr {$y2 - 0.15}]
     if {$type eq "pmos"} {
         carquad::rect nwell $x [expr {$y1 + 0.05 - 0.62}] $right [expr {$diffusion + $finger + 0.62}]
     }
-    bias::up $bulk [expr {$right + 0.7}] [expr {($y1 + $y2) / 2.0}] 1
-    return [list $x [expr {$y1 + 0.05 - 0.62}] [expr {$right + 1.0}] [expr {$diffusion + $finger + 0.8}]]
+    bias::up $bulk [expr {$right + 1.2}] [expr {($y1 + $y2) / 2.0}] 1 v 1
+    return [list $x [expr {$y1 + 0.05 - 0.62}] [expr {$right + 1.8}] [expr {$diffusion + $finger + 0.8}]]
 }
 
 # pmos or nmos mirror: reference, output and the joined source and tap rails
@@ -94,7 +104,9 @@ proc bias::mirror {type prefix x y w l ratio reference output} {
     bias::up $reference [expr {$rx1 + 0.5}] [expr {($ry1 + $ry2) / 2.0}] 2
     lassign [dict get $m output box] - oy1 - oy2
     bias::up $output [expr {$rx1 + 1.2}] [expr {($oy1 + $oy2) / 2.0}] 2
-    bias::up [expr {$type eq "pmos" ? "VDD" : "VSS"}] [expr {$sx2 - 0.5}] [expr {($sy1 + $sy2) / 2.0}] 1
+    set supply [expr {$type eq "pmos" ? "VDD" : "VSS"}]
+    bias::up $supply [expr {$sx1 + 2.6}] [expr {($sy1 + $sy2) / 2.0}] 1 v 1
+    bias::up $supply [expr {$sx2 - 0.6}] [expr {($sy1 + $sy2) / 2.0}] 1 v 1
     return [dict get $m bbox]
 }
 
@@ -109,10 +121,10 @@ proc bias::hbts {prefix x y grid nets} {
         }
     }
     lassign [dict get $pair tie] - ty1 tx2 ty2
-    carquad::rect metal1 $tx2 $ty1 [expr {$tx2 + 1.3}] $ty2
-    bias::up VSS [expr {$tx2 + 1.0}] [expr {($ty1 + $ty2) / 2.0}] 1
+    carquad::rect metal1 $tx2 $ty1 [expr {$tx2 + 1.8}] $ty2
+    bias::up VSS [expr {$tx2 + 1.2}] [expr {($ty1 + $ty2) / 2.0}] 1 v 1
     lassign [dict get $pair bbox] bx1 by1 bx2 by2
-    return [list $bx1 $by1 [expr {$tx2 + 1.3}] $by2]
+    return [list $bx1 $by1 [expr {$tx2 + 1.8}] $by2]
 }
 
 # Resistor array: top heads rise at the strip centre, bottom heads 0.68 to the right of it
@@ -128,10 +140,10 @@ proc bias::resistors {prefix x y w l order heads} {
         bias::up $bottom $offset [expr {($by1 + $by2) / 2.0}] 2
     }
     lassign [dict get $array tie] - ty1 tx2 ty2
-    carquad::rect metal1 $tx2 $ty1 [expr {$tx2 + 1.3}] $ty2
-    bias::up VSS [expr {$tx2 + 1.0}] [expr {($ty1 + $ty2) / 2.0}] 1
+    carquad::rect metal1 $tx2 $ty1 [expr {$tx2 + 1.8}] $ty2
+    bias::up VSS [expr {$tx2 + 1.2}] [expr {($ty1 + $ty2) / 2.0}] 1 v 1
     lassign [dict get $array bbox] bx1 by1 bx2 by2
-    return [list $bx1 $by1 [expr {$tx2 + 1.3}] [expr {$by2 + 0.2}]]
+    return [list $bx1 $by1 [expr {$tx2 + 1.8}] [expr {$by2 + 0.2}]]
 }
 
 # MIM cap: bottom plate up on a Metal5 tab from its top edge, top plate up on TopMetal1
@@ -204,10 +216,10 @@ set x $x0
 set top $y
 set base [expr {$y + 0.62 + 1.5}]
 foreach {type name w l nf drain gate source} {
-    pmos MPI 4 4 2 IPTAT PG VDD
+    pmos MPI 4.12 4 2 IPTAT PG VDD
     pmos MPQ 2 4 2 CC PG VDD
     pmos MPS 2.78 4 2 SUM PG VDD
-    pmos MPV 15.56 1 2 VBP PB VDD
+    pmos MPV 14.88 1 2 VBP PB VDD
     pmos MPR 21 1 2 RN PB VDD
     pmos MH 0.5 30 1 PG ready VDD
     pmos MRP 2 1 1 ready RC VDD
@@ -224,13 +236,16 @@ foreach {type name w l nf drain gate source} {
 }
 set y [bias::channel $top]
 
-# Core HBTs (A = Q1, B = Q2) and the start-up HBT
+# Core HBTs (A = Q1, B = Q2) with R2 beside them, so that its risers stay short, and the
+# start-up HBT
 set b [bias::hbts qc $x0 $y {{B B B B A A B B B B}} {A {QB QB VSS} B {PG QB E2}}]
 set top [lindex $b 3]
+set b [bias::resistors re [expr {[lindex $b 2] + $gap}] $y 1 6.5 {A A} {0 {E2 E2M} 1 {E2M VSS}}]
+set top [expr {max($top, [lindex $b 3])}]
 set b [bias::hbts qs [expr {[lindex $b 2] + $gap}] $y {{A A}} {A {SU QB VSS}}]
 set y [bias::channel [expr {max($top, [lindex $b 3])}]]
 
-# Q3, QD, QF and QR, then the resistor arrays
+# Q3, QD, QF and QR, then the long strips
 set b [bias::hbts qq $x0 $y {{A B C D D C B A}} {A {C3 BE3 VSS} B {VBD VBD VSS} C {VDD VBP VB} D {RC RN VSS}}]
 set top [lindex $b 3]
 set heads [dict create]
@@ -250,8 +265,6 @@ foreach {label nodes} $chains {
     }
 }
 set b [bias::resistors rr [expr {[lindex $b 2] + $gap}] $y 0.5 56 $order $heads]
-set top [expr {max($top, [lindex $b 3])}]
-set b [bias::resistors re [expr {[lindex $b 2] + $gap}] $y 1 6.5 {A A} {0 {E2 E2M} 1 {E2M VSS}}]
 set top [expr {max($top, [lindex $b 3])}]
 set y [bias::channel $top]
 
@@ -298,9 +311,11 @@ dict for {r tracks} $bias::channel_nets {
             if {$rr != $r || $rnet ne $net} continue
             lappend xs $rx
             switch -- $layer {
-                m3 {
-                    carquad::wire metal3 0.3 $rx $ry $rx $ty
-                    bias::via 3 $rx $ty
+                m3 - wide {
+                    set w [expr {$layer eq "wide" ? $bias::riser : 0.3}]
+                    carquad::wire metal3 $w $rx $ry $rx $ty
+                    set h [expr {[bias::width $net] / 2.0 - 0.1 * ($w > 0.3)}]
+                    carquad::vias 3 [expr {$rx - $w / 2.0}] [expr {$ty - $h}] [expr {$rx + $w / 2.0}] [expr {$ty + $h}]
                 }
                 metal5 {
                     carquad::rect metal5 [expr {$rx - 0.5}] [expr {$ry - 0.5}] [expr {$rx + 0.5}] [expr {$ty + 0.5}]
@@ -316,7 +331,8 @@ dict for {r tracks} $bias::channel_nets {
         if {[dict exists $trunk_x $net]} {
             set x [dict get $trunk_x $net]
             lappend xs $x
-            bias::via 3 $x $ty
+            set h [expr {[bias::width $net] / 2.0}]
+            carquad::vias 3 [expr {$x - $h}] [expr {$ty - $h}] [expr {$x + $h}] [expr {$ty + $h}]
         }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 1.0)}]
