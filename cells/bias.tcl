@@ -1,7 +1,8 @@
 # bias: reference, start-up, ready, block currents and VB buffer (IHP SG13G2)
 #
-# Seven rows from the bottom: the two rows of block mirrors, the core and sum mirrors, the single
-# transistors, the core and start-up HBTs, the quad HBT row with the resistor arrays, and the caps.
+# Seven rows from the bottom: the two rows of block mirrors, the core, CTAT and sum mirrors, the
+# single transistors, the core HBTs with R2 and the start-up HBT, the other HBTs with the long
+# strips, and the caps.
 # Every terminal rises on Metal3 into a channel of Metal4 tracks above its row, one track a net, and
 # a net that reaches more than one channel also gets a Metal3 trunk left of the rows.
 
