@@ -1,8 +1,8 @@
 # bias: reference, start-up, ready, block currents and VB buffer (IHP SG13G2)
 #
-# Seven rows from the bottom: the two rows of block mirrors, the core, CTAT and sum mirrors, the
-# single transistors, the core HBTs with R2 and the start-up HBT, the other HBTs with the long
-# strips, and the caps.
+# Six rows from the bottom: the two rows of block mirrors, the core, CTAT and sum mirrors, the
+# single transistors, the core HBTs with R2 and the start-up HBT, and the other HBTs with the long
+# strips and the caps.
 # Every terminal rises on Metal3 into a channel of Metal4 tracks above its row, one track a net, and
 # a net that reaches more than one channel also gets a Metal3 trunk left of the rows.
 
@@ -267,11 +267,9 @@ foreach {label nodes} $chains {
 }
 set b [bias::resistors rr [expr {[lindex $b 2] + $gap}] $y 0.5 56 $order $heads]
 set top [expr {max($top, [lindex $b 3])}]
-set y [bias::channel $top]
 
-# Caps: VB to VSS twice, PG to VDD
-set x $x0
-set top $y
+# Caps beside the strips: VB to VSS twice, PG to VDD
+set x [expr {[lindex $b 2] + 3.0}]
 foreach {name top_net bottom_net} {CV1 VB VSS CV2 VB VSS CPG PG VDD} {
     set b [bias::cap $name $x $y 30 $top_net $bottom_net]
     set x [expr {[lindex $b 2] + 3.0}]
