@@ -7,20 +7,20 @@ S {}
 E {}
 T {Bias bench: VDD from 0 V in 1 us and in 1 ms from the zero-current state, the block references into sg13_hv_nmos diodes} -700 -800 0 0 0.3 0.3 {}
 C {bias.sym} 0 -300 0 0 {name=xb}
-C {devices/lab_pin.sym} 110 -450 0 0 {name=l1 sig_type=std_logic lab=ivgai}
-C {devices/lab_pin.sym} 110 -430 0 0 {name=l2 sig_type=std_logic lab=ivgaq}
-C {devices/lab_pin.sym} 110 -400 0 0 {name=l3 sig_type=std_logic lab=ibip}
-C {devices/lab_pin.sym} 110 -380 0 0 {name=l4 sig_type=std_logic lab=ibin}
-C {devices/lab_pin.sym} 110 -360 0 0 {name=l5 sig_type=std_logic lab=ibqp}
-C {devices/lab_pin.sym} 110 -340 0 0 {name=l6 sig_type=std_logic lab=ibqn}
-C {devices/lab_pin.sym} 110 -310 0 0 {name=l7 sig_type=std_logic lab=idi}
-C {devices/lab_pin.sym} 110 -290 0 0 {name=l8 sig_type=std_logic lab=idq}
-C {devices/lab_pin.sym} 110 -260 0 0 {name=l9 sig_type=std_logic lab=iptat}
-C {devices/lab_pin.sym} 110 -240 0 0 {name=l10 sig_type=std_logic lab=isink}
-C {devices/lab_pin.sym} 110 -200 0 0 {name=l11 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 110 -170 0 0 {name=l12 sig_type=std_logic lab=ready}
-C {devices/lab_pin.sym} 0 -490 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 -110 0 0 {name=l14 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 100 -420 0 0 {name=l1 sig_type=std_logic lab=ivgai}
+C {devices/lab_pin.sym} 100 -400 0 0 {name=l2 sig_type=std_logic lab=ivgaq}
+C {devices/lab_pin.sym} 100 -380 0 0 {name=l3 sig_type=std_logic lab=ibip}
+C {devices/lab_pin.sym} 100 -360 0 0 {name=l4 sig_type=std_logic lab=ibin}
+C {devices/lab_pin.sym} 100 -340 0 0 {name=l5 sig_type=std_logic lab=ibqp}
+C {devices/lab_pin.sym} 100 -320 0 0 {name=l6 sig_type=std_logic lab=ibqn}
+C {devices/lab_pin.sym} 100 -300 0 0 {name=l7 sig_type=std_logic lab=idi}
+C {devices/lab_pin.sym} 100 -280 0 0 {name=l8 sig_type=std_logic lab=idq}
+C {devices/lab_pin.sym} 100 -260 0 0 {name=l9 sig_type=std_logic lab=iptat}
+C {devices/lab_pin.sym} 100 -240 0 0 {name=l10 sig_type=std_logic lab=isink}
+C {devices/lab_pin.sym} 100 -220 0 0 {name=l11 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 100 -200 0 0 {name=l12 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 0 -460 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=l14 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -600 100 0 0 {name=VM1 value=0}
 C {devices/lab_pin.sym} -600 70 0 0 {name=l15 sig_type=std_logic lab=ivgai}
 C {devices/lab_pin.sym} -600 130 0 0 {name=l16 sig_type=std_logic lab=ivgai_d}

@@ -7,20 +7,20 @@ S {}
 E {}
 T {Loop bench: bias, loop and two vga cells, the detector outputs stood in by bench sources; offset with DETQ following vint - vref, range and slew with vint at the clamps} -700 -800 0 0 0.3 0.3 {}
 C {bias.sym} -400 -300 0 0 {name=xb}
-C {devices/lab_pin.sym} -290 -450 0 0 {name=l1 sig_type=std_logic lab=iref_i}
-C {devices/lab_pin.sym} -290 -430 0 0 {name=l2 sig_type=std_logic lab=iref_q}
-C {devices/lab_pin.sym} -290 -400 0 0 {name=l3 sig_type=std_logic lab=lb1}
-C {devices/lab_pin.sym} -290 -380 0 0 {name=l4 sig_type=std_logic lab=lb2}
-C {devices/lab_pin.sym} -290 -360 0 0 {name=l5 sig_type=std_logic lab=lb3}
-C {devices/lab_pin.sym} -290 -340 0 0 {name=l6 sig_type=std_logic lab=lb4}
-C {devices/lab_pin.sym} -290 -310 0 0 {name=l7 sig_type=std_logic lab=ld1}
-C {devices/lab_pin.sym} -290 -290 0 0 {name=l8 sig_type=std_logic lab=ld2}
-C {devices/lab_pin.sym} -290 -260 0 0 {name=l9 sig_type=std_logic lab=iptat}
-C {devices/lab_pin.sym} -290 -240 0 0 {name=l10 sig_type=std_logic lab=isink}
-C {devices/lab_pin.sym} -290 -200 0 0 {name=l11 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} -290 -170 0 0 {name=l12 sig_type=std_logic lab=ready}
-C {devices/lab_pin.sym} -400 -490 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -400 -110 0 0 {name=l14 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} -300 -420 0 0 {name=l1 sig_type=std_logic lab=iref_i}
+C {devices/lab_pin.sym} -300 -400 0 0 {name=l2 sig_type=std_logic lab=iref_q}
+C {devices/lab_pin.sym} -300 -380 0 0 {name=l3 sig_type=std_logic lab=lb1}
+C {devices/lab_pin.sym} -300 -360 0 0 {name=l4 sig_type=std_logic lab=lb2}
+C {devices/lab_pin.sym} -300 -340 0 0 {name=l5 sig_type=std_logic lab=lb3}
+C {devices/lab_pin.sym} -300 -320 0 0 {name=l6 sig_type=std_logic lab=lb4}
+C {devices/lab_pin.sym} -300 -300 0 0 {name=l7 sig_type=std_logic lab=ld1}
+C {devices/lab_pin.sym} -300 -280 0 0 {name=l8 sig_type=std_logic lab=ld2}
+C {devices/lab_pin.sym} -300 -260 0 0 {name=l9 sig_type=std_logic lab=iptat}
+C {devices/lab_pin.sym} -300 -240 0 0 {name=l10 sig_type=std_logic lab=isink}
+C {devices/lab_pin.sym} -300 -220 0 0 {name=l11 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} -300 -200 0 0 {name=l12 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} -400 -460 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -400 -160 0 0 {name=l14 sig_type=std_logic lab=0}
 C {loop.sym} 0 -300 0 0 {name=xl}
 C {devices/lab_pin.sym} -100 -340 0 1 {name=l15 sig_type=std_logic lab=deti}
 C {devices/lab_pin.sym} -100 -320 0 1 {name=l16 sig_type=std_logic lab=detq}
