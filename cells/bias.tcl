@@ -222,7 +222,6 @@ foreach {type name w l nf drain gate source} {
     pmos MPS 2.78 4 2 SUM PG VDD
     pmos MPV 14.88 1 2 VBP PB VDD
     pmos MPR 21 1 2 RN PB VDD
-    pmos MH 0.5 30 1 PG ready VDD
     pmos MRP 2 1 1 ready RC VDD
     nmos MRN 1 1 1 ready RC VSS
     nmos MN 20 1 2 CG CC BE3

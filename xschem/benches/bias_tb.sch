@@ -169,10 +169,7 @@ C {devices/res.sym} 900 100 0 0 {name=RTICK value=1k footprint=1206 device=resis
 C {devices/lab_pin.sym} 900 70 0 0 {name=l75 sig_type=std_logic lab=tick}
 C {devices/lab_pin.sym} 900 130 0 0 {name=l76 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -700 400 0 0 {name=MEASURE only_toplevel=true
-value="* The zero-current state is the point of the slow case, and a 1 Gohm shunt on every node would
-* hand a self-biased reference about 2 nA to start from, so this bench runs without the shunt
-.option rshunt=1e15 gmin=1e-12
-.control
+value=".control
 * Vectors made before the first analysis live in the const plot and stay visible in every later one
 let iref_ua = 0
 let vb_v = 0
