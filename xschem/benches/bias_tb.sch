@@ -204,7 +204,7 @@ foreach ramp_s 1e-6 1e-3
   alter @vdd[pwl] = [ 0 0 $&ramp $&vdd_final 1 $&vdd_final ]
   alter @vtick[pulse] = [ 0 1 $&ramp 5n 5n 5n 20n ]
   let tstop = ramp + 4e-6
-  let tmax = ramp / 500
+  let tmax = ramp / 1000
   tran 1n $&tstop 0 $&tmax uic
   let outside = abs(i(vm1) - iref) gt 0.05 * iref
   let low = v(ready) lt 0.5 * v(vdd)
