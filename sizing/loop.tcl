@@ -11,9 +11,12 @@ namespace eval sizing::loop {
     namespace path ::sizing
     variable title Loop
 
-    # Drawn design. IPTAT is the bias cell's PTAT current at 27 C, and every loop current is a
+    # Drawn design. IPTAT is a copy of the bias core's VT ln(4) / R2, and every loop current is a
     # mirror ratio of it.
-    variable iptat_ua 10.0
+    variable core_area 4.0
+    variable core_r2_length 6.5
+    variable core_r2_strips 2
+    variable iptat_copy [expr {4.12 / 4.0}]
     variable tail_ratio 0.4
     variable control_ratio 2.0
     variable pair_instances 12
@@ -39,10 +42,14 @@ namespace eval sizing::loop {
     }
 }
 
-# IPTAT at temp (uA), proportional to absolute temperature
-proc sizing::loop::iptat {temp} {
-    variable iptat_ua
-    return [expr {$iptat_ua * ($temp + 273.15) / 300.15}]
+# IPTAT (uA) from the bias core: VT ln(area ratio) over R2, through the copy's width ratio
+proc sizing::loop::iptat {temp {res typ}} {
+    variable core_area
+    variable core_r2_length
+    variable core_r2_strips
+    variable iptat_copy
+    set r2 [expr {$core_r2_strips * [rppd_ohm 1.0 $core_r2_length $res $temp]}]
+    return [expr {1e6 * [thermal_v $temp] * log($core_area) / $r2 * $iptat_copy}]
 }
 
 # Comparator: Re + re of one side (ohm), its transconductance (S) and its tail (A)
@@ -52,7 +59,7 @@ proc sizing::loop::comparator {temp hbt res} {
     variable degeneration_width
     variable degeneration_length
     variable degeneration_strips
-    set tail [expr {$tail_ratio * [iptat $temp] * 1e-6}]
+    set tail [expr {$tail_ratio * [iptat $temp $res] * 1e-6}]
     set side_ma [expr {$tail / 2.0 * 1e3}]
     set re [expr {[emitter_ohm [expr {$side_ma / $pair_instances}] $temp $hbt] / $pair_instances}]
     set degeneration [expr {$degeneration_strips * [rppd_ohm $degeneration_width $degeneration_length $res $temp]}]
@@ -70,7 +77,7 @@ proc sizing::loop::control {temp res} {
     variable control_ratio
     variable load_width
     variable load_length
-    set swing [expr {$control_ratio * [iptat $temp] * 1e-6 * [rppd_ohm $load_width $load_length $res $temp]}]
+    set swing [expr {$control_ratio * [iptat $temp $res] * 1e-6 * [rppd_ohm $load_width $load_length $res $temp]}]
     return [dict create swing $swing gain [expr {$swing / (2.0 * [thermal_v $temp])}]]
 }
 
@@ -113,11 +120,11 @@ proc sizing::loop::print {corners} {
     variable band_db
     variable step_v
     puts "Loop, drawn design"
-    puts [format "  %-13s %6s %8s %8s %10s %9s %8s %8s %10s %9s %9s" corner "T C" "Gm uS" "C pF" "det mV/dB" \
-              "Vc mV" "range dB" "tau ns" "linear dB" "slew ns" "settle ns"]
+    puts [format "  %-13s %6s %8s %8s %10s %9s %8s %8s %10s %10s %9s" corner "T C" "Gm uS" "C pF" "det mV/dB" \
+              "Vc mV" "range dB" "tau ns" "linear dB" "slewing ns" "settle ns"]
     foreach corner $corners {
         set here [predict $corner]
-        puts [format "  %-13s %6.0f %8.2f %8.2f %10.1f %9.1f %8.1f %8.0f %10.1f %9.0f %9.0f" [dict get $corner name] \
+        puts [format "  %-13s %6.0f %8.2f %8.2f %10.1f %9.1f %8.1f %8.0f %10.1f %10.0f %9.0f" [dict get $corner name] \
                   [dict get $corner temp] [dict get $here gm_us] [dict get $here c_pf] [dict get $here detector_mv_db] \
                   [dict get $here vc_mv] [dict get $here range] [dict get $here tau_ns] [dict get $here linear_db] \
                   [dict get $here slewing_ns] [dict get $here settle_ns]]

@@ -788,10 +788,19 @@ test sizing-12.4 {the share of I x RL at the largest level is the 1 GHz differen
 
 test sizing-13.1 {the comparator's Gm is one over Re plus the pair's re, from the drawn strips} {
     set here [sizing::loop::comparator 27.0 typ typ]
-    set re [expr {[sizing::emitter_ohm [expr {0.004 / 2 / 12}] 27.0 typ] / 12}]
+    set tail [expr {0.4 * [sizing::loop::iptat 27.0] * 1e-6}]
+    set re [expr {[sizing::emitter_ohm [expr {$tail * 1e3 / 2 / 12}] 27.0 typ] / 12}]
     set degeneration [expr {4 * [sizing::rppd_ohm 1.0 106.7 typ 27.0]}]
-    list [near [dict get $here gm] [expr {1.0 / ($degeneration + $re)}] 1e-9] [near [dict get $here tail] 4e-6 1e-9]
+    list [near [dict get $here gm] [expr {1.0 / ($degeneration + $re)}] 1e-9] [near [dict get $here tail] $tail 1e-9]
 } {1 1}
+
+test sizing-13.0 {IPTAT is VT ln 4 over R2 through the copy, about 10 uA at tt, and proportional to T over R2} {
+    set r2 [expr {2 * [sizing::rppd_ohm 1.0 6.5 typ 27.0]}]
+    set hot [expr {2 * [sizing::rppd_ohm 1.0 6.5 typ 125.0]}]
+    list [near [sizing::loop::iptat 27.0] [expr {1e6 * [sizing::thermal_v 27.0] * log(4) / $r2 * 4.12 / 4}] 1e-9] \
+        [expr {abs([sizing::loop::iptat 27.0] - 10.0) < 1.0}] \
+        [near [expr {[sizing::loop::iptat 125.0] / [sizing::loop::iptat 27.0]}] [expr {398.15 / 300.15 * $r2 / $hot}] 1e-9]
+} {1 1 1}
 
 test sizing-13.2 {tau is C over Gm, the detector slope, the control gain and the VGA slope} {
     set corner [lindex $corners 0]
@@ -799,7 +808,7 @@ test sizing-13.2 {tau is C over Gm, the detector slope, the control gain and the
     set gm [dict get [sizing::loop::comparator 27.0 typ typ] gm]
     set c [expr {9 * [sizing::unit_ff 25.0 typ 27.0] * 1e-15}]
     set detector [expr {[dict get [sizing::detector::predict $corner] slope] * 1e-3}]
-    set swing [expr {20e-6 * [sizing::rppd_ohm 1.0 11.0 typ 27.0]}]
+    set swing [expr {2 * [sizing::loop::iptat 27.0] * 1e-6 * [sizing::rppd_ohm 1.0 11.0 typ 27.0]}]
     set gain [expr {$swing / (2 * [sizing::thermal_v 27.0])}]
     set vga [expr {[sizing::vga::slope 27.0] * 1e3}]
     near [dict get $here tau_ns] [expr {1e9 * $c / ($gm * $detector * $gain * $vga)}] 1e-9
@@ -814,7 +823,7 @@ test sizing-13.3 {the slew is the step's current inside the linear range and the
     set inside [dict get [sizing::loop::predict $corner] slew]
     set ::sizing::loop::step_v 2.0
     set past [dict get [sizing::loop::predict $corner] slew]
-    list [near $inside [expr {0.3 * [dict get $here gm] / $c / 1e6}] 1e-9] [near $past [expr {4e-6 / $c / 1e6}] 1e-9]
+    list [near $inside [expr {0.3 * [dict get $here gm] / $c / 1e6}] 1e-9] [near $past [expr {[dict get $here tail] / $c / 1e6}] 1e-9]
 } -cleanup {
     set ::sizing::loop::step_v $saved
 } -result {1 1}
