@@ -102,7 +102,9 @@ proc carquad::spine {box} {
     return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
 }
 
-# Net name at a point on existing paint, without a port
+# Net name at a point on existing paint, without a port. A net that only npn13G2 terminals
+# reach is best left unlabelled: the extraction joins those terminals where the net is named, and
+# a label away from the transistors takes the wiring's resistance out of their path.
 proc carquad::name {net layer x y} {
     box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
     label $net c $layer

@@ -9,6 +9,7 @@
 # stub. Run by cells/make_cell.tcl.
 
 namespace eval detector {
+    namespace path ::carquad
     variable side 33.0
     variable half 66.0
     variable cc_size 12.0
@@ -17,18 +18,6 @@ namespace eval detector {
     variable ch_size 20.0
     variable cbd_size 14.0
     variable pitch 1.0
-}
-
-proc detector::via {level x y} {
-    carquad::vias $level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc detector::vline {layer x y1 y2} {
-    carquad::wire $layer 0.3 $x $y1 $x $y2
-}
-
-proc detector::hline {layer y x1 x2} {
-    carquad::wire $layer 0.3 $x1 $y $x2 $y
 }
 
 # Metal3 stub from (x, y) to the Metal4 track at track_y
@@ -46,8 +35,7 @@ proc detector::head {pad track_y} {
 }
 
 proc detector::spine {device terminal} {
-    lassign [dict get $device $terminal] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    return [carquad::spine [dict get $device $terminal]]
 }
 
 # Track heights of a channel whose lowest track sits at y, in the order given
@@ -59,11 +47,6 @@ proc detector::channel {y nets} {
         set y [expr {$y + $pitch}]
     }
     return $tracks
-}
-
-proc detector::name {net layer x y} {
-    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
-    label $net c $layer
 }
 
 # A cap_cmim of the given side with its plate's lower-left corner at (x, y); returns the plate box
@@ -360,29 +343,29 @@ lassign [detector::tab $plate right] tx ty
 detector::drop $tx $ty [dict get $ft VSS]
 lappend top_vss $tx
 set vbd_trunk [expr {$detector::half - 1.5}]
-detector::via 3 $vbd_trunk [dict get $ft VBD]
-detector::vline metal3 $vbd_trunk [dict get $lk VBD] [dict get $ft VBD]
-detector::via 3 $vbd_trunk [dict get $lk VBD]
+carquad::via 3 $vbd_trunk [dict get $ft VBD]
+carquad::vline metal3 $vbd_trunk [dict get $lk VBD] [dict get $ft VBD]
+carquad::via 3 $vbd_trunk [dict get $lk VBD]
 lappend vbd_x $vbd_trunk
-detector::hline metal4 [dict get $ft VBD] [tcl::mathfunc::min {*}$vbd_x] [tcl::mathfunc::max {*}$vbd_x]
+carquad::hline metal4 [dict get $ft VBD] [tcl::mathfunc::min {*}$vbd_x] [tcl::mathfunc::max {*}$vbd_x]
 set lk_vbd [concat [dict get $h(I) vbd] [dict get $h(Q) vbd] $vbd_trunk]
-detector::hline metal4 [dict get $lk VBD] [tcl::mathfunc::min {*}$lk_vbd] [tcl::mathfunc::max {*}$lk_vbd]
-detector::name VBD metal4 $vbd_trunk [dict get $lk VBD]
+carquad::hline metal4 [dict get $lk VBD] [tcl::mathfunc::min {*}$lk_vbd] [tcl::mathfunc::max {*}$lk_vbd]
+carquad::name VBD metal4 $vbd_trunk [dict get $lk VBD]
 
 # Supplies and hold outputs: DETI leaves at the left edge, DETQ at the right
 set lk_vdd [concat [dict get $h(I) vdd] [dict get $h(Q) vdd]]
-detector::hline metal4 [dict get $lk VDD] [tcl::mathfunc::min {*}$lk_vdd] $edge
-detector::via 3 $vdd_x [dict get $lk VDD]
+carquad::hline metal4 [dict get $lk VDD] [tcl::mathfunc::min {*}$lk_vdd] $edge
+carquad::via 3 $vdd_x [dict get $lk VDD]
 set ft_vdd [concat [dict get $h(I) top_vdd] [dict get $h(Q) top_vdd] $top_vdd]
-detector::hline metal4 [dict get $ft VDD] [tcl::mathfunc::min {*}$ft_vdd] $edge
-detector::via 3 $vdd_x [dict get $ft VDD]
+carquad::hline metal4 [dict get $ft VDD] [tcl::mathfunc::min {*}$ft_vdd] $edge
+carquad::via 3 $vdd_x [dict get $ft VDD]
 set ft_vss [concat [dict get $h(I) vss] [dict get $h(Q) vss] $top_vss]
-detector::hline metal4 [dict get $ft VSS] [tcl::mathfunc::min {*}$ft_vss] $edge
-detector::via 3 $vss_x [dict get $ft VSS]
+carquad::hline metal4 [dict get $ft VSS] [tcl::mathfunc::min {*}$ft_vss] $edge
+carquad::via 3 $vss_x [dict get $ft VSS]
 set y [dict get $ft DET]
-detector::hline metal4 $y 0 [tcl::mathfunc::max {*}[dict get $h(I) hold]]
+carquad::hline metal4 $y 0 [tcl::mathfunc::max {*}[dict get $h(I) hold]]
 carquad::pin DETI metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
-detector::hline metal4 $y [tcl::mathfunc::min {*}[dict get $h(Q) hold]] $edge
+carquad::hline metal4 $y [tcl::mathfunc::min {*}[dict get $h(Q) hold]] $edge
 carquad::pin DETQ metal4 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
 
 # VSS: every tie rail out to the strap on Metal1

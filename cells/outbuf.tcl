@@ -6,6 +6,7 @@
 # collector strips on top. Run by cells/make_cell.tcl.
 
 namespace eval outbuf {
+    namespace path ::carquad
     variable gap 1.0
     variable track 0.6
     # Left channel for CP on Metal3, and the width of both collector channels
@@ -20,29 +21,8 @@ namespace eval outbuf {
     variable pair_x 21.0
 }
 
-# Via from Metal(level) to Metal(level + 1) on a 0.3 um spine or track
-proc outbuf::via {level x y} {
-    carquad::vias $level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc outbuf::vline {layer x y1 y2} {
-    carquad::wire $layer 0.3 $x $y1 $x $y2
-}
-
-proc outbuf::hline {layer y x1 x2} {
-    carquad::wire $layer 0.3 $x1 $y $x2 $y
-}
-
-# Net name for the benches' probes. As in vga, a net that only npn13G2 terminals reach stays
-# unlabelled, because the extraction joins those terminals where the net is named.
-proc outbuf::name {net layer x y} {
-    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
-    label $net c $layer
-}
-
 proc outbuf::spine {device terminal} {
-    lassign [dict get $device $terminal] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    return [carquad::spine [dict get $device $terminal]]
 }
 
 # Gate rail up to TopMetal1: single vias to Metal5, then one TopVia1 in a 1.64 um pad
@@ -122,9 +102,9 @@ set inp_y [expr {$pair_y - $pitch}]
 set inn_y [expr {$pair_y - 4 * $pitch}]
 foreach side {P N} y [list $inp_y $inn_y] {
     lassign [outbuf::spine $q($side) B] bx base_y
-    outbuf::vline metal3 $bx $y $base_y
-    outbuf::via 2 $bx $y
-    outbuf::hline metal2 $y $bx [expr {$edge - 0.15}]
+    carquad::vline metal3 $bx $y $base_y
+    carquad::via 2 $bx $y
+    carquad::hline metal2 $y $bx [expr {$edge - 0.15}]
     carquad::pin IN$side metal2 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
 }
 
@@ -136,10 +116,10 @@ foreach side {P N} y [list $outp_y $outn_y] {
     lassign [dict get $sink($side) output box] ox1 oy1 ox2 oy2
     set rail_y [expr {($oy1 + $oy2) / 2.0}]
     carquad::rect metal2 [expr {min($ox1, $ex - 0.15)}] $oy1 [expr {max($ox2, $ex + 0.15)}] $oy2
-    outbuf::vline metal3 $ex $rail_y $emitter_y
-    outbuf::via 2 $ex $rail_y
-    outbuf::via 3 $ex $y
-    outbuf::hline metal4 $y 0.15 $ex
+    carquad::vline metal3 $ex $rail_y $emitter_y
+    carquad::via 2 $ex $rail_y
+    carquad::via 3 $ex $y
+    carquad::hline metal4 $y 0.15 $ex
     carquad::pin OUT$side metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
 }
 
@@ -169,21 +149,21 @@ set xs {}
 foreach index {0 3} {
     lassign [carquad::centre [dict get $rcstrip($index) bottom]] hx
     carquad::post 2 4 $hx $head_y 0.4
-    outbuf::vline metal4 $hx $cp_y $head_y
+    carquad::vline metal4 $hx $cp_y $head_y
     lappend xs $hx
 }
 lassign [outbuf::spine $q(P) C] cpx - cp_top
-outbuf::vline metal3 $cpx $cp_top $cp_y
-outbuf::via 3 $cpx $cp_y
-outbuf::hline metal4 $cp_y $cp_x [tcl::mathfunc::max {*}$xs]
-outbuf::name CP metal4 [expr {$cpx - 1.0}] $cp_y
+carquad::vline metal3 $cpx $cp_top $cp_y
+carquad::via 3 $cpx $cp_y
+carquad::hline metal4 $cp_y $cp_x [tcl::mathfunc::max {*}$xs]
+carquad::name CP metal4 [expr {$cpx - 1.0}] $cp_y
 
 lassign [outbuf::spine $q(N) C] cnx - cn_top
-outbuf::vline metal3 $cnx $cn_top $head_y
-outbuf::via 2 $cnx $head_y
-outbuf::via 3 $cnx $cn_y
-outbuf::hline metal4 $cn_y $cnx $cn_x
-outbuf::name CN metal4 [expr {$cnx + 1.0}] $cn_y
+carquad::vline metal3 $cnx $cn_top $head_y
+carquad::via 2 $cnx $head_y
+carquad::via 3 $cnx $cn_y
+carquad::hline metal4 $cn_y $cnx $cn_x
+carquad::name CN metal4 [expr {$cnx + 1.0}] $cn_y
 
 # Bottom plates: a Metal5 tab from each plate out to its collector channel, where the channel
 # comes down on Metal3
@@ -194,7 +174,7 @@ foreach side {P N} x [list $cp_x $cn_x] top_y [list $cp_y $cn_y] {
         [expr {max($plate_x, $x + $half)}] [expr {$ck_y + 0.5}]
     carquad::stack 3 5 [expr {$x - $half}] [expr {$ck_y - 0.5}] [expr {$x + $half}] [expr {$ck_y + 0.5}]
     carquad::wire metal3 $outbuf::collector_width $x $ck_y $x $top_y
-    outbuf::via 3 $x $top_y
+    carquad::via 3 $x $top_y
 }
 
 # Supply: all four top heads on one Metal2 bar, up to the top edge on Metal3
@@ -204,8 +184,8 @@ carquad::rect metal2 [expr {$t0x1 + 0.07}] [expr {$top_y1 - 0.04}] [expr {$t3x2 
 set vdd_x [expr {($t0x1 + $t3x2) / 2.0}]
 set vdd_y [expr {($top_y1 + $top_y2) / 2.0}]
 set cell_top [expr {$rc_top + 1.5}]
-outbuf::via 2 $vdd_x $vdd_y
-outbuf::vline metal3 $vdd_x $vdd_y $cell_top
+carquad::via 2 $vdd_x $vdd_y
+carquad::vline metal3 $vdd_x $vdd_y $cell_top
 carquad::pin VDD metal3 [expr {$vdd_x - 0.3}] [expr {$cell_top - 0.5}] [expr {$vdd_x + 0.3}] $cell_top
 
 # VSS: the sink current leaves on a wide Metal1 and Metal2 bus under both sinks and a 2 um

@@ -7,36 +7,14 @@
 # left. Run by cells/make_cell.tcl.
 
 namespace eval vga {
+    namespace path ::carquad
     variable x0 6.0
     variable gap 1.6
     variable track 0.6
 }
 
-# Via from Metal(level) to Metal(level + 1) on a 0.3 um spine or track
-proc vga::via {level x y} {
-    carquad::vias $level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc vga::vline {layer x y1 y2} {
-    carquad::wire $layer 0.3 $x $y1 $x $y2
-}
-
-proc vga::hline {layer y x1 x2} {
-    carquad::wire $layer 0.3 $x1 $y $x2 $y
-}
-
-# Net name for the benches' probes, which reach only labelled nets under a layout fault. Nets of
-# an npn13G2 stay unlabelled: the extraction joins its terminals where a net is named, and a
-# label away from the transistors would take the wiring's resistance out of their path.
-proc vga::name {net layer x y} {
-    box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
-    label $net c $layer
-}
-
-# Centre x of a spine, and its ends
 proc vga::spine {device terminal} {
-    lassign [dict get $device $terminal] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    return [carquad::spine [dict get $device $terminal]]
 }
 
 set x0 $vga::x0
@@ -98,16 +76,16 @@ set link_y [expr {$pair_top + $gap / 2.0}]
 foreach {collector emitters} [list [dict get $pa C] [list $q(A) $q(B)] [dict get $pb C] [list $q(C) $q(D)]] {
     lassign [carquad::centre $collector] cx
     lassign $collector - - - cy2
-    vga::vline metal3 $cx $cy2 $link_y
-    vga::via 2 $cx $link_y
+    carquad::vline metal3 $cx $cy2 $link_y
+    carquad::via 2 $cx $link_y
     set xs [list $cx]
     foreach device $emitters {
         lassign [vga::spine $device E] ex ey1
-        vga::vline metal3 $ex $link_y $ey1
-        vga::via 2 $ex $link_y
+        carquad::vline metal3 $ex $link_y $ey1
+        carquad::via 2 $ex $link_y
         lappend xs $ex
     }
-    vga::hline metal2 $link_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    carquad::hline metal2 $link_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # Input bases out to the right edge
@@ -115,9 +93,9 @@ set inp_y [expr {$pair_y - $pitch}]
 set inn_y [expr {$pair_y - 2 * $pitch}]
 foreach {device y name} [list $pa $inp_y INP $pb $inn_y INN] {
     lassign [vga::spine $device B] bx base_y
-    vga::vline metal3 $bx $y $base_y
-    vga::via 2 $bx $y
-    vga::hline metal2 $y $bx $vga::edge
+    carquad::vline metal3 $bx $y $base_y
+    carquad::via 2 $bx $y
+    carquad::hline metal2 $y $bx $vga::edge
     carquad::pin $name metal2 [expr {$vga::edge - 0.5}] [expr {$y - 0.15}] $vga::edge [expr {$y + 0.15}]
 }
 
@@ -142,7 +120,7 @@ foreach {y1 y2 x1 x2} [list $body_y $wide_y [expr {$eax - 0.85}] [expr {$eax + 0
     carquad::vias 2 $x1 $top_y1 $x2 $raised_y
 }
 foreach x [list $eax $ebx] y1 [list $eay1 $eby1] {
-    vga::vline metal3 $x $wide_y $y1
+    carquad::vline metal3 $x $wide_y $y1
 }
 carquad::wire metal3 0.8 $eax $body_y $a3x $body_y
 
@@ -153,10 +131,10 @@ carquad::rect metal2 [expr {$t0x1 + 0.07}] [expr {$bottom_y1 - 0.04}] [expr {$t3
 set tail_x [expr {($t0x1 + $t3x2) / 2.0}]
 set tail_low [expr {($oy1 + $oy2) / 2.0}]
 set tail_high [expr {($bottom_y1 + $bottom_y2) / 2.0}]
-vga::vline metal3 $tail_x $tail_low $tail_high
-vga::via 2 $tail_x $tail_low
-vga::via 2 $tail_x $tail_high
-vga::name TAIL metal3 $tail_x [expr {($tail_low + $tail_high) / 2.0}]
+carquad::vline metal3 $tail_x $tail_low $tail_high
+carquad::via 2 $tail_x $tail_low
+carquad::via 2 $tail_x $tail_high
+carquad::name TAIL metal3 $tail_x [expr {($tail_low + $tail_high) / 2.0}]
 
 # Reference in from the left edge
 carquad::rect metal2 0 $ry1 $rx1 $ry2
@@ -167,11 +145,11 @@ foreach {name y bases} [list VCTLN $tracks_y [list $q(B) $q(C)] VCTLP [expr {$tr
     set xs {}
     foreach device $bases {
         lassign [vga::spine $device B] bx - base_y
-        vga::vline metal3 $bx $base_y $y
-        vga::via 3 $bx $y
+        carquad::vline metal3 $bx $base_y $y
+        carquad::via 3 $bx $y
         lappend xs $bx
     }
-    vga::hline metal4 $y 0 [tcl::mathfunc::max {*}$xs]
+    carquad::hline metal4 $y 0 [tcl::mathfunc::max {*}$xs]
     carquad::pin $name metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
 }
 
@@ -183,12 +161,12 @@ carquad::rect metal2 [expr {$l1x1 + 0.07}] [expr {$ltop_y1 - 0.04}] [expr {$l2x2
 set outer_y [expr {$rl_top + 0.8}]
 foreach index {0 3} {
     lassign [carquad::centre [dict get $rlstrip($index) top]] lx
-    vga::via 2 $lx $lhead_y
-    vga::vline metal3 $lx $lhead_y $outer_y
+    carquad::via 2 $lx $lhead_y
+    carquad::vline metal3 $lx $lhead_y $outer_y
 }
 lassign [carquad::centre [dict get $rlstrip(0) top]] l0x
 lassign [carquad::centre [dict get $rlstrip(3) top]] l3x
-vga::hline metal3 $outer_y $l0x $l3x
+carquad::hline metal3 $outer_y $l0x $l3x
 
 # Supply: the dump collectors and both VDD heads on one Metal4 track out to the right edge
 set vdd_y [expr {$tracks_y + 2 * $pitch}]
@@ -196,15 +174,15 @@ lassign [dict get $rlstrip(1) bottom] - lbottom_y1 - lbottom_y2
 set lbottom_y [expr {($lbottom_y1 + $lbottom_y2) / 2.0}]
 foreach device [list $q(B) $q(C)] {
     lassign [vga::spine $device C] cx - cy2
-    vga::vline metal3 $cx $cy2 $lbottom_y
-    vga::via 3 $cx $vdd_y
-    vga::via 2 $cx $lbottom_y
+    carquad::vline metal3 $cx $cy2 $lbottom_y
+    carquad::via 3 $cx $vdd_y
+    carquad::via 2 $cx $lbottom_y
 }
 lassign [carquad::centre [dict get $rlstrip(3) bottom]] v3x
-vga::vline metal3 $v3x $vdd_y $lbottom_y
-vga::via 3 $v3x $vdd_y
-vga::via 2 $v3x $lbottom_y
-vga::hline metal4 $vdd_y [lindex [vga::spine $q(B) C] 0] $vga::edge
+carquad::vline metal3 $v3x $vdd_y $lbottom_y
+carquad::via 3 $v3x $vdd_y
+carquad::via 2 $v3x $lbottom_y
+carquad::hline metal4 $vdd_y [lindex [vga::spine $q(B) C] 0] $vga::edge
 carquad::pin VDD metal4 [expr {$vga::edge - 0.5}] [expr {$vdd_y - 0.15}] $vga::edge [expr {$vdd_y + 0.15}]
 
 # Outputs: each signal collector up to its load head, and on a Metal4 track out to the left edge
@@ -214,10 +192,10 @@ foreach {name device index y} [list OUTN $q(A) 0 [expr {$tracks_y + 3 * $pitch}]
     if {abs($hx - $cx) > 0.01} {
         error "vga: the $name spine at $cx misses its load head at $hx"
     }
-    vga::vline metal3 $cx $cy2 $lbottom_y
-    vga::via 2 $cx $lbottom_y
-    vga::via 3 $cx $y
-    vga::hline metal4 $y 0 $cx
+    carquad::vline metal3 $cx $cy2 $lbottom_y
+    carquad::via 2 $cx $lbottom_y
+    carquad::via 3 $cx $y
+    carquad::hline metal4 $y 0 $cx
     carquad::pin $name metal4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
 }
 
@@ -236,17 +214,17 @@ foreach {name emitter_device emitter_y output_device output_y cap_x} [list \
 
     # Bottom plate: Metal5 tab down to the emitter node's Metal4 line, Via4 1.1 um off the MIM
     lassign [vga::spine $emitter_device E] ex - ey2
-    vga::vline metal3 $ex $ey2 $emitter_y
-    vga::via 3 $ex $emitter_y
-    vga::hline metal4 $emitter_y $ex $centre_x
+    carquad::vline metal3 $ex $ey2 $emitter_y
+    carquad::via 3 $ex $emitter_y
+    carquad::hline metal4 $emitter_y $ex $centre_x
     carquad::rect metal5 [expr {$centre_x - 0.5}] [expr {$emitter_y - 0.15}] [expr {$centre_x + 0.5}] $cap_y
-    vga::via 4 $centre_x $emitter_y
+    carquad::via 4 $centre_x $emitter_y
 
     # Top plate: the output climbs to TopMetal1 on its spine
     lassign [vga::spine $output_device C] ox
-    vga::via 3 $ox $output_y
+    carquad::via 3 $ox $output_y
     carquad::rect metal4 [expr {$ox - 0.2}] [expr {$output_y - 0.2}] [expr {$ox + 0.2}] [expr {$output_y + 0.2}]
-    vga::via 4 $ox $output_y
+    carquad::via 4 $ox $output_y
     carquad::vias 5 [expr {$ox - 0.82}] [expr {$output_y - 0.82}] [expr {$ox + 0.82}] [expr {$output_y + 0.82}]
     carquad::wire metal6 1.64 $ox $output_y $centre_x $output_y
     carquad::wire metal6 1.64 $centre_x [expr {$cap_y + $plate / 2.0}] $centre_x $output_y
