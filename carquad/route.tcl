@@ -109,3 +109,22 @@ proc carquad::name {net layer x y} {
     box values [carquad::um $x] [carquad::um $y] [carquad::um $x] [carquad::um $y]
     label $net c $layer
 }
+
+# Metal2 link between the head pads of two neighbouring rppd strips
+proc carquad::head_link {left right} {
+    lassign $left x1 y1
+    lassign $right - - x2 y2
+    carquad::rect metal2 [expr {$x1 + 0.07}] [expr {$y1 - 0.04}] [expr {$x2 - 0.07}] [expr {$y2 + 0.04}]
+}
+
+# Metal3 link between two head pads, offset um above (below, when negative) them
+proc carquad::head_bridge {left right offset} {
+    lassign [carquad::centre $left] xa ya
+    lassign [carquad::centre $right] xb
+    set y [expr {$ya + $offset}]
+    foreach x [list $xa $xb] {
+        carquad::via 2 $x $ya
+        carquad::vline metal3 $x $ya $y
+    }
+    carquad::hline metal3 $y $xa $xb
+}

@@ -84,25 +84,6 @@ proc detector::tab {plate edge} {
     return $point
 }
 
-# Metal2 link between the pads of two neighbouring strips
-proc detector::link {left right} {
-    lassign $left x1 y1
-    lassign $right - - x2 y2
-    carquad::rect metal2 [expr {$x1 + 0.07}] [expr {$y1 - 0.04}] [expr {$x2 - 0.07}] [expr {$y2 + 0.04}]
-}
-
-# Metal3 link between two top pads, drawn height um over them
-proc detector::over {left right height} {
-    lassign [carquad::centre $left] xa ya
-    lassign [carquad::centre $right] xb
-    set y [expr {$ya + $height}]
-    foreach x [list $xa $xb] {
-        via 2 $x $ya
-        vline metal3 $x $ya $y
-    }
-    hline metal3 $y $xa $xb
-}
-
 # One side at x: preamp transistor, load strips, coupling cap with the clamp sink over it, clamp
 # and follower. Returns the points that the channels join.
 proc detector::side {name x heights} {
@@ -278,7 +259,7 @@ proc detector::half {channel x heights} {
     # and the hold cap beside them
     set rh [carquad::res_array -w 0.5 -l 19.19 -order {A A} -dummies 1 -origin [list [expr {$x + 9.0}] $top_y] -prefix rh$channel]
     set strips [dict get $rh strips]
-    link [dict get [lindex $strips 0] top] [dict get [lindex $strips 1] top]
+    carquad::head_link [dict get [lindex $strips 0] top] [dict get [lindex $strips 1] top]
     lappend hold_x [head [dict get [lindex $strips 0] bottom] [dict get $ft DET]]
     dict lappend result vss [head [dict get [lindex $strips 1] bottom] [dict get $ft VSS]]
     dict lappend result ties [dict get $rh tie]
@@ -329,7 +310,7 @@ foreach strip [dict get $rbd strips] {
     set bs([dict get $strip index]) $strip
 }
 foreach {a b end} {0 1 top 1 2 bottom 2 3 top 3 4 bottom 4 5 top 5 6 bottom 6 7 top 7 8 bottom 8 9 top} {
-    detector::link [dict get $bs($a) $end] [dict get $bs($b) $end]
+    carquad::head_link [dict get $bs($a) $end] [dict get $bs($b) $end]
 }
 set top_vdd [list [detector::head [dict get $bs(0) bottom] [dict get $ft VDD]]]
 set vbd_x [list [detector::head [dict get $bs(1) bottom] [dict get $ft VBD]]]

@@ -222,25 +222,6 @@ proc loop::head {pad net channel {from below}} {
     loop::drop $net $x $y $channel $track
 }
 
-# Metal2 link between the pads of two neighbouring strips
-proc loop::link {left right} {
-    lassign $left x1 y1
-    lassign $right - - x2 y2
-    carquad::rect metal2 [expr {$x1 + 0.07}] [expr {$y1 - 0.04}] [expr {$x2 - 0.07}] [expr {$y2 + 0.04}]
-}
-
-# Metal3 link between two head pads, offset um above (or below, when negative) them
-proc loop::bridge {left right offset} {
-    lassign [carquad::centre $left] xa ya
-    lassign [carquad::centre $right] xb
-    set y [expr {$ya + $offset}]
-    foreach x [list $xa $xb] {
-        carquad::via 2 $x $ya
-        carquad::vline metal3 $x $ya $y
-    }
-    carquad::hline metal3 $y $xa $xb
-}
-
 set gap $loop::gap
 
 # Integrator: nine 25 um units, tops joined on TopMetal1 and bottoms bridged on Metal5 to the
@@ -433,7 +414,7 @@ carquad::vline metal3 $vc_x $vc_spine_top $vc_y
 
 # Control loads: RLP and RLN from ISINK up to vctl_p and vctl_n
 lassign [dict get $rl strips] rlp rln
-loop::link [dict get $rlp bottom] [dict get $rln bottom]
+carquad::head_link [dict get $rlp bottom] [dict get $rln bottom]
 loop::head [dict get $rlp bottom] ISINK ch1 above
 loop::head [dict get $rlp top] vctl_p ch2
 loop::head [dict get $rln top] vctl_n ch2
@@ -463,13 +444,13 @@ set rdeg [carquad::res_array -w 1 -l 106.7 -order {A B B A A B B A} -dummies 1 -
 foreach strip [dict get $rdeg strips] {
     set deg([dict get $strip index]) $strip
 }
-loop::bridge [dict get $deg(0) top] [dict get $deg(3) top] 1.0
-loop::bridge [dict get $deg(4) top] [dict get $deg(7) top] 1.0
-loop::link [dict get $deg(1) top] [dict get $deg(2) top]
-loop::link [dict get $deg(5) top] [dict get $deg(6) top]
-loop::link [dict get $deg(3) bottom] [dict get $deg(4) bottom]
-loop::bridge [dict get $deg(2) bottom] [dict get $deg(5) bottom] -1.2
-loop::link [dict get $deg(6) bottom] [dict get $deg(7) bottom]
+carquad::head_bridge [dict get $deg(0) top] [dict get $deg(3) top] 1.0
+carquad::head_bridge [dict get $deg(4) top] [dict get $deg(7) top] 1.0
+carquad::head_link [dict get $deg(1) top] [dict get $deg(2) top]
+carquad::head_link [dict get $deg(5) top] [dict get $deg(6) top]
+carquad::head_link [dict get $deg(3) bottom] [dict get $deg(4) bottom]
+carquad::head_bridge [dict get $deg(2) bottom] [dict get $deg(5) bottom] -1.2
+carquad::head_link [dict get $deg(6) bottom] [dict get $deg(7) bottom]
 loop::head [dict get $deg(0) bottom] EA ch1
 loop::head [dict get $deg(1) bottom] EB ch1
 loop::head [dict get $deg(7) bottom] TAIL ch0
@@ -478,7 +459,7 @@ loop::tie [dict get $rdeg tie] chv
 # vref ladder: RK1 from VHI to vref, RK2 from vref to VLO
 set rk [carquad::res_array -w 1 -l 87.3 -order {A A} -dummies 1 -origin [list $rk_x $column_y] -prefix rk]
 lassign [dict get $rk strips] rk1 rk2
-loop::link [dict get $rk1 top] [dict get $rk2 top]
+carquad::head_link [dict get $rk1 top] [dict get $rk2 top]
 loop::head [dict get $rk1 bottom] VHI ch1
 loop::head [dict get $rk2 bottom] VLO ch0
 loop::head [dict get $rk2 top] vref ch1 above
