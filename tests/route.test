@@ -92,4 +92,21 @@ test route-spine {a spine gives its centre x and its ends} -body {
     carquad::spine {1.9 1.06 2.2 12.71}
 } -result {2.05 1.06 12.71}
 
+proc rounded {shapes} {
+    lmap shape $shapes {
+        list [lindex $shape 0] {*}[lmap value [lrange $shape 1 end] {format %.3f $value}]
+    }
+}
+
+test route-head-link {a head link is Metal2 from the left pad to the right one, inset as the pads' Metal2} -body {
+    rounded [paint {carquad::head_link {0 0 1 0.29} {2 0 3 0.29}}]
+} -result {{metal2 0.070 -0.040 2.930 0.330}}
+
+test route-head-bridge {a head bridge climbs from both pad centres and crosses on Metal3, above or below} -body {
+    set up [paint {carquad::head_bridge {0 0 1 0.3} {3 0 4 0.3} 1.0}]
+    set down [paint {carquad::head_bridge {0 0 1 0.3} {3 0 4 0.3} -1.0}]
+    list [lindex [rounded [lsearch -all -inline -index 0 $up metal3]] end] [llength [cuts $up via2]] \
+        [lindex [rounded [lsearch -all -inline -index 0 $down metal3]] end]
+} -result {{metal3 0.350 1.000 3.650 1.300} 2 {metal3 0.350 -1.000 3.650 -0.700}}
+
 cleanupTests
