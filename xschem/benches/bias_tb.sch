@@ -169,7 +169,12 @@ C {devices/res.sym} 900 100 0 0 {name=RTICK value=1k footprint=1206 device=resis
 C {devices/lab_pin.sym} 900 70 0 0 {name=l75 sig_type=std_logic lab=tick}
 C {devices/lab_pin.sym} 900 130 0 0 {name=l76 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -700 400 0 0 {name=MEASURE only_toplevel=true
-value=".control
+value="* The slow ramp tests the zero-current state. The configuration's 1 Gohm shunt on every extracted
+* node pulls about 2.5 nA from each, some tens of nA from the core's gate in all, which starts
+* the core within a 1 ms ramp even without its start-up branch, so this bench runs with a
+* 1 Tohm shunt and the default gmin
+.option rshunt=1e12 gmin=1e-12
+.control
 * Vectors made before the first analysis live in the const plot and stay visible in every later one
 let iref_ua = 0
 let vb_v = 0
@@ -204,7 +209,7 @@ foreach ramp_s 1e-6 1e-3
   alter @vdd[pwl] = [ 0 0 $&ramp $&vdd_final 1 $&vdd_final ]
   alter @vtick[pulse] = [ 0 1 $&ramp 5n 5n 5n 20n ]
   let tstop = ramp + 4e-6
-  let tmax = ramp / 1000
+  let tmax = ramp / (1000 + 1000 * (ramp gt 1e-4))
   tran 1n $&tstop 0 $&tmax uic
   let outside = abs(i(vm1) - iref) gt 0.05 * iref
   let low = v(ready) lt 0.5 * v(vdd)
