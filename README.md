@@ -16,7 +16,7 @@ carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process
 | Output buffer | `cells/outbuf.tcl`, `xschem/outbuf.sch`, bench `xschem/benches/outbuf_tb.sch` with `benches/follower_current.tcl` | drc, lvs and pex pass; phase error 0.66 deg, 1.72 deg worst of 40, PSRR 44.0 dB, largest VCE 0.91 V; swing 80.8 mVpp at slow_hot against 250 and least follower current 0.086 mA at rc_high_fast against 0.1, both open (run at f912c4f), see `doc/design.md` |
 | Detector | `cells/detector.tcl`, `xschem/detector.sch`, bench `xschem/benches/detector_tb.sch` | drc, lvs and pex pass; slope 13.9 mV/dB at slow_hot against 25 and offset 0.167 dB worst of 40 against 0.15, both open (run at f912c4f), see `doc/design.md` |
 | Loop | `cells/loop.tcl`, `xschem/loop.sch`, bench `xschem/benches/loop_tb.sch` | drc, lvs and pex pass; range 13.8 dB at rc_low_slow (at least 12), comparator offset 3.23 mV worst of 40 (at most 3.5), slew 0.20 to 0.29 V/us (signoff sim at 285757d), see `doc/design.md` |
-| Bias | `cells/bias.tcl`, `xschem/bias.sch`, bench `xschem/benches/bias_tb.sch` | drc, lvs and pex pass; start-up 0.49 us at slow_hot (at most 1), VGA reference 163 to 201 uA, VB 1.37 to 1.44 V (signoff sim at 2e902f0), see `doc/design.md` |
+| Bias | `cells/bias.tcl`, `xschem/bias.sch`, bench `xschem/benches/bias_tb.sch` | drc, lvs and pex pass; start-up 0.50 us at slow_hot (at most 1), VGA reference 162 to 199 uA, VB 1.36 to 1.43 V (signoff sim at c3fdda7), see `doc/design.md` |
 | Hand sizing | `sizing/quadgen_sizing.tcl`, one model per block (`sizing/rccr.tcl`, `sizing/vga.tcl`, `sizing/outbuf.tcl`, `sizing/detector.tcl`, `sizing/loop.tcl`) | RC-CR f0, VGA operating point, gain and ratio slope, the buffer's loop gain and load current, the detector's gain and slope, the loop's range, slew, time constant and settling, each compared with the sign-off report where a bench measures it |
 
 Everything else of the plan, and every unmet row above, is open and listed in `signoff/pending`.

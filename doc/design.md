@@ -409,24 +409,26 @@ The cell is 219 x 213 um. From -40 C to 125 C at tt the summed reference moves b
 
 ### Bench
 
-`xschem/benches/bias_tb.sch` loads every block output and IPTAT with a sg13_hv_nmos diode of the size that the block uses, ISINK with 11.25 kohm from VDD, and reads the current into IVGAI through a 0 V source. The operating point gives the final current, VB and the supply current. Then VDD rises from 0 V in 1 us and, in a second run, in 1 ms, both with `uic`, so every node starts at zero and the slow ramp starts from the zero-current state (T4). The start-up time is the later of the last time the current is more than 5 percent from its final value and the last time `ready` is under VDD/2, less the ramp's end. A run whose current or `ready` is not there at its end, or whose operating point found no current, prints no figure, so the row fails. A pulse source with 5 ns edges from the end of the ramp holds the step short where the time is read, and the slow ramp's step is at most a thousandth of the ramp. At a five-hundredth the kit's npn13G2 self-heating model stopped the 1 ms run at tt with "Timestep too small" near VDD = 0.8 V, where the core starts.
+`xschem/benches/bias_tb.sch` loads every block output and IPTAT with a sg13_hv_nmos diode of the size that the block uses, ISINK with 11.25 kohm from VDD, and reads the current into IVGAI through a 0 V source. The operating point gives the final current, VB and the supply current. Then VDD rises from 0 V in 1 us and, in a second run, in 1 ms, both with `uic`, so every node starts at zero and the slow ramp starts from the zero-current state (T4). The start-up time is the later of the last time the current is more than 5 percent from its final value and the last time `ready` is under VDD/2, less the ramp's end. A run whose current or `ready` is not there at its end, or whose operating point found no current, prints no figure, so the row fails. A pulse source with 5 ns edges from the end of the ramp holds the step short where the time is read.
+
+The bench runs with `rshunt=1e12` and the default gmin in place of the configuration's 1 Gohm shunt and gmin of 1e-10. The 1 Gohm shunts pull about 2.5 nA from each of the 23 extracted pieces of the core's gate net, and with them the cell without its start-up branch started by itself within the 1 ms ramp at every corner (the fault runs of `signoff run` at 285757d, where only the 1 us ramp still caught the fault). The slow ramp's step is at most a two-thousandth of the ramp. At a five-hundredth the kit's npn13G2 self-heating model stopped the 1 ms run at tt with "Timestep too small" near VDD = 0.8 V, where the core starts, and at a thousandth it still did at slow_hot under these options.
 
 ### Results
 
-From `signoff sim signoff/quadgen.toml bias -j 6` at 2e902f0, on the extracted cell:
+From `signoff sim signoff/quadgen.toml bias -j 4` at c3fdda7, on the extracted cell:
 
 | Corner | Start-up (us) | IVGAI (uA) | VB (V) | IDD (mA) |
 |---|---|---|---|---|
-| tt | 0.041 | 180.0 | 1.413 | 1.62 |
-| slow_hot | 0.491 | 162.6 | 1.395 | 1.47 |
-| fast_cold | 0 | 200.6 | 1.430 | 1.80 |
-| rc_high_fast | 0 | 165.6 | 1.440 | 1.49 |
-| fast_hot_low | 0.351 | 196.9 | 1.400 | 1.78 |
-| rc_low_slow | 0.134 | 197.8 | 1.366 | 1.78 |
+| tt | 0.046 | 178.9 | 1.406 | 1.61 |
+| slow_hot | 0.499 | 161.8 | 1.391 | 1.46 |
+| fast_cold | 0 | 199.2 | 1.422 | 1.78 |
+| rc_high_fast | 0 | 164.2 | 1.429 | 1.48 |
+| fast_hot_low | 0.364 | 195.9 | 1.396 | 1.77 |
+| rc_low_slow | 0.146 | 197.1 | 1.364 | 1.77 |
 
-`bias_startup` holds at every corner, the worst case always being the 1 us ramp. In the 1 ms runs the current and `ready` are in place about 0.2 ms before the ramp ends. The bench took 6 min 27 s of CPU for the six corners.
+`bias_startup` holds at every corner, the worst case always being the 1 us ramp. In the 1 ms runs the current and `ready` are in place about 0.2 ms before the ramp ends. The bench took 7 min 18 s of CPU for the six corners.
 
-The first drawn cell also had a weak pmos from PG to VDD, gated by `ready`, that held the core off until it started. It kept the zero state clean when the start-up branch was left out, under the 1 Gohm shunts, but the start-up had to fight it (a shorter one failed to start at rc_high_fast), so it was taken out. With the branch left out of today's cell (the `no_startup` fault), the 1 ms schematic runs at tt, slow_hot and fast_cold end in "Timestep too small" in the self-heating model before the ramp ends, which voids them and fails the row, rather than in a clean zero current (scratch runs of the bench deck at e15fc38). With the hold-off pmos in place the same runs stayed at zero. Extracted runs of the first cell without its start-up started by themselves at slow_hot under the sign-off options (1 Gohm on each of the 23 pieces of PG pulls about 14 nA) and stayed at about 1 uA at tt and fast_cold.
+With the start-up branch left out (the `no_startup` fault, a scratch clone at c3fdda7 with the patch applied), both ramps stay at zero current at tt, fast_cold and rc_low_slow, so the slow case fails on its figure. At slow_hot and rc_high_fast the 1 ms run ends in "Timestep too small" in the self-heating model before the ramp ends, which voids the run. At fast_hot_low the core starts by itself in both ramps, 2.56 us after the fast one, which fails the row on its figure. The first drawn cell also had a weak pmos from PG to VDD, gated by `ready`, that held the core off until it started. It kept the zero state clean under the 1 Gohm shunts, but the start-up had to fight it (a shorter one failed to start at rc_high_fast), so it was taken out.
 
 ## Loop hand model
 
