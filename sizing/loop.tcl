@@ -34,7 +34,6 @@ namespace eval sizing::loop {
 
     variable start_db 10.0
     variable band_db 0.2
-    variable frequencies {1.0 2.0 3.0}
 
     variable figures {
         loop.range_db {row loop_range key range label "range at the clamps" unit dB scale ratio pick farthest}
@@ -86,7 +85,6 @@ proc sizing::loop::predict {corner} {
     variable step_v
     variable start_db
     variable band_db
-    variable frequencies
     set temp [dict get $corner temp]
     set hbt [dict get $corner hbt]
     set res [dict get $corner res]
