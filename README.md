@@ -13,7 +13,7 @@ carquad is a Tcl library of matched layout primitives for the IHP SG13G2 process
 | Wires, vias and pins | `carquad/route.tcl` | shared by every cell script |
 | RC-CR network | `cells/rccr.tcl`, `xschem/rccr.sch`, bench `xschem/benches/rccr_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.054 deg, 0.134 deg worst of 40 (run at 78141aa) |
 | VGA | `cells/vga.tcl`, `xschem/vga.sch`, bench `xschem/benches/vga_tb.sch` | its own rows met in `signoff/quadgen.toml`: phase error 0.49 deg, 1.42 deg worst of 40, largest VCE 1.29 V, gain 2.6 to 6.2 dB at 3 GHz (run at 78141aa) |
-| Output buffer | `cells/outbuf.tcl`, `xschem/outbuf.sch`, bench `xschem/benches/outbuf_tb.sch` with `benches/follower_current.tcl` | drc, lvs and pex pass; phase error 0.66 deg, 1.72 deg worst of 40, PSRR 44.0 dB, largest VCE 0.91 V; swing 80.8 mVpp at slow_hot against 250 and least follower current 0.086 mA at rc_high_fast against 0.1, both open (run at f912c4f), see `doc/design.md` |
+| Output buffer | `cells/outbuf.tcl`, `xschem/outbuf.sch`, bench `xschem/benches/outbuf_tb.sch` with `benches/follower_current.tcl` | drc, lvs and pex pass; phase error 0.66 deg, 1.72 deg worst of 40, PSRR 44.0 dB with ideal controls and references, largest VCE 0.91 V; swing 80.8 mVpp at slow_hot against 250 and least follower current 0.086 mA at rc_high_fast against 0.1, both open (run at f912c4f), see `doc/design.md` |
 | Detector | `cells/detector.tcl`, `xschem/detector.sch`, bench `xschem/benches/detector_tb.sch` | drc, lvs and pex pass; slope 13.9 mV/dB at slow_hot against 25 and offset 0.167 dB worst of 40 against 0.15, both open (run at f912c4f), see `doc/design.md` |
 | Loop | `cells/loop.tcl`, `xschem/loop.sch`, bench `xschem/benches/loop_tb.sch` | drc, lvs and pex pass; range 13.8 dB at rc_low_slow (at least 12), comparator offset 3.23 mV worst of 40 (at most 3.5), slew 0.20 to 0.29 V/us (signoff sim at 285757d), see `doc/design.md` |
 | Bias | `cells/bias.tcl`, `xschem/bias.sch`, bench `xschem/benches/bias_tb.sch` | drc, lvs and pex pass; start-up 0.50 us at slow_hot (at most 1), VGA reference 162 to 199 uA, VB 1.36 to 1.43 V (signoff sim at c3fdda7), see `doc/design.md` |
